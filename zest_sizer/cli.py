@@ -1,0 +1,147 @@
+"""`zest-sizer`: the command line. Each subcommand is one step of the flow.
+
+Errors that a user can act on are printed as one line and exit 2; they are never a traceback.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .errors import ZestError
+
+REPO = Path(__file__).resolve().parent.parent
+DEFAULT_SPEC = REPO / "specs" / "uwb_rx.toml"
+DEFAULT_BUILD = REPO / "build"
+
+
+def _progress(text: str) -> None:
+    print(f"\r{text}", end="", file=sys.stderr, flush=True)
+
+
+def cmd_gmid(args) -> int:
+    from . import gmid, pdk
+
+    corners = gmid.TABLE_CORNERS
+    if args.corner:
+        corners = [_parse_table_corner(text) for text in args.corner]
+    make = gmid.sweep if args.force else gmid.ensure_tables
+    paths = make(corners=corners, build_dir=args.build)
+    for path in paths:
+        print(f"table  {path}")
+    if not args.no_plots:
+        for corner in corners:
+            for path in gmid.plot_tables(gmid.GmIdTable.load(corner, build_dir=args.build, ensure=False)):
+                print(f"plot   {path}")
+    return 0
+
+
+def _parse_table_corner(text: str):
+    from . import pdk
+
+    try:
+        mos, temp = text.split(":")
+        return pdk.Corner(mos=mos, temp=float(temp)).validate()
+    except ValueError:
+        raise ZestError(f"corner '{text}' is not MOS:TEMP", where="--corner",
+                        fix="write it like mos_ss:85 (a cornerMOSlv section and a temperature in C)") from None
+
+
+def cmd_linkbudget(args) -> int:
+    from . import linkbudget
+
+    budget = linkbudget.compute()
+    text = linkbudget.format_table(budget)
+    print(text)
+    if args.out:
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("# Link budget (computed)\n\n```\n" + text + "\n```\n")
+    return 0
+
+
+def cmd_spec(args) -> int:
+    from . import spec
+
+    print(spec.format_spec(spec.load_spec(Path(args.spec))))
+    return 0
+
+
+def cmd_check(args) -> int:
+    from . import checker
+
+    return checker.check_main(Path(args.measurements), Path(args.spec), args.block, args.view,
+                              out_dir=Path(args.build))
+
+
+def cmd_review(args) -> int:
+    from . import review
+
+    out = review.write_review(Path(args.spec), Path(args.out), build_dir=Path(args.build))
+    print(f"wrote {out}")
+    return 0
+
+
+def build_parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog="zest-sizer",
+        description="Specification in, sized and signed-off analog blocks out, on IHP SG13G2. "
+                    "Run the steps in order: gmid -> linkbudget -> spec -> review; "
+                    "check holds measured figures against the spec table.",
+        epilog="Environment: PDK_ROOT (folder holding ihp-sg13g2); PDK is forced to ihp-sg13g2.",
+    )
+    parser.add_argument("--build", default=str(DEFAULT_BUILD), help="build folder (default: %(default)s)")
+    sub = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    p = sub.add_parser("gmid", help="sweep the kit models into gm/ID tables (build/gmid) and plot them",
+                       description="Sweep sg13_lv_nmos/pmos over L, VGS and VDS at typical and extreme "
+                                   "corners with ngspice; store interpolable tables under build/gmid.")
+    p.add_argument("--corner", action="append", metavar="MOS:TEMP",
+                   help="corner to tabulate, e.g. mos_ss:85 (repeatable; default: tt/27, ss/85, ff/-40, "
+                        "ss/-40, ff/85)")
+    p.add_argument("--force", action="store_true", help="re-sweep even if fresh tables exist")
+    p.add_argument("--no-plots", action="store_true", help="skip the PNG plots")
+    p.set_defaults(func=cmd_gmid)
+
+    p = sub.add_parser("linkbudget", help="print the IR-UWB link budget computed from first principles")
+    p.add_argument("--out", help="also write the table as markdown to this file")
+    p.set_defaults(func=cmd_linkbudget)
+
+    p = sub.add_parser("spec", help="validate a spec file and print the reviewed table (brief beside each row)")
+    p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.set_defaults(func=cmd_spec)
+
+    p = sub.add_parser("check", help="hold measured figures against the spec table; exit 1 on any FAIL",
+                       description="Reads a measurements JSON ({corner: {row_id: SI value}}), prints the "
+                                   "worst value, corner and margin per row and writes build/BLOCK/signoff.json.")
+    p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.add_argument("--block", required=True, help="block whose rows are checked (lna, envdet, frontend)")
+    p.add_argument("--measurements", required=True, help="JSON of measured figures per corner")
+    p.add_argument("--view", default="schematic", choices=("schematic", "extracted"))
+    p.set_defaults(func=cmd_check)
+
+    p = sub.add_parser("review", help="write docs/spec-review.md: hand analysis behind each reviewed limit",
+                       description="Hand analysis from the gm/ID tables: what three shunt-feedback stages "
+                                   "reach at 1.2 V and 9 mA, and the detector's gain and time constant.")
+    p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.add_argument("--out", default=str(REPO / "docs" / "spec-review.md"), help="output (default: %(default)s)")
+    p.set_defaults(func=cmd_review)
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = build_parser().parse_args(argv)
+    args.build = Path(args.build)
+    try:
+        return args.func(args)
+    except ZestError as err:
+        print(f"\nzest-sizer: error: {err.message()}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("\nzest-sizer: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,159 @@
+"""Everything zest-sizer knows about IHP SG13G2: paths, corners, supplies, devices.
+
+No other module hard-codes a kit path, a corner name or a device name.
+"""
+
+from __future__ import annotations
+
+import functools
+import itertools
+import os
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import PdkError, ToolMissing
+
+PDK_NAME = "ihp-sg13g2"
+
+# Device names as the kit's models and PCells call them.
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+RPPD = "rppd"
+DEVICES = (NMOS, PMOS, RPPD)
+
+# Kit limits used for snapping sizes.
+L_MIN = 0.13e-6
+W_FINGER_MIN = 0.15e-6
+GRID = 5e-9
+
+# Operating conditions of the receiver (ported from 1.8 V to 1.2 V).
+VDD_NOM = 1.2
+VDD_SET = (1.08, 1.2, 1.32)
+TEMP_NOM = 27.0
+TEMP_SET = (-40.0, 27.0, 85.0)
+
+# Corner sections of the kit's libraries (checked against the files by kit_sections()).
+MOS_CORNERS = ("mos_tt", "mos_ff", "mos_ss", "mos_fs", "mos_sf")
+MOS_SIGNOFF = ("mos_ff", "mos_tt", "mos_ss")
+MOS_INFO = ("mos_fs", "mos_sf")
+RES_CORNERS = ("res_typ", "res_bcs", "res_wcs")
+MOS_LIB = "cornerMOSlv.lib"
+RES_LIB = "cornerRES.lib"
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise PdkError("PDK_ROOT is not set", fix=f"export PDK_ROOT=<folder holding {PDK_NAME}> (e.g. /opt/pdk)")
+    path = Path(root) / PDK_NAME
+    if not (path / "libs.tech" / "ngspice" / "models" / MOS_LIB).is_file():
+        raise PdkError(f"{PDK_NAME} not found under PDK_ROOT={root}",
+                       fix=f"install the IHP Open PDK so that $PDK_ROOT/{PDK_NAME}/libs.tech exists")
+    return path
+
+
+def models_dir() -> Path:
+    return pdk_root() / "libs.tech" / "ngspice" / "models"
+
+
+def spiceinit_path() -> Path:
+    path = pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise PdkError(f"kit .spiceinit missing: {path}", fix="reinstall the ngspice part of the IHP Open PDK")
+    return path
+
+
+def tool_env() -> dict[str, str]:
+    """Environment for ngspice, KLayout, kpex and xschem: the kit's .spiceinit reads $PDK."""
+    env = dict(os.environ)
+    env["PDK"] = PDK_NAME
+    env["PDK_ROOT"] = str(pdk_root().parent)
+    env["KLAYOUT_PATH"] = str(pdk_root() / "libs.tech" / "klayout")
+    return env
+
+
+def stage_run_dir(run_dir: Path) -> Path:
+    """Create a run folder with the kit's .spiceinit, so ngspice loads the OSDI models."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spiceinit_path(), run_dir / ".spiceinit")
+    return run_dir
+
+
+_TOOL_HINTS = {
+    "ngspice": "install ngspice 45 (apt-get install ngspice, or build it with OSDI support)",
+    "klayout": "install KLayout 0.30 (apt-get install klayout)",
+    "magic": "install Magic (apt-get install magic)",
+    "openvaf": "install OpenVAF and put openvaf on PATH",
+    "xschem": "install xschem (apt-get install xschem)",
+}
+
+
+def require_tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise ToolMissing(f"'{name}' is not on PATH", fix=_TOOL_HINTS.get(name, f"install {name}"))
+    return path
+
+
+@functools.lru_cache(maxsize=None)
+def kit_sections(lib_file: str) -> frozenset[str]:
+    """The .LIB section names a kit library file really has."""
+    text = (models_dir() / lib_file).read_text(errors="replace")
+    return frozenset(m.group(1).lower() for m in re.finditer(r"^\s*\.lib\s+(\S+)", text, re.I | re.M))
+
+
+def check_corner_name(name: str) -> str:
+    """Return the name if the kit has it (also as a _mismatch section), else raise."""
+    lib = MOS_LIB if name.startswith("mos") else RES_LIB
+    if name not in kit_sections(lib):
+        have = ", ".join(sorted(kit_sections(lib)))
+        raise PdkError(f"corner '{name}' is not a section of {lib}", fix=f"use one of: {have}")
+    return name
+
+
+@dataclass(frozen=True, order=True)
+class Corner:
+    """One PVT point. `mismatch` selects the kit's *_mismatch sections (Monte Carlo)."""
+
+    mos: str = "mos_tt"
+    res: str = "res_typ"
+    vdd: float = VDD_NOM
+    temp: float = TEMP_NOM
+    mismatch: bool = False
+
+    @property
+    def name(self) -> str:
+        mm = "_mm" if self.mismatch else ""
+        return f"{self.mos[4:]}_{self.res[4:]}_{self.vdd:.2f}V_{self.temp:+.0f}C{mm}"
+
+    def lib_lines(self) -> str:
+        """The .lib lines that select this corner's models."""
+        suffix = "_mismatch" if self.mismatch else ""
+        mdir = models_dir()
+        return (f".lib {mdir / MOS_LIB} {self.mos}{suffix}\n"
+                f".lib {mdir / RES_LIB} {self.res}{suffix}\n")
+
+    def validate(self) -> "Corner":
+        check_corner_name(self.mos)
+        check_corner_name(self.res)
+        if not 0.5 <= self.vdd <= 1.5:
+            raise PdkError(f"VDD {self.vdd} V is outside the lv devices' range", where=self.name,
+                           fix="use 1.08..1.32 V for sg13_lv devices")
+        if not -55 <= self.temp <= 150:
+            raise PdkError(f"temperature {self.temp} C is outside the models' range", where=self.name)
+        return self
+
+
+TYPICAL = Corner()
+
+
+def pvt_grid(mos=MOS_SIGNOFF, res=RES_CORNERS, vdd=VDD_SET, temp=TEMP_SET) -> list[Corner]:
+    """The full sign-off grid: 3 x 3 x 3 x 3 = 81 corners by default."""
+    return [Corner(m, r, v, t) for m, r, v, t in itertools.product(mos, res, vdd, temp)]
+
+
+# The two extremes CI checks beside typical.
+SLOW_HOT = Corner("mos_ss", "res_wcs", 1.08, 85.0)
+FAST_COLD = Corner("mos_ff", "res_bcs", 1.32, -40.0)

@@ -1,0 +1,56 @@
+# zest-sizer
+
+Type a specification, get sized analog blocks on IHP SG13G2, proven by ngspice over corners.
+The proving ground is the non-coherent 3-5 GHz IR-UWB receiver of Ha, Park and Eo (0.18 um, 1.8 V),
+ported to 1.2 V (`../shared/references/`).
+
+## Two commands on a fresh machine
+
+```sh
+make          # main job on specs/uwb_rx.toml: gm/ID tables, link budget, reviewed spec table, spec review
+make test     # every test: unit tests plus the ngspice-marked ones (this is what .ci/run calls)
+```
+
+Each creates `.venv` (Python >= 3.12; pyenv's 3.12.1 is preferred, KLayout-PEX needs it later) and
+installs the package with `pip install -e .[dev]`, then checks ngspice, KLayout and the kit
+(`scripts/ensure_tools.sh`, which installs Debian packages where it can). `PDK_ROOT` defaults to
+`/opt/pdk`; `PDK=ihp-sg13g2` is set for every tool call.
+
+Other targets: `make bench` (timing of the gm/ID sweep and of an 81-corner grid), `make test-fast`
+(unit tests only), `make clean`.
+
+## What `make` does today
+
+| step | command | output |
+|---|---|---|
+| gm/ID tables | `zest-sizer gmid` | `build/gmid/*.npz`, `build/gmid/*.png` |
+| link budget | `zest-sizer linkbudget` | table on stdout, `build/linkbudget.md` |
+| reviewed spec | `zest-sizer spec` | the spec table with brief, reviewed and paper figures |
+| spec review | `zest-sizer review` | `docs/spec-review.md`, numbers from the gm/ID tables |
+
+`zest-sizer check --block B --measurements M.json` holds measured figures against the spec table,
+prints worst value, corner and margin per row, writes `build/B/signoff.json` and exits non-zero on any
+FAIL. Every subcommand has `--help`.
+
+Not built yet (open issues): LNA and detector sizing, layout, DRC/LVS, extraction, datasheets.
+
+## Layout of the package
+
+```
+zest_sizer/
+  pdk.py          IHP SG13G2: paths, corners, supplies, devices, run-folder staging
+  errors.py       errors that say what, where and what to do
+  units.py        SI floats inside, engineering notation at the edges
+  spec.py         the spec file: typed rows, validation, the reviewed table
+  checker.py      generic spec checker and signoff.json
+  spice/runner.py ngspice 45 runner (spicelib): one folder per run, corners in parallel
+  gmid.py         gm/ID sweep, tables and interpolating lookup
+  linkbudget.py   link budget from first principles
+  review.py       hand analysis behind the reviewed limits
+  templates/      jinja2 ngspice decks
+```
+
+## Package notes
+
+All packages named in the developers' guide are served by PyPI here (numpy, scipy, spicelib, jinja2,
+klayout, pytest, matplotlib); none needed replacing.
