@@ -76,9 +76,9 @@ def cmd_check(args) -> int:
 
 
 def cmd_review(args) -> int:
-    from . import review
+    from .review.report import write_review
 
-    out = review.write_review(Path(args.spec), Path(args.out), build_dir=Path(args.build))
+    out = write_review(Path(args.spec), Path(args.out), build_dir=Path(args.build))
     print(f"wrote {out}")
     return 0
 

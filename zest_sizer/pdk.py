@@ -157,3 +157,36 @@ def pvt_grid(mos=MOS_SIGNOFF, res=RES_CORNERS, vdd=VDD_SET, temp=TEMP_SET) -> li
 # The two extremes CI checks beside typical.
 SLOW_HOT = Corner("mos_ss", "res_wcs", 1.08, 85.0)
 FAST_COLD = Corner("mos_ff", "res_bcs", 1.32, -40.0)
+
+
+def _section_params(lib_file: str, section: str | None) -> dict[str, float]:
+    """Numeric `.param name = value` lines of a kit library (of one .LIB section when given)."""
+    text = (models_dir() / lib_file).read_text(errors="replace")
+    if section is not None:
+        m = re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl", text, re.I | re.M | re.S)
+        if not m:
+            raise PdkError(f"section '{section}' not found in {lib_file}")
+        text = m.group(1)
+    out = {}
+    for m in re.finditer(r"^\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.I | re.M):
+        out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def rppd_sheet_resistance(res_corner: str = "res_typ") -> float:
+    """rppd sheet resistance (ohm/sq) of a cornerRES section, read from the kit."""
+    return _section_params(RES_LIB, check_corner_name(res_corner))["rsh_rppd"]
+
+
+def mos_mismatch(device: str) -> dict[str, float]:
+    """Pelgrom-style mismatch coefficients of the kit (per device, 1 sigma):
+    'avt' in V*m (sigma(delvto) = avt / sqrt(W L)) and 'abeta' in m (relative mobility)."""
+    params = _section_params("sg13g2_moslv_mismatch.lib", None)
+    key = {NMOS: "sg13g2_lv_nmos", PMOS: "sg13g2_lv_pmos"}[device]
+    # The kit writes sigma = coef / sqrt(W*L*1e12): coef is per um, so scale by 1e-6 to V*m.
+    return {"avt": params[f"{key}_delvto_mm"] * 1e-6, "abeta": params[f"{key}_factuo_mm"] * 1e-6}
+
+
+def cmim_density() -> float:
+    """MIM capacitance per area (F/m2) at typical, read from the kit (cap_carea is in F/um2)."""
+    return _section_params("cornerCAP.lib", "cap_typ")["cap_carea"] * 1e12
