@@ -34,6 +34,22 @@ FAIL. Every subcommand has `--help`.
 
 Not built yet (open issues): LNA and detector sizing, layout, DRC/LVS, extraction, datasheets.
 
+## The reviewed specification
+
+`specs/uwb_rx.toml` holds every row of the brief with the brief's limit, the reviewed limit, the paper's
+figure and an exact measurement definition. The first milestone's review (`docs/spec-review.md`, generated)
+confirmed every limit but one: **lna.gain was revised from >= 24 dB to >= 20 dB**, because three
+inductorless stages at 1.2 V are fT-limited at 5 GHz over the slow-hot corner within 9 mA (the reason is in
+the row). The table is now frozen: `tests/test_spec_guard.py` fails on any later change to a limit that does
+not carry a second, dated reason (`specs/uwb_rx.reviewed.json` is the frozen baseline).
+
+## Measured here
+
+On this machine (8 cores), from a clean clone: `make` took 148 s (most of it the review's design-space
+search, cached afterwards under `build/review/`); `taskset -c 0,1 make test` took 134 s after it.
+`make bench` printed: gm/ID sweep 1.88 s through the tool against 1.86 s for bare `ngspice -b` (ratio 1.01,
+goal <= 1.3); an 81-corner `.op + .ac` grid of a small amplifier 10.2 s serial, 1.3-3.4 s on 8 workers.
+
 ## Layout of the package
 
 ```
