@@ -9,11 +9,11 @@ import json
 import math
 import os
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Mapping
 
+from .fileio import atomic_write_text
 from .errors import SpecError, ZestError
 from .spec import SpecRow, load_spec, render_table
 from .units import format_eng, to_unit
@@ -191,21 +191,8 @@ def check(measurements: MeasurementsIn, rows: Iterable[SpecRow], corners: Iterab
 
 
 def _atomic_write_json(path: Path, data: dict) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
     text = json.dumps(data, indent=2, allow_nan=False) + "\n"  # serialise first: a failure writes nothing
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as fh:
-            fh.write(text)
-            fh.flush()
-            os.fsync(fh.fileno())
-        os.replace(tmp, path)
-    except BaseException:
-        try:
-            os.unlink(tmp)
-        except OSError:
-            pass
-        raise
+    atomic_write_text(path, text)
 
 
 def signoff_dict(report: CheckReport, block: str, view: str, corners_count: int, drc: dict | None = None,

@@ -19,14 +19,13 @@ from __future__ import annotations
 import datetime as _dt
 import json
 import math
-import os
 import re
-import tempfile
 import tomllib
 from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 from . import pdk
+from .fileio import atomic_write_text
 from .errors import PdkError, SpecError
 from .units import UnitError, format_eng, parse_quantity, split_unit
 
@@ -571,23 +570,6 @@ def print_spec(spec: Spec) -> None:
 
 # --------------------------------------------------------------------------- review guard
 
-def _write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as fh:
-            fh.write(text)
-            fh.flush()
-            os.fsync(fh.fileno())
-        os.replace(tmp, path)
-    except BaseException:
-        try:
-            os.unlink(tmp)
-        except OSError:
-            pass
-        raise
-
-
 def baseline_dict(spec: Spec) -> dict:
     if spec.meta.reviewed is None:
         raise SpecError("the spec has no review date", where=str(spec.path),
@@ -604,7 +586,7 @@ def baseline_dict(spec: Spec) -> dict:
 def freeze_baseline(spec: Spec, path) -> Path:
     """Write the reviewed baseline (per row: SI limit, unit, sense; plus the review date)."""
     path = Path(path)
-    _write_atomic(path, json.dumps(baseline_dict(spec), indent=2) + "\n")
+    atomic_write_text(path, json.dumps(baseline_dict(spec), indent=2) + "\n")
     return path
 
 

@@ -19,6 +19,7 @@ from .. import linkbudget, pdk
 from ..gmid import GmIdTable
 from ..spec import load_spec
 from ..spice.runner import DEFAULT_BUILD_DIR, TEMPLATE_DIR
+from ..fileio import atomic_write_text
 from ..units import format_eng
 from . import detector, lna_design
 
@@ -170,9 +171,4 @@ def write_review(spec_path: Path, out: Path, build_dir: Path | None = None) -> P
                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     env.filters["eng"] = format_eng
     text = env.get_template("spec_review.md.j2").render(**data)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(out.suffix + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
-    return out
+    return atomic_write_text(out, text)
