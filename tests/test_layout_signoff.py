@@ -24,7 +24,7 @@ CASES = Path(__file__).parent / "cases" / "signoff"
 # ------------------------------------------------------------------ parsers (no tools)
 
 def test_parse_lyrdb_counts_items_per_rule():
-    by_rule, desc = parse_lyrdb(CASES / "mini.lyrdb")
+    by_rule, desc = parse_lyrdb(CASES / "mini_lyrdb.xml")
     assert by_rule == {"M1.b": 2, "V1.a.sub": 1}
     assert sum(by_rule.values()) == 3
     assert "Gat.a" in desc and "V1.a.sub" in desc and desc["M1.b"].startswith("Min. Metal1 space")
