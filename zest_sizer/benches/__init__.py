@@ -1,0 +1,1 @@
+"""Simulation benches: ngspice decks per block, measured figures per corner keyed by spec row id."""

@@ -1,0 +1,1 @@
+"""Circuit blocks sized by zest-sizer (dataclasses, sizing, netlist writers)."""

@@ -32,7 +32,17 @@ Other targets: `make bench` (timing of the gm/ID sweep and of an 81-corner grid)
 prints worst value, corner and margin per row, writes `build/B/signoff.json` and exits non-zero on any
 FAIL. Every subcommand has `--help`.
 
-Not built yet (open issues): LNA and detector sizing, layout, DRC/LVS, extraction, datasheets.
+Also built and tested: the generic layout and sign-off steps (`zest_sizer/layout/`, `zest_sizer/signoff/`):
+SG13_dev PCell instances, routing helpers, the kit's full-deck DRC (main + extra rules + antenna, density off
+at block level) counted from the lyrdb, the kit's LVS in deep mode parsed from the lvsdb plus our own finger
+check, KLayout-PEX 2.5D RC extraction, Magic LEF with a checker, and a PNG; `tests/test_layout_signoff.py`
+proves each on a small test cell and catches each planted fault (spacing cut, open, short, quarter width,
+finger count).
+
+Work in progress, **not signed off** (open issues 3 and 5): the LNA (`zest_sizer/blocks/lna.py`,
+`zest_sizer/benches/lna.py`) and the envelope detector (`zest_sizer/blocks/envdet.py`,
+`zest_sizer/benches/envdet.py`) size, netlist and run their benches, but neither yet meets its rows at all
+81 corners. Their test files are kept as `tests/wip_*.py` (not collected) until they do.
 
 ## The reviewed specification
 
