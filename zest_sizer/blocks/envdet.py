@@ -176,7 +176,7 @@ class EnvDetSpec:
     idd_max: float = _f("envdet.idd: maximum VDD current, A")
     offset_max: float = _f("envdet.offset_sigma: maximum MC sigma of the static differential output, V")
     vin_pp: float = _f("differential input of the burst as the vout row states it ('N mVpp'), V")
-    a_side: float = _f("sine peak per input side used by the bench, V (the spec's definition: Vpp/2 per side)")
+    a_side: float = _f("sine peak per input side used by the bench, V (the spec's definition: Vpp/4 per side)")
     f_carrier: float = _f("burst carrier, Hz", default=4e9)
     t_burst: float = _f("burst length, s", default=2e-9)
     source: str = _f("spec file the rows came from", default="")
