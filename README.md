@@ -56,9 +56,11 @@ not carry a second, dated reason (`specs/uwb_rx.reviewed.json` is the frozen bas
 ## Measured here
 
 On this machine (8 cores), from a clean clone: `make` took 148 s (most of it the review's design-space
-search, cached afterwards under `build/review/`); `taskset -c 0,1 make test` took 134 s after it.
-`make bench` printed: gm/ID sweep 1.88 s through the tool against 1.86 s for bare `ngspice -b` (ratio 1.01,
-goal <= 1.3); an 81-corner `.op + .ac` grid of a small amplifier 10.2 s serial, 1.3-3.4 s on 8 workers.
+search, cached afterwards under `build/review/`). CI as it runs (`CI=true taskset -c 0,1 bash .ci/run` on a
+fresh clone, venv and pip install included): 321 s on 2 cores, 234 tests passed.
+`make bench` on an idle machine printed: gm/ID sweep 2.35 s through the tool against 2.24 s for bare
+`ngspice -b` (ratio 1.05, goal <= 1.3); an 81-corner `.op + .ac` grid of a small amplifier 10.1 s serial,
+1.4 s on 8 workers (7.3x).
 
 ## Layout of the package
 
