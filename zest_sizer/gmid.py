@@ -326,6 +326,12 @@ class GmIdTable:
         g = np.exp(curves["gm_w"](self.vgs) - curves["id_w"](self.vgs))
         return curves, g, int(np.argmax(g))
 
+    def at_density(self, device: str, L: float, id_w: float, vds: float) -> OperatingPoint:
+        """Operating point that carries drain current density `id_w` (A/m): a drawn device at another
+        corner under a constant-current bias."""
+        f = lambda vgs: np.log(self.at_vgs(device, L, vgs, vds).id_w / id_w)
+        return self.at_vgs(device, L, brentq(f, 0.1, float(self.vgs[-1]), xtol=1e-7), vds)
+
     def gm_id_range(self, device: str, L: float, vds: float) -> tuple[float, float]:
         """(lowest, highest) gm/ID reachable for VGS up to the table's top, at L and VDS."""
         dev = self._check(device, L, vds)

@@ -74,33 +74,24 @@ def pulse_response(t: np.ndarray, taus: list[float], width: float) -> np.ndarray
     return y
 
 
-def _at_density(table: GmIdTable, L: float, id_w: float, vds: float):
-    from scipy.optimize import brentq
-
-    f = lambda vgs: math.log(table.at_vgs("nmos", L, vgs, vds).id_w / id_w)
-    return table.at_vgs("nmos", L, brentq(f, 0.1, 1.2, xtol=1e-7), vds)
-
+def _device(table: GmIdTable, L: float, gm_id: float, current: float, vds: float, width: float | None):
+    """(operating point, width): sized at gm/ID when width is None, else the drawn width at this corner."""
+    if width is None:
+        op = table.lookup("nmos", L, gm_id, vds)
+        return op, op.width_for(current)
+    return table.at_density("nmos", L, current / width, vds), width
 
 def analyse(table: GmIdTable, c: DetectorChoice = DetectorChoice(),
             widths: tuple[float, float] | None = None) -> DetectorFigures:
     """Figures of the detector sized at c's gm/ID on `table`; with `widths` (squarer, amplifier) the drawn
     devices are kept and only the corner changes (constant-current bias)."""
     vds = 0.6
-    if widths is None:
-        op = table.lookup("nmos", c.l_sq, c.gm_id_sq, vds)
-        w_sq = op.width_for(c.i_sq)
-    else:
-        w_sq = widths[0]
-        op = _at_density(table, c.l_sq, c.i_sq / w_sq, vds)
+    w_sq_drawn, w_amp_drawn = widths if widths is not None else (None, None)
+    op, w_sq = _device(table, c.l_sq, c.gm_id_sq, c.i_sq, vds, w_sq_drawn)
     i2nd = _second_derivative(table, c.l_sq, op.vgs, vds) * w_sq
     # Each device sees v = +-a sin(wt): the mean current rises by I''/2 * <v^2> = I'' a^2 / 4, times two devices.
     delta_i = 2 * i2nd * c.amplitude ** 2 / 4
-    if widths is None:
-        amp = table.lookup("nmos", c.l_amp, c.gm_id_amp, vds)
-        w_amp = amp.width_for(c.i_amp)
-    else:
-        w_amp = widths[1]
-        amp = _at_density(table, c.l_amp, c.i_amp / w_amp, vds)
+    amp, w_amp = _device(table, c.l_amp, c.gm_id_amp, c.i_amp, vds, w_amp_drawn)
     c_gate_amp = amp.gm_w * w_amp / (2 * math.pi * amp.ft)
     c1 = 2 * (op.cjd_w + op.cdd_w + op.cgdol_w) * w_sq + c_gate_amp + c.c1_extra
     tau1 = c.r1 * c1

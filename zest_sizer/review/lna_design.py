@@ -60,8 +60,8 @@ def _stage(table: GmIdTable, choice: StageChoice, style: str, widths=None):
         wn, wp = n.width_for(choice.current), p.width_for(choice.current * choice.p_share)
     else:
         wn, wp = widths
-        n = _at_density(table, "nmos", choice.current / wn)
-        p = _at_density(table, "pmos", choice.current * choice.p_share / wp)
+        n = table.at_density("nmos", L_RF, choice.current / wn, VDS_STAGE)
+        p = table.at_density("pmos", L_RF, choice.current * choice.p_share / wp, VDS_STAGE)
     gm_n, gm_p = n.gm_w * wn, p.gm_w * wp
     c_gate_n = gm_n / (2 * np.pi * n.ft)            # fT (fug) includes the overlaps
     c_drain = (n.cjd_w + n.cdd_w) * wn + (p.cjd_w + p.cdd_w) * wp
@@ -74,12 +74,6 @@ def _stage(table: GmIdTable, choice: StageChoice, style: str, widths=None):
         stage = StageSmallSignal(gm=gm_n, go=go, gm_load=gm_p * p.gamma / n.gamma, c_gate=c_gate_n,
                                  c_gd=n.cgdol_w * wn, c_drain=c_drain + p.cgdol_w * wp, r_load=choice.r_load)
     return stage, (wn, wp), n.gamma
-
-
-def _at_density(table: GmIdTable, device: str, id_w: float):
-    """Operating point at a given current density (constant-current bias at another corner)."""
-    f = lambda vgs: np.log(table.at_vgs(device, L_RF, vgs, VDS_STAGE).id_w / id_w)
-    return table.at_vgs(device, L_RF, brentq(f, 0.2, 1.2, xtol=1e-6), VDS_STAGE)
 
 
 def model(table: GmIdTable, style: str, stages, r_f: float, widths=None, temp_k: float = 300.15):
