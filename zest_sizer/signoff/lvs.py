@@ -160,31 +160,23 @@ def parse_lvsdb(lvsdb: Path | str, cdl_text: str | None = None) -> tuple[bool, b
             match = False
             problems.append(f"circuit {cname}: {st}" + ("" if lc and sc else
                             f" (only in {'layout' if lc else 'schematic'})"))
-        for pp in xref.each_pin_pair(cp):
-            s = str(pp.status()).split(".")[-1]
-            if s not in _OK:
-                match = False
-                problems.append(f"pin {nm(pp.first())} (layout) / {nm(pp.second())} (schematic): {s}")
-        for np_ in xref.each_net_pair(cp):
-            s = str(np_.status()).split(".")[-1]
-            if s not in _OK:
-                match = False
-                problems.append(f"net {nm(np_.first())} (layout) / {nm(np_.second())} (schematic): {s}")
-        for dp in xref.each_device_pair(cp):
-            s = str(dp.status()).split(".")[-1]
-            if s not in _OK:
-                match = False
-                problems.append(f"device {_dev_desc(dp.first())} (layout) / {_dev_desc(dp.second())} "
-                                f"(schematic): {s}")
+        pair_kinds = (
+            (xref.each_pin_pair(cp), lambda p: f"pin {nm(p.first())} (layout) / {nm(p.second())} (schematic)"),
+            (xref.each_net_pair(cp), lambda p: f"net {nm(p.first())} (layout) / {nm(p.second())} (schematic)"),
+            (xref.each_device_pair(cp),
+             lambda p: f"device {_dev_desc(p.first())} (layout) / {_dev_desc(p.second())} (schematic)"),
+            (xref.each_subcircuit_pair(cp), lambda p: f"subcircuit {nm(p.first())} / {nm(p.second())}"),
+        )
+        for pairs_of_kind, describe in pair_kinds:
+            for pair in pairs_of_kind:
+                s = str(pair.status()).split(".")[-1]
+                if s not in _OK:
+                    match = False
+                    problems.append(f"{describe(pair)}: {s}")
         for dp in xref.each_device_pair(cp):  # name the size differences of paired devices
             diff = _size_diff(dp.first(), dp.second())
             if diff:
                 problems.append(f"device size {dp.second().expanded_name()}: {diff}")
-        for sp in xref.each_subcircuit_pair(cp):
-            s = str(sp.status()).split(".")[-1]
-            if s not in _OK:
-                match = False
-                problems.append(f"subcircuit {nm(sp.first())} / {nm(sp.second())}: {s}")
 
     fingers: dict[str, tuple[int, int]] = {}
     ng_match = True
