@@ -10,7 +10,8 @@ ZS      := $(VENV)/bin/zest-sizer
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tools gmid linkbudget spec review test test-fast bench clean
+.PHONY: all venv tools gmid linkbudget spec review test test-fast bench clean envdet signoff-envdet signoff \
+        lna signoff-lna bench-lna
 
 all: gmid linkbudget spec review
 
@@ -47,6 +48,34 @@ test-fast: venv
 
 bench: tools
 	$(PY) scripts/bench_foundation.py
+
+# Envelope detector: size, then prove it on the 81-point grid (schematic, then layout + DRC/LVS/PEX/LEF
+# and the extracted view), then write docs/envdet.md.  About 30 min on 8 cores.
+envdet: gmid
+	$(ZS) size envdet --spec $(SPEC)
+
+signoff-envdet: envdet
+	$(ZS) signoff envdet --view schematic --spec $(SPEC)
+	$(ZS) signoff envdet --view extracted --spec $(SPEC)
+	$(ZS) report envdet --spec $(SPEC)
+
+# LNA: size from the committed warm start (tests/cases/lna_default_knobs.json; `make lna LNA_START=`
+# sizes from the gm/ID hand start instead), prove it on the 81-point grid on the schematic, then layout,
+# full-deck DRC, LVS, KLayout-PEX, LEF and the same benches on the extracted netlist; docs/lna.md.
+LNA_START  ?= tests/cases/lna_default_knobs.json
+LNA_BUDGET ?= 600
+lna: gmid
+	$(ZS) size lna --spec $(SPEC) --budget $(LNA_BUDGET) $(if $(LNA_START),--start $(LNA_START))
+
+signoff-lna: lna
+	$(ZS) signoff lna --view schematic --spec $(SPEC)
+	$(ZS) signoff lna --view extracted --spec $(SPEC)
+	$(ZS) report lna --spec $(SPEC)
+
+bench-lna: gmid
+	$(PY) scripts/bench_lna.py --layout
+
+signoff: signoff-lna signoff-envdet
 
 clean:
 	rm -rf $(BUILD)

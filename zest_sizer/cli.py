@@ -83,6 +83,32 @@ def cmd_review(args) -> int:
     return 0
 
 
+def _block_command(block: str, what: str):
+    """The `cli_<what>` function of zest_sizer.benches.<block> (each block provides its own)."""
+    import importlib
+
+    try:
+        mod = importlib.import_module(f".benches.{block}", __package__)
+    except ModuleNotFoundError:
+        raise ZestError(f"no benches for block '{block}'", fix="use one of: envdet, lna") from None
+    fn = getattr(mod, f"cli_{what}", None)
+    if fn is None:
+        raise ZestError(f"'{what}' is not available for block '{block}' yet", where=f"zest_sizer.benches.{block}")
+    return fn
+
+
+def cmd_size(args) -> int:
+    return _block_command(args.block, "size")(args)
+
+
+def cmd_signoff(args) -> int:
+    return _block_command(args.block, "signoff")(args)
+
+
+def cmd_report(args) -> int:
+    return _block_command(args.block, "report")(args)
+
+
 def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
         prog="zest-sizer",
@@ -127,6 +153,37 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.add_argument("--out", default=str(REPO / "docs" / "spec-review.md"), help="output (default: %(default)s)")
     p.set_defaults(func=cmd_review)
+
+    p = sub.add_parser("size", help="size a block from the spec (gm/ID start, ngspice refinement); writes "
+                                    "build/BLOCK/{design.json, BLOCK.spice, BLOCK.cdl}")
+    p.add_argument("block", help="block to size (lna, envdet)")
+    p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.add_argument("--budget", type=float, default=None, metavar="S",
+                   help="time budget of the ngspice refinement, seconds (lna; default 600)")
+    p.add_argument("--start", default=None, metavar="KNOBS_JSON",
+                   help="warm start from a knobs.json of an earlier sizing (lna)")
+    p.add_argument("--parasitics", default=None, metavar="none|budget|JSON",
+                   help="net capacitances the sizing benches carry (lna): none (default, the schematic), "
+                        "budget (the layout estimate) or build/lna/parasitics.json from the extraction")
+    p.set_defaults(func=cmd_size)
+
+    p = sub.add_parser("signoff", help="prove a sized block over the PVT grid on the schematic or the extracted "
+                                       "view; writes build/BLOCK/signoff.json",
+                       description="schematic: benches over the grid plus mismatch MC on the sized netlist. "
+                                   "extracted: layout (klayout -zz), full-deck DRC, LVS with finger check, "
+                                   "KLayout-PEX, LEF, then the same benches on the extracted netlist.")
+    p.add_argument("block", help="block to sign off (lna, envdet)")
+    p.add_argument("--view", default="schematic", choices=("schematic", "extracted"))
+    p.add_argument("--corners", default="all", choices=("all", "ci"),
+                   help="all: the 81-point grid (default); ci: typical and the two extremes")
+    p.add_argument("--no-mc", action="store_true", help="skip the mismatch Monte Carlo")
+    p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.set_defaults(func=cmd_signoff)
+
+    p = sub.add_parser("report", help="write docs/BLOCK.md from the sign-off records, with plots under build/BLOCK")
+    p.add_argument("block", help="block to report (lna, envdet)")
+    p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.set_defaults(func=cmd_report)
     return parser
 
 

@@ -1,6 +1,7 @@
 # zest-sizer test case: the envelope detector rows of specs/uwb_rx.toml with a smaller input,
-# 5 mVpp (2.5 mV peak per side) giving >= 20 mV out. Used by tests/test_envdet.py: the sizer must
-# change the design and meet it, or refuse it clearly (InfeasibleSpec naming envdet.vout).
+# 5 mVpp differential (2.5 mV peak differential: 1.25 mV peak per side) giving >= 20 mV out. Used by
+# tests/test_envdet.py: the sizer must change the design and meet it, or refuse it clearly
+# (InfeasibleSpec naming envdet.vout).
 
 [meta]
 name = "envdet_5mvpp"
@@ -42,7 +43,7 @@ brief = "20 mV"
 limit = "20 mV"
 paper = "10 mVpp minimum detectable input"
 definition = """Peak change of the differential output v(OUTP)-v(OUTN) from its pre-burst value, \
-for a 5 mVpp differential (2.5 mV peak per side, opposite phase) 4 GHz sine burst lasting 2 ns \
+for a 5 mVpp differential (2.5 mV peak differential: 1.25 mV peak per side, opposite phase) 4 GHz sine burst lasting 2 ns \
 at the detector input, driven through the LNA's output impedance."""
 
 [[row]]

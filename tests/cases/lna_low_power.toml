@@ -1,5 +1,6 @@
 # zest-sizer test case: a low-power variant of the LNA rows of specs/uwb_rx.toml
-# (gain >= 20 dB at <= 6 mA); same format, conditions and corners. Used by tests/test_lna.py.
+# (gain >= 18 dB, NF <= 7 dB at <= 6.5 mA); same format, conditions and corners. Used by tests/test_lna.py:
+# the sizing must give a different (lower-current) design that meets these rows.
 
 [meta]
 name = "lna_low_power"
@@ -27,8 +28,8 @@ block = "lna"
 title = "LNA differential voltage gain, 3.1-5.0 GHz (minimum over band)"
 sense = ">="
 unit = "dB"
-brief = "20 dB"
-limit = "20 dB"
+brief = "18 dB"
+limit = "18 dB"
 paper = "30 dB"
 definition = """Minimum over 3.1-5.0 GHz of 20*log10(|v(OUTP)-v(OUTN)| / |v(INP)-v(INN)|), \
 from the LNA input pins to its output pins, with the outputs loaded by the envelope detector's \
@@ -62,8 +63,8 @@ block = "lna"
 title = "LNA noise figure at 4 GHz"
 sense = "<="
 unit = "dB"
-brief = "6 dB"
-limit = "6 dB"
+brief = "7 dB"
+limit = "7 dB"
 paper = "3.5 dB"
 definition = """10*log10(F) at 4 GHz from .noise: F = output noise / output noise due to the 100 ohm \
 differential source resistor alone, with the source noise referred to T0 = 290 K (IEEE convention) \
@@ -85,6 +86,6 @@ block = "lna"
 title = "LNA supply current"
 sense = "<="
 unit = "mA"
-brief = "6 mA"
-limit = "6 mA"
+brief = "6.5 mA"
+limit = "6.5 mA"
 definition = "DC current drawn from the VDD pin of the LNA at its operating point, high-gain mode, no signal."

@@ -1,18 +1,26 @@
 """LNA benches: ngspice decks from templates, run through the Runner, figures keyed by spec row id.
 
-Benches (all with the 0.7 nH bond wire in the common VSS return, the ideal E/F balun and a
-detector-input load of C_LOAD per output side to ground):
+Every bench has the 0.7 nH bond wire in the common VSS return, an ideal E/F balun and a
+detector-input load of C_LOAD per output side to ground (the package and the next block: bench
+only, never in the LNA).
 
-* ``lna_ac``  (.op, .ac in band, .ac 0.1-20 GHz, .noise): lna.idd, lna.gain, lna.ripple, lna.nf and the
-  stability figure ``peaking_db`` (max gain 0.1-20 GHz minus max in-band gain).  Run twice: GLO low
-  (high gain) and GLO high (low gain) -> lna.lowgain_drop at f_nf.
-* ``lna_sp``  (.sp, 100 ohm differential port): lna.s11.
-* ``lna_tran`` (small differential step): ``settle`` = late-window peak deviation / step peak response.
+* ``lna_ac``  (.op, .ac in band, .ac 0.1-20 GHz): lna.idd, lna.gain, lna.ripple and the stability figure
+  ``peaking_db`` = highest gain above the band (5-20 GHz) minus the highest gain in band.  Run twice:
+  GLO low (high gain) and GLO high (low gain) -> lna.lowgain_drop at f_nf.
+* ``lna_noise`` (.noise against the source): lna.nf.
+* ``lna_sp``  (.sp, 100 ohm differential port through the balun): lna.s11.
+* ``lna_tran`` (a 1 mV differential step, then a 50 uA, 1 ns common-mode current kick into both outputs):
+  ``settle`` = what is left of the differential output in the last 3 ns after removing its best
+  quadratic (the slow recovery of the AC couplings), peak to peak, over the peak step response; ringing
+  or a growing output fails it.
 
 Noise-figure convention: the 100 ohm source resistor is noiseless (noisy=0) in the bench, and its
 noise at T0 = 290 K is added analytically: F = 1 + S_in / (4 k T0 Rs), where S_in is ngspice's
 input-referred noise (inoise_spectrum squared) of the circuit alone, at the corner temperature.
 So NF is the IEEE figure (source at T0) whatever the simulation temperature.
+
+The device under test is a :class:`Dut`: the schematic subckt rendered from the design, or the
+extracted netlist (its extra substrate port tied to the bench's VSS node).
 """
 
 from __future__ import annotations
@@ -26,13 +34,62 @@ import numpy as np
 
 from .. import pdk
 from ..blocks import lna as L
+from ..errors import ZestError
 from ..spice.runner import DEFAULT_BUILD_DIR, Deck, Runner
 
 K_B = 1.380649e-23
-C_LOAD = 30e-15          # detector input model per side (documented in docs/lna.md)
-RS = 100.0
+# The envelope detector's input, per side: its netlist's input admittance at 3-5 GHz (35.7 fF in parallel
+# with about 100 kohm, measured by tests/test_lna.py::test_detector_load_model_matches_the_detector).
+C_LOAD = 36e-15
+R_LOAD = 100e3
 STEP_MV = 1.0
+SETTLE_MAX = 0.02        # late-window ringing / peak step response: stability figure of the bench
+PEAKING_MAX = 1.0        # dB: gain above the band over the in-band maximum
 ROW_IDS = ("lna.gain", "lna.ripple", "lna.s11", "lna.nf", "lna.lowgain_drop", "lna.idd")
+# bench node of each block pin (and of the extracted netlist's substrate port)
+BENCH_NODE = {"INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn", "VDD": "vdda", "VSS": "vssi",
+              "GLO": "glo", "SUB!": "vssi"}
+
+
+@dataclass(frozen=True)
+class Dut:
+    """The netlist a bench instantiates: subckt text, its name and its ports in order."""
+
+    text: str
+    name: str
+    ports: tuple[str, ...]
+    view: str = "schematic"
+
+    @classmethod
+    def schematic(cls, design: L.LnaDesign, fault=None) -> "Dut":
+        return cls(L.render(design, "spice", fault), "lna", L.PINS)
+
+    @classmethod
+    def sizing(cls, design: L.LnaDesign, parasitics: dict[str, float], fault=None) -> "Dut":
+        """The schematic plus estimated layout capacitance per net (the sizing's model, not a sign-off view)."""
+        return cls(L.render(design, "spice", fault, parasitics), "lna", L.PINS, "sizing")
+
+    @classmethod
+    def extracted(cls, path) -> "Dut":
+        """The extracted netlist (kpex, ports = block pins + the substrate)."""
+        import re
+        path = Path(path)
+        if not path.is_file():
+            raise ZestError(f"no extracted LNA netlist at {path}", fix="run `zest-sizer signoff lna --view extracted`"
+                            " (it lays out, checks and extracts the LNA first)")
+        text = path.read_text()
+        m = re.search(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)$", text, re.I | re.M)
+        if not m:
+            raise ZestError(f"{path} holds no .subckt", fix="re-run the extraction")
+        ports = tuple(m.group(2).split())
+        unknown = [p for p in ports if p.upper() not in BENCH_NODE]
+        if unknown:
+            raise ZestError(f"extracted LNA has ports the bench does not know: {', '.join(unknown)}", where=str(path),
+                            fix="the extracted subckt must have the block pins plus the substrate only")
+        return cls(text, m.group(1), ports, "extracted")
+
+    def instance(self) -> str:
+        return f"xdut {' '.join(BENCH_NODE[p.upper()] for p in self.ports)} {self.name}"
 
 
 @dataclass
@@ -57,16 +114,29 @@ class CornerResult:
     curves: Curves | None = None
 
 
-def _context(design: L.LnaDesign, spec: L.LnaSpec, fault=None) -> dict:
-    return dict(cap_lib=str(pdk.models_dir() / "cornerCAP.lib"), subckt=L.render(design, "spice", fault),
-                c_load_ff=f"{C_LOAD * 1e15:g}", rs=f"{spec.z_diff:g}", n_band=39, band_lo=f"{spec.band_lo:g}",
+def _context(dut: Dut, spec: L.LnaSpec) -> dict:
+    return dict(cap_lib=str(pdk.models_dir() / "cornerCAP.lib"), subckt=dut.text, dut=dut.instance(),
+                c_load_ff=f"{C_LOAD * 1e15:g}", r_load=f"{R_LOAD:g}", rs=f"{spec.z_diff:g}", n_band=39, band_lo=f"{spec.band_lo:g}",
                 band_hi=f"{spec.band_hi:g}", n_noise=21, noise_lo="3e9", noise_hi="5e9", step_mv=STEP_MV,
                 t_stop=12)
 
 
-def decks(design: L.LnaDesign, spec: L.LnaSpec, fault=None, tag: str = "") -> dict[str, Deck]:
-    ctx = _context(design, spec, fault)
-    return {k: Deck.from_template(f"lna_{k}.cir.j2", name=f"lna_{k}{tag}", **ctx) for k in ("ac", "noise", "sp", "tran")}
+def measure_bias_i0(kc: float, kv: float = 0.0, corner: pdk.Corner = pdk.TYPICAL, build_dir=None) -> float:
+    """The bias reference's current into its vbn0 diode (A), from one ngspice .op."""
+    devs = L.bias_devices(kc, kv)
+    mo = next(d for n, _, _, d in devs if n == "mo")
+    deck = Deck.from_template("lna_bias.cir.j2", name=f"lna_bias_kc{kc:.4g}_kv{kv:.4g}".replace(".", "p"),
+                              lines=L._lines(devs, cdl=False), nmos=pdk.NMOS, wo=L._um(mo.w), lo=L._um(mo.l),
+                              ngo=mo.ng)
+    res = Runner(Path(build_dir) if build_dir else DEFAULT_BUILD_DIR).run(deck, corner)
+    return -float(np.real(res.trace("vcopy#branch", "op1"))[0])  # ngspice: branch current into +
+
+
+def decks(dut: Dut, spec: L.LnaSpec, tag: str = "") -> dict[str, Deck]:
+    ctx = _context(dut, spec)
+    v = {"schematic": "", "sizing": "_sz"}.get(dut.view, "_pex")
+    return {k: Deck.from_template(f"lna_{k}.cir.j2", name=f"lna_{k}{v}{tag}", **ctx)
+            for k in ("ac", "noise", "sp", "tran", "op")}
 
 
 def _diff(res, plot, a="outp", b="outn"):
@@ -81,9 +151,10 @@ def _measure_ac(res, spec: L.LnaSpec) -> tuple[dict, dict, dict]:
     g4 = float(np.interp(spec.f_nf, f, g))
     idd = float(-np.real(res.trace("vdd#branch", "op1"))[0])
     rows = {"lna.gain": float(g.min()), "lna.ripple": float(g.max() - g.min()), "lna.idd": idd}
-    info = {"gain_4ghz": g4, "peaking_db": float(gw.max() - max(gw[0], g.max())), "f_peak": float(fw[np.argmax(gw)])}
-    curves = dict(f_band=f, gain_band=g, f_wide=fw, gain_wide=gw)
-    return rows, info, curves
+    above = fw > spec.band_hi
+    info = {"gain_4ghz": g4, "peaking_db": float(gw[above].max() - g.max()),
+            "f_peak": float(fw[above][np.argmax(gw[above])])}
+    return rows, info, dict(f_band=f, gain_band=g, f_wide=fw, gain_wide=gw)
 
 
 def _measure_noise(res, spec: L.LnaSpec) -> tuple[float, dict]:
@@ -100,20 +171,26 @@ def _measure_sp(res) -> tuple[float, dict]:
 
 
 def _measure_tran(res) -> float:
+    """Ringing left in the last 3 ns, relative to the peak step response: the late window minus its
+    best quadratic (the slow recovery of the AC couplings is not ringing), peak to peak."""
     t = res.trace("time", "tran1").real
     v = np.real(_diff(res, "tran1"))
     v = v - v[t < 0.9e-9].mean() if np.any(t < 0.9e-9) else v - v[0]
     peak = np.abs(v).max()
-    tail = v[t > t[-1] - 2e-9]
-    return float((tail.max() - tail.min()) / peak) if peak > 0 else math.nan
+    late = t > t[-1] - 3e-9
+    tt, vv = t[late] - t[late][0], v[late]
+    resid = vv - np.polyval(np.polyfit(tt, vv, 2), tt)
+    return float((resid.max() - resid.min()) / peak) if peak > 0 else math.nan
 
 
-def run(design: L.LnaDesign, spec: L.LnaSpec, corners, *, fault=None, tran: bool = False, build_dir=None,
+def run(dut: Dut | L.LnaDesign, spec: L.LnaSpec, corners, *, fault=None, tran: bool = False, build_dir=None,
         tag: str = "", workers: int | None = None, progress=None, lowgain: bool = True) -> list[CornerResult]:
     """Run every bench at every corner (in parallel); figures keyed by spec row id, SI / dB."""
+    if isinstance(dut, L.LnaDesign):
+        dut = Dut.schematic(dut, fault)
     corners = list(corners)
     runner = Runner(Path(build_dir) if build_dir else DEFAULT_BUILD_DIR)
-    dk = decks(design, spec, fault, tag)
+    dk = decks(dut, spec, tag)
     hi = runner.run_many(dk["ac"], corners, workers, progress, params={"glo": 0})
     lo_deck = Deck(dk["ac"].name + "_lo", dk["ac"].text)
     lo = runner.run_many(lo_deck, corners, workers, progress, params={"glo": 1}) if lowgain else [None] * len(corners)
@@ -126,17 +203,27 @@ def run(design: L.LnaDesign, spec: L.LnaSpec, corners, *, fault=None, tran: bool
         if l_ is not None:
             _, info_lo, _ = _measure_ac(l_, spec)
             rows["lna.lowgain_drop"] = info["gain_4ghz"] - info_lo["gain_4ghz"]
+            info["peaking_lo_db"] = info_lo["peaking_db"]
         rows["lna.s11"], sc = _measure_sp(s)
         rows["lna.nf"], nc = _measure_noise(n, spec)
         if t is not None:
             info["settle"] = _measure_tran(t)
-        info["ngspice_s"] = h.elapsed + (l_.elapsed if l_ is not None else 0.0) + n.elapsed + s.elapsed + (t.elapsed if t is not None else 0.0)
+        info["ngspice_s"] = sum(x.elapsed for x in (h, l_, n, s, t) if x is not None)
         out.append(CornerResult(c, {k: rows[k] for k in ROW_IDS if k in rows}, info, Curves(**curves, **sc, **nc)))
     return out
 
 
 def measurements(results: list[CornerResult]) -> dict[str, dict[str, float]]:
     return {r.corner.name: dict(r.rows) for r in results}
+
+
+def stability(results: list[CornerResult]) -> dict:
+    """Worst stability figures over the corners and whether they pass."""
+    pk = max(max(r.info["peaking_db"], r.info.get("peaking_lo_db", -math.inf)) for r in results)
+    settle = [r.info["settle"] for r in results if "settle" in r.info]
+    st = max(settle) if settle else math.nan
+    return {"peaking_db_max": pk, "peaking_limit_db": PEAKING_MAX, "settle_ratio_max": st,
+            "settle_limit": SETTLE_MAX, "ok": bool(pk <= PEAKING_MAX and (not settle or st <= SETTLE_MAX))}
 
 
 # --------------------------------------------------------------------------- sign-off and report
@@ -146,54 +233,65 @@ def ci_corners() -> list[pdk.Corner]:
 
 
 def signoff(view: str = "schematic", spec_path=None, corners=None, design_path=None, build_dir=None,
-            out_path=None, info: bool = True, report: bool = True, log=print):
+            out_path=None, info: bool = True, report: bool = True, extracted=None, layout_checks=None,
+            log=print):
     """Run every LNA bench over the sign-off grid (default: the spec's 81 corners; 'ci' = typical +
-    slow-hot + fast-cold), hold the results against spec.rows_for('lna') and write
-    build/lna/signoff.json. mos_fs/sf corners are simulated as information (not checked).
-    Returns the checker.CheckReport (report.table() prints the spec table)."""
+    slow-hot + fast-cold) on the schematic or the extracted view, hold the results against
+    spec.rows_for('lna') and write build/lna/signoff.json (and, for view 'extracted', the DRC/LVS
+    verdicts and area from `layout_checks`). mos_fs/sf corners run as information (not checked).
+    Returns (CheckReport, results)."""
     from ..checker import check, write_signoff
-    from ..errors import ZestError
     from ..spec import load_spec
 
-    if view != "schematic":
-        raise ZestError(f"view '{view}' is not available for the LNA yet", fix="use --view schematic")
     t0 = time.perf_counter()
     spec = load_spec(spec_path or L.default_spec_path())
     lspec = L.LnaSpec.from_file(spec.path)
     dpath = Path(design_path) if design_path else L.BUILD / "design.json"
-    if not dpath.is_file():
-        raise ZestError(f"no sized LNA at {dpath}", fix="run `zest-sizer size lna` first")
     design = L.LnaDesign.load(dpath)
+    if view == "schematic":
+        dut = Dut.schematic(design)
+    elif view == "extracted":
+        dut = Dut.extracted(extracted or L.BUILD / "lna_pex.spice")
+    else:
+        raise ZestError(f"unknown view '{view}'", fix="use --view schematic or --view extracted")
     if corners == "ci":
         corners = ci_corners()
     corners = list(corners) if corners is not None else spec.corners.grid()
-    results = run(design, lspec, corners, tran=True, build_dir=build_dir, progress="auto")
-    info_res = run(design, lspec, spec.corners.info_grid(), tran=False, build_dir=build_dir, tag="_info",
-                   progress="auto") if info and corners and len(corners) > 3 else []
+    log(f"lna signoff ({view}): {len(corners)} corners x 5 benches")
+    results = run(dut, lspec, corners, tran=True, build_dir=build_dir, progress="auto")
+    info_res = run(dut, lspec, spec.corners.info_grid(), build_dir=build_dir, tag="_info",
+                   progress="auto") if info and len(corners) > 3 else []
     rep = check(measurements(results), spec.rows_for("lna"), corners=[c.name for c in corners])
     wall = time.perf_counter() - t0
     ng = sum(r.info["ngspice_s"] for r in results + info_res)
-    stab = {"peaking_db_max": max(r.info["peaking_db"] for r in results),
-            "settle_ratio_max": max(r.info.get("settle", 0.0) for r in results)}
-    extra = {"stability": stab, "runtime_s": round(wall, 2), "ngspice_cpu_s": round(ng, 2),
-             "design": str(dpath),
+    stab = stability(results)
+    extra = {"stability": stab, "runtime_s": round(wall, 2), "ngspice_cpu_s": round(ng, 2), "design": str(dpath),
              "info_corners": {r.corner.name: r.rows for r in info_res},
              "conventions": {"nf": "source referred to T0 = 290 K (noiseless bench resistor + analytic 4kT0R)",
-                             "detector_load_f": C_LOAD, "bond_wire_h": 0.7e-9}}
+                             "detector_load_f": C_LOAD, "bond_wire_h": 0.7e-9,
+                             "peaking": "max gain 5-20 GHz minus max gain in band, both gain modes",
+                             "settle": "p-p of the last 3 ns of the differential output less its best quadratic / peak step "
+                                       "response"}}
+    drc = lvs = area = None
+    if layout_checks:
+        drc, lvs, area = layout_checks.get("drc"), layout_checks.get("lvs"), layout_checks.get("area_mm2")
+    extra["typical"] = typical_rows(results)
     path = Path(out_path) if out_path else L.BUILD / "signoff.json"
-    write_signoff(rep, "lna", view, len(corners), path, extra=extra)
+    write_signoff(rep, "lna", view, len(corners), path, drc=drc, lvs=lvs, area_mm2=area, extra=extra)
+    if out_path is None:  # keep each view's record for the report's schematic-versus-extracted table
+        write_signoff(rep, "lna", view, len(corners), L.BUILD / f"signoff_{view}.json", drc=drc, lvs=lvs,
+                      area_mm2=area, extra=extra)
     if log:
-        log(f"lna signoff: {len(corners)} corners in {wall:.1f} s wall, {ng:.1f} s ngspice CPU; "
-            f"stability: peaking <= {stab['peaking_db_max']:.2f} dB, step settle ratio <= "
-            f"{stab['settle_ratio_max']:.3f}; wrote {path}")
+        log(f"lna signoff ({view}): {len(corners)} corners in {wall:.1f} s wall, {ng:.1f} s ngspice CPU; "
+            f"stability {'ok' if stab['ok'] else 'FAIL'}: peaking <= {stab['peaking_db_max']:.2f} dB, settle ratio "
+            f"<= {stab['settle_ratio_max']:.3f}; wrote {path}")
     if report:
-        write_report(design, rep, results, info_res, spec)
-    return rep
+        plot_results(results, rep, view)
+    return rep, results
 
 
-def write_report(design: L.LnaDesign, rep, results: list[CornerResult], info_res=(), spec=None,
-                 doc_path=None, plot_dir=None) -> Path:
-    """docs/lna.md (sizes, spec table with worst corner and margin, reasoning) and PNG plots in build/lna/."""
+def plot_results(results: list[CornerResult], rep, view: str, plot_dir=None) -> dict[str, Path]:
+    """Gain, S11 and NF versus frequency at typical and at each row's worst corner (PNG in build/lna)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -203,103 +301,218 @@ def write_report(design: L.LnaDesign, rep, results: list[CornerResult], info_res
     by_name = {r.corner.name: r for r in results}
     typ = by_name.get(pdk.TYPICAL.name, results[0])
     worst_of = {res.id: res.worst_corner for res in rep.results if res.worst_corner in by_name}
+    shown = [typ.corner.name] + [c for c in dict.fromkeys(worst_of.values()) if c != typ.corner.name]
     pngs = {}
-    for key, (xa, ya, ylabel, row) in {
-            "gain": ("f_wide", "gain_wide", "diff. voltage gain (dB)", "lna.gain"),
-            "s11": ("f_s11", "s11", "S11 (dB)", "lna.s11"),
-            "nf": ("f_nf", "nf", "NF, source at 290 K (dB)", "lna.nf")}.items():
-        fig, ax = plt.subplots(figsize=(6, 3.6))
-        shown = [typ.corner.name] + [c for c in dict.fromkeys(worst_of.values()) if c != typ.corner.name]
+    for key, (xa, ya, ylabel) in {"gain": ("f_wide", "gain_wide", "differential voltage gain (dB)"),
+                                  "s11": ("f_s11", "s11", "S11 (dB)"),
+                                  "nf": ("f_nf", "nf", "NF, source at 290 K (dB)")}.items():
+        fig, ax = plt.subplots(figsize=(6.4, 3.8))
         for cname in shown:
             cr = by_name[cname]
-            lab = cname + (" (typical)" if cname == typ.corner.name else
-                           " (worst " + ", ".join(k[4:] for k, v in worst_of.items() if v == cname) + ")")
+            rows = [k[4:] for k, v in worst_of.items() if v == cname]
+            lab = cname + (" (typical)" if cname == typ.corner.name else f" (worst {', '.join(rows)})")
             ax.plot(getattr(cr.curves, xa) / 1e9, getattr(cr.curves, ya), label=lab,
-                    lw=2 if cname == typ.corner.name else 1)
-        ax.axvspan(3.1, 5.0, color="0.9")
+                    lw=2.2 if cname == typ.corner.name else 1.1)
+        ax.axvspan(3.1, 5.0, color="0.92", zorder=0)
         ax.set_xlabel("frequency (GHz)")
         ax.set_ylabel(ylabel)
+        ax.set_title(f"LNA {key}, {view} view")
         if key == "gain":
             ax.set_xscale("log")
         ax.grid(True, alpha=0.4)
         ax.legend(fontsize=6)
         fig.tight_layout()
-        pngs[key] = plot_dir / f"lna_{key}.png"
+        pngs[key] = plot_dir / f"lna_{key}_{view}.png"
         fig.savefig(pngs[key], dpi=110)
         plt.close(fig)
+    return pngs
 
-    def um(x):
-        return f"{x * 1e6:.3g}"
 
-    lines = ["# LNA (generated by zest-sizer - do not edit)", "",
-             f"Design: `{L.BUILD / 'design.json'}`. {design.note}", "",
-             "## Topology", "", (L.__doc__ or "").split("Topology (drawn for this tool;")[-1].split("Every resistor")[0]
-             .replace("one half shown, the other half is its mirror image):", "").strip(), "",
-             "Every resistor is a kit rppd, every capacitor a kit cmim; no ideal element in the block. "
-             "The benches add (and only they): ideal supply, the 0.7 nH bond wire in the common VSS return, "
-             "an ideal E/F balun, the 100 ohm source/port and the detector-input model "
-             f"({C_LOAD * 1e15:g} fF per output side to ground).", "",
-             "## Sizes (per side)", "", "| device | W (um) | L (um) | ng | note |", "|---|---|---|---|---|"]
-    cur = design.stage_currents()
-    for k in range(3):
-        lines.append(f"| mn{k + 1} | {um(design.mn[k].w)} | {um(design.mn[k].l)} | {design.mn[k].ng} | "
-                     f"stage {k + 1} NMOS, design current {cur[k] * 1e3:.2f} mA |")
-        lines.append(f"| mp{k + 1} | {um(design.mp[k].w)} | {um(design.mp[k].l)} | {design.mp[k].ng} | "
-                     f"stage {k + 1} current-reuse PMOS |")
-    for i, m in enumerate(design.msw):
-        lines.append(f"| msw{i + 2} | {um(m.w)} | {um(m.l)} | {m.ng} | low-gain switch (one per stage) |")
-    lines += ["", "| resistor / capacitor | w (um) | l (um) | value (typ) |", "|---|---|---|---|"]
-    for k in range(3):
-        lines.append(f"| RL{k + 1} (per side) | {um(design.rl[k].w)} | {um(design.rl[k].l)} | {design.rl[k].r:.0f} ohm |")
-    lines.append(f"| Rf | {um(design.rf.w)} | {um(design.rf.l)} | {design.rf.r:.0f} ohm |")
-    for i, r in enumerate(design.rfb):
-        if r is not None:
-            lines.append(f"| Rf{i + 2} (two halves) | {um(r.w)} | {um(r.l)} | 2 x {r.r:.0f} ohm |")
-    for i, c in enumerate(design.cfb):
-        if c is not None:
-            lines.append(f"| Cfb{i + 2} (cmim, p/n mid-points) | {um(c.w)} | {um(c.l)} | {c.c * 1e15:.0f} fF |")
-    lines.append(f"| Rsw half | {um(design.rsw[0].w)} | {um(design.rsw[0].l)} | {design.rsw[0].r:.0f} ohm |")
-    lines.append(f"| Rb (gate bias) | {um(design.rb.w)} | {um(design.rb.l)} | {design.rb.r / 1e3:.1f} kohm |")
-    lines.append(f"| Rbias | {um(design.rbias.w)} | {um(design.rbias.l)} | {design.rbias.r:.0f} ohm |")
-    for k, c in enumerate(design.ccp):
-        lines.append(f"| Ccp{k + 1} (cmim) | {um(c.w)} | {um(c.l)} | {c.c * 1e15:.0f} fF |")
-    for k, c in enumerate(design.ccn):
-        lines.append(f"| Ccn{k + 2} (cmim) | {um(c.w)} | {um(c.l)} | {c.c * 1e15:.0f} fF |")
-    lines += ["", f"## Spec table ({len(results)} corners, schematic view)", "", "```", rep.table(), "```", "",
-              "Typical corner: " + ", ".join(f"{k[4:]} = {v * 1e3 if k == 'lna.idd' else v:.2f}"
-                                           f"{' mA' if k == 'lna.idd' else ' dB'}" for k, v in typ.rows.items()), ""]
-    if info_res:
-        lines += ["Information corners (mos_fs / mos_sf, not signed off): worst "
-                  + ", ".join(f"{rid[4:]} {'min' if s > 0 else 'max'} "
-                              f"{(min if s > 0 else max)(r.rows[rid] for r in info_res) * (1e3 if rid == 'lna.idd' else 1):.2f}"
-                              for rid, s in (("lna.gain", 1), ("lna.s11", -1), ("lna.nf", -1), ("lna.idd", -1))), ""]
-    lines += ["## Conventions", "",
-              "- Gain: 20 log10 |v(OUTP)-v(OUTN)| / |v(INP)-v(INN)|, minimum over 3.1-5.0 GHz (39 points).",
-              "- NF at 4 GHz: the 100 ohm bench source is noiseless (noisy=0) and its noise at T0 = 290 K is added "
-              "analytically, F = 1 + S_in / (4 k T0 Rs), S_in = ngspice's input-referred noise of the circuit at the "
-              "corner temperature (IEEE NF, whatever the simulation temperature).",
-              "- S11: .sp with a 100 ohm port through an ideal E/F balun (ngspice needs a second, dummy port).",
-              "- Stability: peaking = max gain 0.1-20 GHz above max(in-band, 0.1 GHz) gain; a 1 mV differential step "
-              "must settle (late 2 ns window variation / peak response).",
-              "", "## Design reasoning", "",
-              "- Current reuse: the PMOS load device's gate is AC-coupled (cmim) to the stage input, so the load adds "
-              "its gm instead of only noise and capacitance (hand model: ~+5 dB gain, ~-2.5 dB NF at 8 mA).",
-              "- DC: stage 1 self-biases through Rf (gate = drain); its current is the PMOS mirror of the bias "
-              "(VBP). RL is a centre-tapped differential pair: it carries no DC, so the supply no longer sets the "
-              "stage currents through RL; the centre tap of stages 2/3 drives their PMOS gate bias (local CMFB), "
-              "their NMOS gates are AC-coupled (cmim) and biased from VBN. Coupling by cmim between stages was chosen "
-              "over DC coupling because a DC-coupled chain needs an exact replica of stage 1's load, and the "
-              "VDD-dependent RL current of the DC-coupled version moved the current by +-25 % over 1.08-1.32 V.",
-              "- Bias: beta multiplier (L = 1 um) with an rppd + rsil source resistor: rsil's +3100 ppm/K TC "
-              "cancels most of the core current's rise with temperature; VBP's sink is mirrored from the long-L core "
-              "diode so it does not follow VBP. The remaining spread of the supply current over corners comes from "
-              "channel-length modulation of the Lmin stage devices and mirrors (VDD and MOS corner).",
-              "- Sizing: start point from gm/ID tables and hand equations, then a parallel random coordinate search "
-              "with ngspice at typical, slow-hot (ss, wcs, 1.08 V, 85 C), fast-cold (ff, bcs, 1.32 V, -40 C) and "
-              "the three worst corners of the 81-corner grid (ss/wcs/1.08 V/-40 C, ss/bcs/1.08 V/85 C, "
-              "ff/bcs/1.32 V/85 C) on the worst-case margins of every row and an out-of-band peaking limit.",
-              "", "## Plots", ""] + [f"- `{p}`" for p in pngs.values()] + [""]
-    doc = Path(doc_path) if doc_path else Path(__file__).resolve().parents[2] / "docs" / "lna.md"
-    doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text("\n".join(lines))
+def typical_rows(results: list[CornerResult]) -> dict[str, float]:
+    for r in results:
+        if r.corner == pdk.TYPICAL:
+            return dict(r.rows)
+    return {}
+
+
+# --------------------------------------------------------------------------- command line hooks
+
+def load_parasitics(arg: str | None) -> dict[str, float]:
+    """--parasitics: none (the schematic), 'budget' (L.PARASITIC_BUDGET) or a parasitics.json that the
+    extraction wrote (net -> F)."""
+    import json
+    if not arg or arg == "none":
+        return {}
+    if arg == "budget":
+        return dict(L.PARASITIC_BUDGET)
+    try:
+        doc = json.loads(Path(arg).read_text())
+        return {str(k): float(v) for k, v in doc["net_capacitance_f"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise ZestError(f"cannot read net parasitics from {arg} ({exc})",
+                        fix="give none, budget, or the parasitics.json written by `zest-sizer signoff lna "
+                            "--view extracted`") from None
+
+
+def cli_size(args) -> int:
+    """`zest-sizer size lna [--spec FILE] [--budget S]`."""
+    from ..sizing import lna as S
+
+    import json
+    t0 = time.perf_counter()
+    spec = L.LnaSpec.from_file(args.spec)
+    start = None
+    if getattr(args, "start", None):
+        try:
+            start = L.Knobs(**json.loads(Path(args.start).read_text())["knobs"])
+        except (OSError, ValueError, KeyError, TypeError) as exc:
+            raise ZestError(f"cannot read a start point from {args.start} ({exc})",
+                            fix="give a knobs.json written by `zest-sizer size lna`") from None
+    d = S.size(spec, budget_s=float(getattr(args, "budget", None) or 600.0), start=start,
+               parasitics=load_parasitics(getattr(args, "parasitics", None)))
+    print(f"lna: sized in {time.perf_counter() - t0:.0f} s -> {L.BUILD / 'design.json'}, {L.BUILD / 'lna.spice'}, "
+          f"{L.BUILD / 'lna.cdl'}")
+    return 0
+
+
+def cli_signoff(args) -> int:
+    """`zest-sizer signoff lna --view schematic|extracted [--corners all|ci]`: prints the spec table."""
+    corners = "ci" if getattr(args, "corners", "all") == "ci" else None
+    checks = None
+    if args.view == "extracted":
+        from ..layout import lna_flow
+        checks = lna_flow.layout_extract(L.LnaDesign.load(), log=print)
+        if not checks["ok"]:
+            print(f"lna: layout sign-off FAILED: {checks['summary']}")
+            return 1
+    rep, results = signoff(args.view, spec_path=args.spec, corners=corners, layout_checks=checks,
+                           extracted=checks.get("netlist") if checks else None)
+    print(rep.table())
+    report_main(args.spec)
+    stab = stability(results)
+    return 0 if rep.ok and stab["ok"] else 1
+
+
+def cli_report(args) -> int:
+    print(f"wrote {report_main(args.spec)}")
+    return 0
+
+
+def report_main(spec_path=None, doc_path=None) -> Path:
+    """docs/lna.md from design.json and the sign-off records (schematic and, when present, extracted)."""
+    import json
+
+    design = L.LnaDesign.load()
+    recs = {}
+    for view in ("schematic", "extracted"):
+        p = L.BUILD / f"signoff_{view}.json"
+        if p.is_file():
+            recs[view] = json.loads(p.read_text())
+    doc = Path(doc_path) if doc_path else L.ROOT / "docs" / "lna.md"
+    from ..fileio import atomic_write_text
+    atomic_write_text(doc, render_report(design, recs))
     return doc
+
+
+def _fmt_row(row: dict, key: str = "worst") -> str:
+    v = row.get(key)
+    return "-" if v is None else f"{v:.3g}"
+
+
+def render_report(design: L.LnaDesign, recs: dict[str, dict]) -> str:
+    """The report text (numbers only from the design and the sign-off records)."""
+    k = design.knobs
+    um = lambda x: f"{x * 1e6:.3g}"
+    lines = ["# LNA: 3-stage inductorless differential shunt-feedback LNA (generated by `zest-sizer report lna`)",
+             "", "Do not edit: regenerate with `zest-sizer signoff lna` / `zest-sizer report lna`.", "",
+             f"Design: `build/lna/design.json`. {design.note}", "", "## Topology", ""]
+    doc = (L.__doc__ or "").split("-----------------------------------------------------------------------------")[-1]
+    lines += [doc.strip(), "", "The benches add (and only they): ideal supply, the 0.7 nH bond wire in the common VSS "
+              f"return, an ideal E/F balun, the 100 ohm source/port and the detector-input model ({C_LOAD * 1e15:g} fF "
+              "per output side to ground).", "", "## Sizes (per side)", "",
+              "| device | W (um) | L (um) | fingers | role |", "|---|---|---|---|---|"]
+    roles = ("input transconductor (match, noise)", "Cherry-Hooper transconductor", "transimpedance output stage")
+    cur = (k.i1, k.i2, k.i3)
+    for i in range(3):
+        lines.append(f"| mn{i + 1} | {um(design.mn[i].w)} | {um(design.mn[i].l)} | {design.mn[i].ng} | "
+                     f"stage {i + 1} NMOS, {roles[i]}; {cur[i] * 1e3:.2f} mA (typical design current) |")
+        lines.append(f"| mp{i + 1} | {um(design.mp[i].w)} | {um(design.mp[i].l)} | {design.mp[i].ng} | "
+                     f"stage {i + 1} current-reuse PMOS (current source from vbp{i + 1}) |")
+    lines.append(f"| msw2, msw3 | {um(design.msw.w)} | {um(design.msw.l)} | {design.msw.ng} | low-gain switches |")
+    lines += ["", "| resistor / capacitor | w (um) | l (um) | value (typical) |", "|---|---|---|---|"]
+    for i, r in enumerate(design.rf):
+        lines.append(f"| Rf{i + 1} | {um(r.w)} | {um(r.l)} ({r.segments} seg.) | {r.r:.0f} ohm |")
+    for i, r in enumerate(design.rl):
+        if r is not None:
+            lines.append(f"| RL{i + 2} (each half) | {um(r.w)} | {um(r.l)} ({r.segments} seg.) | {r.r:.0f} ohm |")
+    for name, caps in (("Ccp", design.ccp), ("Ccn", (None,) + tuple(design.ccn)), ("Cx", (None, *design.cx))):
+        for i, c in enumerate(caps):
+            if c is not None:
+                lines.append(f"| {name}{i + 1} (cmim) | {um(c.w)} | {um(c.l)} | {c.c * 1e15:.0f} fF |")
+    lines.append(f"| Rsw (each half) / Csw | {um(design.rsw.w)} / {um(design.csw.w)} | {um(design.rsw.l)} / "
+                 f"{um(design.csw.l)} | {design.rsw.r:.0f} ohm / {design.csw.c * 1e15:.0f} fF |")
+    lines.append(f"| bias reference into vbn0 | | | {design.bias_i0 * 1e6:.1f} uA (measured, typical) |")
+    for view, rec in recs.items():
+        lines += ["", f"## Spec table, {view} view ({rec['corners']} corners)", "",
+                  "| row | brief | reviewed limit | paper | typical | worst | worst corner | margin | verdict |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        typ = rec.get("typical", {})
+        for row in rec["rows"]:
+            t = typ.get(row["id"])
+            scale = 1e3 if row["unit"] == "mA" else 1.0
+            lines.append(f"| {row['id']} | {row['sense']} {row['brief']:g} | {row['sense']} {row['limit']:g} | "
+                         f"{row.get('paper') or '-'} | {'-' if t is None else f'{t * scale:.3g}'} | {_fmt_row(row)} "
+                         f"{row['unit']} | {row.get('worst_corner') or '-'} | {_fmt_row(row, 'margin')} | "
+                         f"{'PASS' if row['pass'] else 'FAIL'} |")
+        st = rec.get("stability", {})
+        if st:
+            lines += ["", f"Stability: gain peaking above the band <= {st['peaking_db_max']:.2f} dB (limit "
+                      f"{st['peaking_limit_db']:g} dB, both gain modes); step/kick ringing ratio <= "
+                      f"{st['settle_ratio_max']:.4f} (limit {st['settle_limit']:g}): "
+                      f"{'PASS' if st['ok'] else 'FAIL'}."]
+        if rec.get("info_corners"):
+            worst_gain = min(v["lna.gain"] for v in rec["info_corners"].values())
+            worst_nf = max(v["lna.nf"] for v in rec["info_corners"].values())
+            lines += ["", f"Information corners (mos_fs / mos_sf, not signed off): gain >= {worst_gain:.2f} dB, "
+                          f"NF <= {worst_nf:.2f} dB."]
+        if view == "extracted":
+            lines += ["", f"Layout: DRC {rec['drc'].get('violations')} violations ({rec['drc'].get('deck')}); "
+                          f"LVS {'match' if rec['lvs'].get('match') else 'MISMATCH'}; area {rec.get('area_mm2')} mm2."]
+        lines += ["", f"Plots: `build/lna/lna_gain_{view}.png`, `build/lna/lna_s11_{view}.png`, "
+                      f"`build/lna/lna_nf_{view}.png`."]
+    if len(recs) == 2:
+        lines += ["", "## Schematic versus extracted", "", "| row | schematic worst | extracted worst | change |",
+                  "|---|---|---|---|"]
+        ext = {r["id"]: r for r in recs["extracted"]["rows"]}
+        for row in recs["schematic"]["rows"]:
+            e = ext.get(row["id"])
+            if e and row["worst"] is not None and e["worst"] is not None:
+                lines.append(f"| {row['id']} | {row['worst']:.3g} {row['unit']} | {e['worst']:.3g} {row['unit']} | "
+                             f"{e['worst'] - row['worst']:+.3g} |")
+    lines += ["", "## Conventions", "",
+              "- Gain: 20 log10 |v(OUTP)-v(OUTN)| / |v(INP)-v(INN)| from the pins, minimum over 3.1-5.0 GHz (39 "
+              "points); ripple = max - min of the same curve.",
+              "- NF at 4 GHz: the 100 ohm bench source is noiseless and its noise at T0 = 290 K is added analytically, "
+              "F = 1 + S_in / (4 k T0 Rs), with S_in the circuit's input-referred noise at the corner temperature.",
+              "- S11: .sp with a 100 ohm port through an ideal E/F balun (ngspice needs a second, dummy port).",
+              "- Stability: gain peaking above the band (5-20 GHz) over the in-band maximum, in both gain modes; "
+              "a 1 mV differential step and a common-mode kick must not ring (late-window residual / peak).",
+              "", "## Design reasoning", "",
+              "- Current reuse in every stage: the PMOS current source is driven by the signal through a cmim, so it "
+              "adds its gm to the NMOS's for the same current (noise and gain per mA).",
+              "- DC: each NMOS self-biases through its own feedback resistor (gate = drain at DC), so every output "
+              "sits at one VGS whatever the supply; each PMOS is a 1/kb mirror of a diode fed from the bias. Stages "
+              "are coupled through cmim so no stage's DC depends on another's.",
+              "- Bandwidth without inductors: stage 3 is a transimpedance stage (low Rf3); its input impedance rises "
+              "with frequency as its loop gain falls, so stage 2's gain rises toward the band edge (Cherry-Hooper). "
+              "A small cross-coupled cmim around stage 3 (positive feedback at high frequency) adds a controlled "
+              "peak just above the band. Together they flatten the roll-off of stage 1 (its output pole sits near "
+              "the band edge) to the ripple row.",
+              "- Low gain: a cmim-coupled switch NMOS whose channel sits at VSS (VGS = VDD when on, at every corner) "
+              "puts a small resistor across the outputs of stages 2 and 3.",
+              "- Bias: PTAT (beta multiplier) plus CTAT (VGS/R) currents cancel in temperature and MOS corner; a small "
+              "VDD-proportional part is subtracted to cancel the stages' channel-length modulation. The remaining "
+              "spread (the rppd corner, +-10 %) moves gm the way the rppd loads move, so the gain holds.",
+              "- Sizing: gm/ID start point (zest_sizer/sizing/lna.py), then a pattern search with ngspice on the "
+              "worst-case margins of every row at the sizing corners, then the 81-corner grid.", ""]
+    return "\n".join(lines)

@@ -1,38 +1,41 @@
-"""Envelope detector for the UWB receiver (IHP SG13G2, 1.2 V): sizing and netlists.
+"""Envelope detector for the UWB receiver (IHP SG13G2, 1.2 V): topology, sizing and netlists.
 
 Topology (the paper's Fig. 5 idea, ported to 1.2 V and drawn for this tool)
 ---------------------------------------------------------------------------
-Pins, in order: ``INP INN OUTP OUTN VDD VSS``.  The output is **differential**: OUTP and OUTN
-are the two low-pass filtered outputs of the last gain stage.  OUTN is the end of the signal-branch
-path (squarer d1 -> o1p -> o2p) and *falls* with the envelope; OUTP is the end of the reference-branch
-path (replica d2 -> o1n -> o2n) and rises, so v(OUTP)-v(OUTN) is positive during a burst (two
-inverting gain stages after the squarer's falling d1).  With no signal v(OUTP)-v(OUTN) is the static
-offset (ideally 0).
+Pins, in order: ``INP INN OUTP OUTN VDD VSS``.  The output is **differential**: v(OUTP)-v(OUTN)
+rises with the envelope; with no signal it is the static offset (ideally 0).
 
-* **Squarer.**  INP and INN are AC-coupled (cmim ``cinp/cinn``) to the gates of the squaring pair
-  ``msq1/msq2`` (drains tied at node ``d1``, sources at VSS); the gates are biased through rppd
-  ``rgp/rgn`` from ``vg``.  For v = a sin(wt) on each gate (opposite phases) the common drain current
-  rises by I''a^2/2 (both devices): the envelope.  A replica pair ``msq3/msq4`` (gates at ``vg``, drains
-  at ``d2``) gives the reference.  ``vg`` is the gate of a diode ``mdq`` at the squarer's current
-  density, fed from the bias.
-* **Active load with parallel Rf.**  PMOS ``mpl1/mpl2`` load d1/d2; their gates sit at the middle
-  node ``ct`` of two rppd halves ``rf1/rf2`` between d1 and d2.  For the common mode the PMOS are
-  diodes (the drain DC is VDD - VSG, whatever the resistors), for the difference the load is rf||ro:
-  the load impedance is set independently of the output DC bias.
-* **n_stages (3) AC-coupled differential gain stages** (cmim ``cc1*/cc2*``, gate bias rppd ``rb1*/rb2*`` from
-  ``vc1/vc2``): NMOS pairs ``ma1*/ma2*`` with rppd loads ``rl1*/rl2*`` and NMOS tails ``mt1/mt2``.
-  AC coupling blocks the squarer's and stage 1's offsets; only stage 2's own offset reaches the
-  static output, so stage 2 has a large pair and a low gain.  ``vc1/vc2`` come from replica stacks
-  (a diode at the pair's density on a tail replica), so each pair sits at its designed VGS.
-* **Rout/Cout low-pass** (rppd ``rop/ron``, cmim ``cop/con`` to VSS) removes the 2fc ripple.
-* **Bias** from VDD: a beta multiplier (``mba`` diode, ``mbb`` K times wider with rppd ``rs``, PMOS
-  mirror ``mpa/mpb``) whose gm tracks 1/rs: the gain stages' gm*R (same rppd layer) then holds over
-  corners (constant-gm bias).  PMOS mirrors ``mpq/mpc1/mpc2`` feed the diode ``mdq`` and the two
-  replica stacks; NMOS tails mirror ``mba``.  Start-up: rppd ``rsu`` pulls ``nsu`` up, ``msu2`` then
-  pulls VBP down until ``msu1`` (gate on VBN) pulls ``nsu`` low again.
+* **Squarer (differential input).**  INP and INN are AC-coupled (cmim ``cinp/cinn``: top plate on the pin,
+  bottom plate with its larger substrate capacitance on the gate side) to the gates
+  ``gp/gn`` of the squaring pair ``msq1/msq2`` (drains tied at ``s1``).  For v = a sin(wt) on the two
+  gates in opposite phase the linear terms cancel and the common drain current rises by I''a^2/2: the
+  envelope.  A replica ``msq34`` of twice the squarer's width (gate on the quiet bias ``vg``, drain ``s2``;
+  drawn as two halves msq3/msq4 flanking the pair, common centroid) carries the same static current.
+  The gates are biased from ``vg`` through rppd resistors ``rgp/rgn`` (10 kohm: with the 0.2 pF coupling
+  cap a high-pass far below the carrier, and a rectified shift of the gate level decays within the burst
+  window).  The input cap and the squarer's width set the load on the LNA (C_IN_MAX).  ``vg`` is a diode ``mdq`` at the
+  squarer's current density, filtered by ``rvg/cvg``.  Cascodes ``mc1/mc2`` (gate ``vcas`` from the
+  diode ``mdk`` over ``rcs``) fix the squarers' VDS and isolate the detection nodes.
+* **Active load with parallel Rf.**  PMOS ``mpl1/mpl2`` load ``d1``/``d2``; their gates sit at the
+  middle node ``ct`` of two rppd ``rf1/rf2`` between d1 and d2.  For the common mode the PMOS are diodes
+  (the DC level is VDD - VSG whatever Rf is), for the difference ct is a virtual ground and the load is
+  Rf || ro: the detection gain is set by Rf independently of the DC bias.
+* **Gain after detection.**  ``n_gain`` identical AC-coupled NMOS differential stages (cmim ``cc*``,
+  gate bias rppd ``rb*`` from ``vc1``, pair ``ma*``, rppd loads ``rl*``, tail ``mt*``), then one
+  PMOS stage with a large pair (``mb*``, loads ``rlb*`` to VSS, tail ``mtb``, gate bias ``vc2``).
+  AC coupling blocks every offset before the last stage; only the last stage's own offset (a large,
+  well-matched PMOS pair at low gain) reaches the static output.  ``vc1``/``vc2`` come from replica
+  stacks (a diode at the pair's density over an rppd that sets the tail's VDS).
+* **Rout/Cout low-pass** (rppd ``rop/ron``, cmim ``cop/con`` to VSS) removes the carrier ripple.
+* **Bias.**  A weak-inversion beta multiplier (``mba`` diode, ``mbb`` K times wider with rppd ``rs``,
+  PMOS mirror ``mpa/mpb``): its gm = ln K / Rs tracks 1/R of the same rppd layer as every load, so each
+  stage's gm*R holds over corners (constant-gm bias).  Start-up: a long, weak PMOS ``msu3`` (gate on VSS)
+  pulls ``nsu`` up, ``msu2`` pulls ``vbp`` down until ``msu1`` (gate on ``vbn``) pulls ``nsu`` low again.
 
-No ideal element is in the block: every R is a kit rppd, every C a kit cmim, every transistor a kit lv MOS.
-NMOS bulks and rppd substrate pins are VSS, PMOS bulks VDD.
+No ideal element is in the block: every R is a kit rppd, every C a kit cmim, every transistor a kit lv MOS
+(sg13_lv_nmos / sg13_lv_pmos).  NMOS bulks and resistor substrate pins are VSS, PMOS bulks VDD.  Every
+resistor is drawn as an odd number of straight series pieces (b = 0) of at most 12 um, folded into a
+serpentine, so the value the model computes from (w, l) of each piece is the value the layout holds.
 """
 
 from __future__ import annotations
@@ -61,50 +64,64 @@ def snap(x: float) -> float:
     return round(round(x / pdk.GRID) * pdk.GRID, 12)
 
 
-# --------------------------------------------------------------------------- rppd calibration
+# --------------------------------------------------------------------------- resistor calibration
 
-# R(w, l) = RSQ * l / (w + DW) + REND / w.  DW is the kit model's width offset; RSQ and REND are
-# fitted to one ngspice run (res_typ, 27 C) by calibrate_rppd() and cached in build/envdet.
-RPPD_DW = 6e-9
+# R(w, l) = RSQ * l / (w + DW) + REND / w for a straight resistor (b = 0); DW is the kit model's width
+# offset.  RSQ and REND are fitted per resistor type to one ngspice op (res_typ, 27 C) by calibrate().
+RES_DW = 6e-9
+RES_TYPES = ("rppd",)
+RES_SEG_MAX = 12e-6      # longer resistors are drawn as an odd number of series segments of at most this length
 _CAL: dict | None = None
 
 
-def calibrate_rppd(build_dir: Path | None = None, force: bool = False) -> dict:
-    """Fit RSQ (ohm/sq) and REND (ohm*m) from one ngspice op of two rppd segments."""
+def calibrate(build_dir: Path | None = None, force: bool = False) -> dict:
+    """Fit RSQ (ohm/sq) and REND (ohm*m) of rppd from one ngspice op of two lengths."""
     global _CAL
-    path = BUILD / "rppd_cal.json"
+    path = BUILD / "res_cal.json"
     if _CAL is not None and not force:
         return _CAL
     if path.is_file() and not force:
-        _CAL = json.loads(path.read_text())
-        return _CAL
+        cal = json.loads(path.read_text())
+        if set(RES_TYPES) <= set(cal) and "rhigh" not in cal:
+            _CAL = cal
+            return _CAL
     from ..spice.runner import Deck, Runner
 
     w, l1, l2 = 1e-6, 2e-6, 20e-6
-    text = ("* rppd calibration (zest-sizer envdet)\n"
-            f"v1 a 0 1\nxr1 a 0 0 rppd w={w} l={l1} b=0 m=1\nxr2 a 0 0 rppd w={w} l={l2} b=0 m=1\n"
-            "v2 b 0 1\n.op\n.end\n")
-    # one current per resistor: separate sources
-    text = text.replace("xr2 a 0 0", "xr2 b 0 0")
-    res = Runner(build_dir or BUILD.parent).run(Deck("envdet_rppdcal", text))
-    r1 = 1.0 / abs(float(res.trace("i(v1)")[0]))
-    r2 = 1.0 / abs(float(res.trace("i(v2)")[0]))
-    rsq = (r2 - r1) / ((l2 - l1) / (w + RPPD_DW))
-    rend = (r1 - rsq * l1 / (w + RPPD_DW)) * w
-    _CAL = {"rsq": rsq, "rend": rend, "r_2u": r1, "r_20u": r2, "w": w}
+    lines = ["* resistor calibration (zest-sizer envdet)"]
+    for i, kind in enumerate(RES_TYPES):
+        lines += [f"v{kind}1 a{i} 0 1", f"x{kind}1 a{i} 0 0 {kind} w={w} l={l1} b=0 m=1",
+                  f"v{kind}2 b{i} 0 1", f"x{kind}2 b{i} 0 0 {kind} w={w} l={l2} b=0 m=1"]
+    lines += [".op", ".end", ""]
+    res = Runner(build_dir or BUILD.parent).run(Deck("envdet_rescal", "\n".join(lines)))
+    cal = {"w": w, "l1": l1, "l2": l2}
+    for kind in RES_TYPES:
+        r1 = 1.0 / abs(float(res.trace(f"i(v{kind}1)")[0]))
+        r2 = 1.0 / abs(float(res.trace(f"i(v{kind}2)")[0]))
+        rsq = (r2 - r1) / ((l2 - l1) / (w + RES_DW))
+        cal[kind] = {"rsq": rsq, "rend": (r1 - rsq * l1 / (w + RES_DW)) * w, "r1": r1, "r2": r2}
+    _CAL = cal
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(_CAL, indent=2))
-    return _CAL
+    path.write_text(json.dumps(cal, indent=2))
+    return cal
 
 
-def rppd_r(w: float, l: float) -> float:
-    cal = calibrate_rppd()
-    return cal["rsq"] * l / (w + RPPD_DW) + cal["rend"] / w
+def res_value(kind: str, w: float, l: float) -> float:
+    """Resistance of one straight rppd piece (typical, 27 C)."""
+    c = calibrate()[kind]
+    return c["rsq"] * l / (w + RES_DW) + c["rend"] / w
+
+
+def res_length(r: float, w: float) -> float:
+    """Length of one straight rppd piece of resistance r and width w."""
+    c = calibrate()["rppd"]
+    return (r - c["rend"] / w) * (w + RES_DW) / c["rsq"]
 
 
 # --------------------------------------------------------------------------- devices
 
-W_FINGER_MAX = 2.5e-6
+W_FINGER_MAX = 2.5e-6      # finger width of RF devices
+W_FINGER_BIG = 4e-6        # finger width of bias and tail devices
 
 
 @dataclass(frozen=True)
@@ -121,31 +138,59 @@ class Mos:
         return pdk.NMOS if self.kind == "nmos" else pdk.PMOS
 
     @classmethod
-    def of(cls, kind: str, w: float, l: float, wf_max: float = W_FINGER_MAX) -> "Mos":
+    def of(cls, kind: str, w: float, l: float, wf_max: float = W_FINGER_MAX, even: bool = True) -> "Mos":
         ng = max(1, math.ceil(w / wf_max - 1e-9))
+        if even and ng % 2:
+            ng += 1
         wf = max(snap(w / ng), pdk.W_FINGER_MIN)
         return cls(kind, round(wf * ng, 12), max(snap(l), pdk.L_MIN), ng)
+
+    def describe(self) -> str:
+        return f"{self.kind} W={self.w * 1e6:.3f}u L={self.l * 1e6:.3f}u ng={self.ng}"
+
+    def diffusion(self) -> dict[str, float]:
+        """Source/drain areas and perimeters (m2, m) of the kit PCell drawn with ng fingers (ng even, sources at
+        both ends): inner S/D stripes 0.38 um between gates, end stripes 0.34 um, as KLayout-PEX reads them
+        back.  The kit model defaults them to 0, which would drop every junction capacitance."""
+        wf, ng = self.w / self.ng, self.ng
+        inner, edge = 0.38e-6, 0.34e-6
+        ad = ng * 0.5 * inner * wf
+        pd = ng * (inner + wf)
+        as_ = (ng - 2) * 0.5 * inner * wf + 2 * edge * wf
+        ps = (ng - 2) * (inner + wf) + 2 * 2 * (edge + wf)
+        return {"as": as_, "ad": ad, "ps": ps, "pd": pd}
 
 
 @dataclass(frozen=True)
 class Res:
-    """A kit rppd resistor (b=0, one straight segment), value from the calibrated fit."""
+    """A kit rppd drawn as `segments` equal straight series pieces (b=0), each w x l_segment <= 12 um; the
+    layout folds them into a serpentine, the netlists name the pieces <name>_s1.. (nodes <name>_m1..)."""
 
     w: float = _f("width, m")
-    l: float = _f("length, m")
+    l_segment: float = _f("length of one piece, m")
+    segments: int = _f("series pieces (odd: the two ends sit at opposite ends of the serpentine)", default=1)
+    kind: str = _f("kit device (always 'rppd')", default="rppd")
+
+    @property
+    def l(self) -> float:
+        return self.l_segment * self.segments
 
     @property
     def r(self) -> float:
-        return rppd_r(self.w, self.l)
+        return self.segments * res_value(self.kind, self.w, self.l_segment)
 
     @classmethod
     def of(cls, r: float, w: float = 1e-6) -> "Res":
-        cal = calibrate_rppd()
         w = snap(w)
-        l = (r - cal["rend"] / w) * (w + RPPD_DW) / cal["rsq"]
-        return cls(w, max(snap(l), 0.5e-6))
+        n = max(1, math.ceil(res_length(r, w) / RES_SEG_MAX - 1e-9))
+        if n % 2 == 0:
+            n += 1
+        lseg = res_length(r / n, w)
+        return cls(w, max(snap(lseg), 0.5e-6), n)
 
-
+    def describe(self) -> str:
+        seg = f" = {self.segments} x {self.l_segment * 1e6:.2f}u" if self.segments > 1 else ""
+        return f"rppd w={self.w * 1e6:.2f}u l={self.l * 1e6:.2f}u{seg} ({self.r / 1e3:.2f} kohm)"
 
 
 @dataclass(frozen=True)
@@ -164,6 +209,9 @@ class Cap:
         side = max(snap(math.sqrt(c / pdk.cmim_density())), 5e-6)
         return cls(side, side)
 
+    def describe(self) -> str:
+        return f"cmim {self.w * 1e6:.2f}u x {self.l * 1e6:.2f}u ({self.c * 1e15:.0f} fF)"
+
 
 # --------------------------------------------------------------------------- spec
 
@@ -175,8 +223,8 @@ class EnvDetSpec:
     rise_max: float = _f("envdet.rise: maximum 10-90 % rise of the envelope, s")
     idd_max: float = _f("envdet.idd: maximum VDD current, A")
     offset_max: float = _f("envdet.offset_sigma: maximum MC sigma of the static differential output, V")
-    vin_pp: float = _f("differential input of the burst as the vout row states it ('N mVpp'), V")
-    a_side: float = _f("sine peak per input side used by the bench, V (the spec's definition: Vpp/4 per side)")
+    vin_pp: float = _f("differential peak-to-peak input of the burst as the vout row states it ('N mVpp'), V")
+    a_side: float = _f("sine peak per input side used by the bench, V: Vpp/4 (opposite phases)")
     f_carrier: float = _f("burst carrier, Hz", default=4e9)
     t_burst: float = _f("burst length, s", default=2e-9)
     source: str = _f("spec file the rows came from", default="")
@@ -205,111 +253,128 @@ class EnvDetSpec:
                    t_burst=float(tm.group(1)) * 1e-9 if tm else 2e-9, source=str(path))
 
 
-# --------------------------------------------------------------------------- knobs and design
+# --------------------------------------------------------------------------- knobs
 
 @dataclass(frozen=True)
 class Knobs:
-    """Design variables the sizer chooses (the rest follows from them and the gm/ID tables)."""
+    """Design variables the sizer chooses; device sizes follow from them and the gm/ID tables."""
 
-    i_sq: float = _f("current per squaring device (mirror target; the cascoded squarer runs about 20 % below), A", default=170e-6)
-    gmid_sq: float = _f("gm/ID of the squaring devices, 1/V", default=18.0)
+    # bias
+    i_ref: float = _f("beta-multiplier branch current at typical, A", default=10e-6)
+    k_bm: int = _f("beta-multiplier width ratio K", default=8)
+    gmid_bn: float = _f("beta-multiplier NMOS diode gm/ID (weak inversion), 1/V", default=18.0)
+    gmid_bp: float = _f("PMOS mirror gm/ID, 1/V", default=10.0)
+    l_bias: float = _f("length of every bias mirror and tail, m", default=1e-6)
+    v_t: float = _f("tail VDS set by the replica stacks, V", default=0.18)
+    # squarer
+    i_sq: float = _f("current per squaring device (and per replica device), A", default=100e-6)
+    gmid_sq: float = _f("squaring devices' gm/ID at typical, 1/V (its width is most of the load on the LNA)",
+                        default=14.0)
     l_sq: float = _f("squaring devices' length, m", default=0.2e-6)
-    r_f: float = _f("squarer load resistor per side (rf1, rf2), ohm", default=24e3)
-    l_pl: float = _f("PMOS load length, m", default=0.5e-6)
-    gmid_pl: float = _f("PMOS load gm/ID, 1/V", default=10.0)
-    n_stages: int = _f("gain stages after the squarer (front stages share one size, then the last stage)",
-                       default=3)
-    i_a1: float = _f("front-stage current per side, A", default=80e-6)
-    gmid_a1: float = _f("front-stage pair gm/ID, 1/V", default=18.0)
-    l_a1: float = _f("front-stage pair length, m", default=0.3e-6)
-    r_l1: float = _f("front-stage load resistor, ohm", default=6.5e3)
-    i_a2: float = _f("last-stage current per side, A", default=80e-6)
-    wl_a2: float = _f("last-stage pair gate area per device, m2 (sets the offset)", default=64e-12)
-    l_a2: float = _f("stage-2 pair length, m", default=0.5e-6)
-    r_l2: float = _f("last-stage load resistor, ohm", default=1.5e3)
-    w_rl2: float = _f("last-stage load rppd width, m (its mismatch adds to the offset)", default=5e-6)
-    l_tail: float = _f("tail / bias NMOS length, m", default=0.5e-6)
-    i_ref: float = _f("beta-multiplier branch current, A", default=25e-6)
-    gmid_ref: float = _f("beta-multiplier diode gm/ID, 1/V", default=15.0)
-    k_bm: int = _f("beta-multiplier width ratio K", default=4)
-    l_pb: float = _f("PMOS mirror length, m", default=0.5e-6)
-    gmid_pb: float = _f("PMOS mirror gm/ID, 1/V", default=10.0)
     n_q: int = _f("squarer-to-vg-diode ratio", default=10)
-    i_rep: float = _f("replica-stack current, A", default=10e-6)
-    c_in: float = _f("input coupling cap, F", default=1.2e-12)
-    r_gate: float = _f("squarer gate bias resistor, ohm", default=40e3)
-    c_cc1: float = _f("stage-1 coupling cap, F", default=0.8e-12)
-    c_cc2: float = _f("stage-2 coupling cap, F", default=1.5e-12)
-    r_b: float = _f("gain-stage gate bias resistor, ohm", default=60e3)
-    r_out: float = _f("output low-pass resistor, ohm", default=1e3)
-    c_out: float = _f("output low-pass cap, F", default=0.25e-12)
-    r_su: float = _f("start-up pull-up, ohm", default=150e3)
-    v_dsq: float = _f("squarer VDS set by the cascode bias, V", default=0.2)
+    gmid_c: float = _f("cascode gm/ID, 1/V", default=10.0)
     l_c: float = _f("cascode length, m", default=0.13e-6)
-    r_s: float | None = _f("beta-multiplier resistor, ohm (None: from gm/ID, then refined in ngspice)",
+    v_dsq: float = _f("squarer VDS set by the cascode bias, V", default=0.3)
+    gmid_pl: float = _f("PMOS load gm/ID, 1/V", default=8.0)
+    l_pl: float = _f("PMOS load length, m", default=0.5e-6)
+    r_f: float = _f("detection load Rf per side, ohm", default=20e3)
+    c_in: float = _f("input coupling cap, F (in series with the squarer's gate: sets the load on the LNA)",
+                     default=0.2e-12)
+    r_g: float = _f("squarer gate bias resistor (rppd), ohm: with c_in a high-pass far below the carrier; low, so a "
+                    "rectified shift of the gate level decays within the burst window", default=10e3)
+    r_vg: float = _f("vg filter resistor (rppd), ohm", default=25e3)
+    c_vg: float = _f("vg filter cap, F (its plate over the replica's gate area is an antenna ratio, <= 200)",
+                     default=1e-12)
+    # gain stages
+    n_gain: int = _f("identical NMOS gain stages before the last (PMOS) stage (the sizer adds stages)", default=5)
+    i_a: float = _f("NMOS stage current per side, A", default=35e-6)
+    gmid_a: float = _f("NMOS stage pair gm/ID, 1/V", default=15.0)
+    l_a: float = _f("NMOS stage pair length, m", default=0.3e-6)
+    r_la: float = _f("NMOS stage load (rppd), ohm: the sizer's gain knob", default=9e3)
+    i_b: float = _f("last (PMOS) stage current per side, A", default=45e-6)
+    wl_b: float = _f("last-stage PMOS pair gate area per device, m2 (sets the static offset)", default=16e-12)
+    l_b: float = _f("last-stage PMOS pair length, m", default=0.5e-6)
+    r_lb: float = _f("last-stage load (rppd to VSS), ohm", default=4.5e3)
+    c_c: float = _f("stage coupling cap, F (its plate area over the pair's gate area is an antenna ratio, <= 200)",
+                    default=0.6e-12)
+    r_b: float = _f("stage gate bias resistor (rppd), ohm", default=80e3)
+    r_out: float = _f("output low-pass resistor, ohm", default=1e3)
+    c_out: float = _f("output low-pass cap, F", default=0.1e-12)
+    r_s: float | None = _f("beta-multiplier resistor, ohm (None: weak-inversion estimate, then ngspice)",
                            default=None)
+
+
+# --------------------------------------------------------------------------- design
+
+# Roles of the devices (one size per role); the netlist instantiates them (see elements()).
+ROLES = {
+    "mpb": "PMOS mirror unit at i_ref (mpa, mpb, and scaled copies)",
+    "mba": "beta-multiplier diode (VBN); NMOS mirror unit at i_ref",
+    "mbb": "beta-multiplier K-times device",
+    "rs": "beta-multiplier resistor",
+    "msu3": "start-up pull-up (long PMOS, gate on VSS)",
+    "msu1": "start-up sense NMOS",
+    "msu2": "start-up kick NMOS",
+    "mpq": "PMOS mirror feeding the vg diode (i_sq/n_q)",
+    "mdq": "vg diode (squarer density)",
+    "rvg": "vg filter resistor",
+    "cvg": "vg filter cap",
+    "mpk": "PMOS mirror feeding the cascode-bias diode",
+    "mdk": "cascode-bias diode",
+    "rcs": "cascode-bias source resistor (sets the squarers' VDS)",
+    "cin": "input coupling caps cinp/cinn",
+    "rg": "squarer gate bias resistors rgp/rgn",
+    "msq": "squaring devices msq1/msq2",
+    "msq34": "replica (twice msq; drawn as two halves msq3/msq4 flanking the pair)",
+    "mc": "squarer cascodes mc1/mc2",
+    "mpl": "PMOS loads mpl1/mpl2",
+    "rf": "detection loads rf1/rf2 (d1/d2 to ct)",
+    "mpc": "PMOS mirror feeding the NMOS-stage replica stack (i_ref)",
+    "mrda": "NMOS-stage replica diode (pair density)",
+    "rrta": "NMOS-stage replica tail resistor (sets the tail VDS)",
+    "mncb": "NMOS mirror feeding the PMOS-stage replica stack (i_ref)",
+    "mrdb": "PMOS-stage replica diode (pair density)",
+    "rrtb": "PMOS-stage replica tail resistor",
+    "cc": "stage coupling caps",
+    "rb": "stage gate bias resistors",
+    "ma": "NMOS stage pair devices",
+    "rla": "NMOS stage loads",
+    "mta": "NMOS stage tails",
+    "mb": "last-stage PMOS pair devices (large: offset)",
+    "rlb": "last-stage loads (to VSS)",
+    "mtb": "last-stage PMOS tail",
+    "rout": "output low-pass resistors rop/ron",
+    "cout": "output low-pass caps cop/con",
+}
+
+
+def _dev_from(d: dict):
+    t = d.get("type")
+    body = {k: v for k, v in d.items() if k != "type"}
+    return {"mos": Mos, "res": Res, "cap": Cap}[t](**body)
+
+
+def _dev_to(v) -> dict:
+    t = "mos" if isinstance(v, Mos) else "res" if isinstance(v, Res) else "cap"
+    return {"type": t, **asdict(v)}
 
 
 @dataclass
 class EnvDetDesign:
-    """A sized envelope detector: every device of the netlist plus the knobs and figures that chose them."""
+    """A sized envelope detector: one size per device role, plus the knobs and the note of the sizer."""
 
     knobs: Knobs = _f("design variables")
-    msq: Mos = _f("squaring and replica devices msq1..msq4 (identical)")
-    mdq: Mos = _f("vg diode (squarer density, 1/n_q of the current)")
-    mc: Mos = _f("squarer cascodes mc1/mc2 (raise the detection node's resistance)")
-    mpl: Mos = _f("PMOS loads mpl1/mpl2")
-    ma1: Mos = _f("stage-1 pair devices")
-    mt1: Mos = _f("stage-1 tail")
-    ma2: Mos = _f("stage-2 pair devices (large: offset)")
-    mt2: Mos = _f("stage-2 tail")
-    mrep1: tuple = _f("stage-1 replica stack (pair diode, tail)")
-    mrep2: tuple = _f("stage-2 replica stack (pair diode, tail)")
-    mba: Mos = _f("beta-multiplier diode (VBN)")
-    mbb: Mos = _f("beta-multiplier K-times device")
-    mpb: Mos = _f("PMOS mirror unit at i_ref (mpa, mpb)")
-    mpq: Mos = _f("PMOS mirror to the vg diode")
-    mpc: Mos = _f("PMOS mirror to each replica stack")
-    msu1: Mos = _f("start-up sense NMOS")
-    msu2: Mos = _f("start-up kick NMOS")
-    rf: Res = _f("squarer load resistors rf1/rf2")
-    rg: Res = _f("squarer gate bias resistors")
-    rb: Res = _f("gain-stage gate bias resistors")
-    rl1: Res = _f("stage-1 loads")
-    rl2: Res = _f("stage-2 loads")
-    rout: Res = _f("output low-pass resistors")
-    rs: Res = _f("beta-multiplier resistor")
-    rcs: Res = _f("cascode bias: source resistor of the diode mdk (sets the squarers' VDS)")
-    rsu: Res = _f("start-up pull-up")
-    cin: Cap = _f("input coupling caps")
-    cc1: Cap = _f("stage-1 coupling caps")
-    cc2: Cap = _f("stage-2 coupling caps")
-    cout: Cap = _f("output low-pass caps")
+    dev: dict = _f("role -> Mos/Res/Cap (see ROLES)")
     note: str = _f("how it was sized", default="")
 
     # ---- persistence
     def to_dict(self) -> dict:
-        d = asdict(self)
-        d["descriptions"] = {f.name: f.metadata.get("desc", "") for f in fields(self)}
-        return d
+        return {"knobs": asdict(self.knobs), "dev": {k: _dev_to(v) for k, v in self.dev.items()},
+                "note": self.note, "roles": ROLES}
 
     @classmethod
     def from_dict(cls, d: dict) -> "EnvDetDesign":
-        kw = {}
-        for f in fields(cls):
-            v = d[f.name]
-            if f.name == "knobs":
-                v = Knobs(**v)
-            elif f.name.startswith(("mrep",)):
-                v = tuple(Mos(**x) for x in v)
-            elif f.name.startswith("m"):
-                v = Mos(**v)
-            elif f.name.startswith("r"):
-                v = Res(**v)
-            elif f.name.startswith("c"):
-                v = Cap(**v)
-            kw[f.name] = v
-        return cls(**kw)
+        return cls(Knobs(**d["knobs"]), {k: _dev_from(v) for k, v in d["dev"].items()}, d.get("note", ""))
 
     def save(self, path: Path) -> Path:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -318,11 +383,23 @@ class EnvDetDesign:
 
     @classmethod
     def load(cls, path: Path | str = BUILD / "design.json") -> "EnvDetDesign":
-        return cls.from_dict(json.loads(Path(path).read_text()))
+        p = Path(path)
+        if not p.is_file():
+            raise ZestError(f"no sized design at {p}", fix="run `zest-sizer size envdet` first")
+        return cls.from_dict(json.loads(p.read_text()))
+
+    def __eq__(self, other) -> bool:
+        return isinstance(other, EnvDetDesign) and self.to_dict() == other.to_dict()
 
     # ---- netlist
+    @property
+    def n_stages(self) -> int:
+        return self.knobs.n_gain + 1
+
     def elements(self) -> list[tuple[str, str, list[str], object]]:
-        """(name, kind 'mos'|'res'|'cap', nodes, device) of the whole block."""
+        """(instance, kind 'mos'|'res'|'cap', nodes, device) of the whole block, in netlist order."""
+        D = self.dev
+        k = self.knobs
         e: list = []
 
         def mos(name, d, g, s, dev):
@@ -335,106 +412,124 @@ class EnvDetDesign:
             e.append((name, "cap", [a, b], dev))
 
         # bias: beta multiplier + start-up
-        mos("mpa", "vbn", "vbp", "VDD", self.mpb)
-        mos("mpb", "vbp", "vbp", "VDD", self.mpb)
-        mos("mba", "vbn", "vbn", "VSS", self.mba)
-        mos("mbb", "vbp", "vbn", "nrs", self.mbb)
-        res("rs", "nrs", "VSS", self.rs)
-        res("rsu", "VDD", "nsu", self.rsu)
-        mos("msu1", "nsu", "vbn", "VSS", self.msu1)
-        mos("msu2", "vbp", "nsu", "VSS", self.msu2)
-        # squarer gate bias and replica stacks
-        mos("mpq", "vg", "vbp", "VDD", self.mpq)
-        mos("mdq", "vg", "vg", "VSS", self.mdq)
-        mos("mpk", "vcas", "vbp", "VDD", self.mpq)
-        mos("mdk", "vcas", "vcas", "ncs", self.mdq)
-        res("rcs", "ncs", "VSS", self.rcs)
-        for k, rep in ((1, self.mrep1), (2, self.mrep2)):
-            mos(f"mpc{k}", f"vc{k}", "vbp", "VDD", self.mpc)
-            mos(f"mrd{k}", f"vc{k}", f"vc{k}", f"nr{k}", rep[0])
-            mos(f"mrt{k}", f"nr{k}", "vbn", "VSS", rep[1])
-        # squarer, replica, active load with parallel Rf
-        cap("cinp", "INP", "gp", self.cin)
-        cap("cinn", "INN", "gn", self.cin)
-        res("rgp", "gp", "vg", self.rg)
-        res("rgn", "gn", "vg", self.rg)
-        mos("msq1", "s1", "gp", "VSS", self.msq)
-        mos("msq2", "s1", "gn", "VSS", self.msq)
-        mos("msq3", "s2", "vg", "VSS", self.msq)
-        mos("msq4", "s2", "vg", "VSS", self.msq)
-        mos("mc1", "d1", "vcas", "s1", self.mc)
-        mos("mc2", "d2", "vcas", "s2", self.mc)
-        mos("mpl1", "d1", "ct", "VDD", self.mpl)
-        mos("mpl2", "d2", "ct", "VDD", self.mpl)
-        res("rf1", "d1", "ct", self.rf)
-        res("rf2", "d2", "ct", self.rf)
-        # gain stages k = 1..n ('p' = signal side, from d1; 'n' = reference side, from d2).  The front
-        # stages (k < n) share one size and the gate bias vc1, the last stage is the large, low-gain pair.
-        n = self.knobs.n_stages
+        mos("mpa", "vbn", "vbp", "VDD", D["mpb"])
+        mos("mpb", "vbp", "vbp", "VDD", D["mpb"])
+        mos("mba", "vbn", "vbn", "VSS", D["mba"])
+        mos("mbb", "vbp", "vbn", "nrs", D["mbb"])
+        res("rs", "nrs", "VSS", D["rs"])
+        mos("msu3", "nsu", "VSS", "VDD", D["msu3"])
+        mos("msu1", "nsu", "vbn", "VSS", D["msu1"])
+        mos("msu2", "vbp", "nsu", "VSS", D["msu2"])
+        # squarer gate bias (filtered) and cascode bias
+        mos("mpq", "vg0", "vbp", "VDD", D["mpq"])
+        mos("mdq", "vg0", "vg0", "VSS", D["mdq"])
+        res("rvg", "vg0", "vg", D["rvg"])
+        cap("cvg", "vg", "VSS", D["cvg"])
+        mos("mpk", "vcas", "vbp", "VDD", D["mpk"])
+        mos("mdk", "vcas", "vcas", "ncs", D["mdk"])
+        res("rcs", "ncs", "VSS", D["rcs"])
+        # squarer + replica, cascodes, active load with parallel Rf
+        # top plate on the pin (the LNA output), bottom plate (Metal5, the larger substrate capacitance) on the gate
+        cap("cinp", "INP", "gp", D["cin"])
+        cap("cinn", "INN", "gn", D["cin"])
+        res("rgp", "gp", "vg", D["rg"])
+        res("rgn", "gn", "vg", D["rg"])
+        mos("msq1", "s1", "gp", "VSS", D["msq"])
+        mos("msq2", "s1", "gn", "VSS", D["msq"])
+        # the replica is one device of twice the size; the layout draws it as two halves flanking the pair
+        mos("msq34", "s2", "vg", "VSS", D["msq34"])
+        mos("mc1", "d1", "vcas", "s1", D["mc"])
+        mos("mc2", "d2", "vcas", "s2", D["mc"])
+        mos("mpl1", "d1", "ct", "VDD", D["mpl"])
+        mos("mpl2", "d2", "ct", "VDD", D["mpl"])
+        res("rf1", "d1", "ct", D["rf"])
+        res("rf2", "d2", "ct", D["rf"])
+        # replica stacks for the stage gate biases
+        mos("mpc", "vc1", "vbp", "VDD", D["mpc"])
+        mos("mrda", "vc1", "vc1", "nra", D["mrda"])
+        res("rrta", "nra", "VSS", D["rrta"])
+        mos("mncb", "vc2", "vbn", "VSS", D["mncb"])
+        mos("mrdb", "vc2", "vc2", "nrb", D["mrdb"])
+        res("rrtb", "VDD", "nrb", D["rrtb"])
+        # gain stages: 'p' side from d1 (falls with the envelope), 'n' side from d2
         prev = ("d1", "d2")
-        for k in range(1, n + 1):
-            last = k == n
-            cc, ma, mt, rl, vc = ((self.cc2, self.ma2, self.mt2, self.rl2, "vc2") if last else
-                                  (self.cc1, self.ma1, self.mt1, self.rl1, "vc1"))
+        for i in range(1, self.n_stages + 1):
+            last = i == self.n_stages
             for s, src in zip("pn", prev):
-                cap(f"cc{k}{s}", src, f"a{k}{s}", cc)
-                res(f"rb{k}{s}", f"a{k}{s}", vc, self.rb)
-                mos(f"ma{k}{s}", f"o{k}{s}", f"a{k}{s}", f"t{k}", ma)
-                res(f"rl{k}{s}", "VDD", f"o{k}{s}", rl)
-            mos(f"mt{k}", f"t{k}", "vbn", "VSS", mt)
-            prev = (f"o{k}p", f"o{k}n")
-        # Rout/Cout.  The envelope pulls d1 down; each stage inverts.  With an odd number of stages the
-        # signal side o{n}p rises: OUTP = signal branch after gain.  (Even n: OUTP from o{n}n.)
-        sig, ref = prev if n % 2 == 1 else prev[::-1]
-        res("rop", sig, "OUTP", self.rout)
-        res("ron", ref, "OUTN", self.rout)
-        cap("cop", "OUTP", "VSS", self.cout)
-        cap("con", "OUTN", "VSS", self.cout)
+                cap(f"cc{i}{s}", f"a{i}{s}", src, D["cc"])   # gate side on the top plate
+                res(f"rb{i}{s}", f"a{i}{s}", "vc2" if last else "vc1", D["rb"])
+                if last:
+                    mos(f"mb{s}", f"o{i}{s}", f"a{i}{s}", f"t{i}", D["mb"])
+                    res(f"rl{i}{s}", f"o{i}{s}", "VSS", D["rlb"])
+                else:
+                    mos(f"ma{i}{s}", f"o{i}{s}", f"a{i}{s}", f"t{i}", D["ma"])
+                    res(f"rl{i}{s}", "VDD", f"o{i}{s}", D["rla"])
+            if last:
+                mos(f"mt{i}", f"t{i}", "vbp", "VDD", D["mtb"])
+            else:
+                mos(f"mt{i}", f"t{i}", "vbn", "VSS", D["mta"])
+            prev = (f"o{i}p", f"o{i}n")
+        # every stage inverts: after an odd count the 'p' side rises with the envelope
+        sig, ref = prev if self.n_stages % 2 == 1 else prev[::-1]
+        res("rop", sig, "OUTP", D["rout"])
+        res("ron", ref, "OUTN", D["rout"])
+        cap("cop", "OUTP", "VSS", D["cout"])
+        cap("con", "OUTN", "VSS", D["cout"])
         return e
 
-    def spice_lines(self, cdl: bool = False) -> list[str]:
+    def drawn_elements(self) -> list[tuple[str, str, list[str], object]]:
+        """elements() with every segmented rppd as its series pieces <name>_s1.. (nodes <name>_m1..), as drawn."""
         out = []
         for name, kind, nodes, dev in self.elements():
+            if kind == "res" and dev.segments > 1:
+                chain = [nodes[0]] + [f"{name}_m{i}" for i in range(1, dev.segments)] + [nodes[1]]
+                out += [(f"{name}_s{i + 1}", "res", [chain[i], chain[i + 1]], dev) for i in range(dev.segments)]
+            else:
+                out.append((name, kind, nodes, dev))
+        return out
+
+    def spice_lines(self, cdl: bool = False) -> list[str]:
+        """Instance lines: simulation view (x-instances of the kit subckts) or CDL (LVS).  The layout ties
+        the substrate to VSS with plain taps, so NMOS bulks and resistor substrate pins are VSS in both."""
+        out = []
+        for name, kind, nodes, dev in self.drawn_elements():
             if kind == "mos":
                 p = f"{dev.model} w={_u(dev.w)} l={_u(dev.l)} ng={dev.ng} m=1"
+                if not cdl:
+                    j = dev.diffusion()
+                    p += (f" as={j['as'] * 1e12:.5g}p ad={j['ad'] * 1e12:.5g}p ps={j['ps'] * 1e6:.5g}u"
+                          f" pd={j['pd'] * 1e6:.5g}u")
                 out.append(f"{'M' if cdl else 'x'}{name} {' '.join(nodes)} {p}")
             elif kind == "res":
-                out.append(f"{'R' if cdl else 'x'}{name} {' '.join(nodes)} VSS rppd w={_u(dev.w)} l={_u(dev.l)}"
-                           f"{'' if cdl else ' b=0'} m=1")
+                sub = "VSS"
+                out.append(f"{'R' if cdl else 'x'}{name} {' '.join(nodes)} {sub} {dev.kind} w={_u(dev.w)} "
+                           f"l={_u(dev.l_segment)}{'' if cdl else ' b=0'} m=1")
             else:
                 out.append(f"{'C' if cdl else 'x'}{name} {' '.join(nodes)} cap_cmim w={_u(dev.w)} l={_u(dev.l)} m=1")
         return out
 
-    def subckt(self, name: str = "envdet", cdl: bool = False) -> str:
+    def subckt(self, name: str = "envdet", cdl: bool = False, taps: tuple[int, int] = (1, 1)) -> str:
+        """The block as a subckt. `taps` = (ptap1 count, ntap1 count) of the layout (CDL view only)."""
         from ..spice.runner import Deck
 
         deck = Deck.from_template("envdet_subckt.j2", name="envdet_subckt", subname=name, pins=" ".join(PINS),
-                                  lines=self.spice_lines(cdl), cdl=cdl, note=self.note)
+                                  lines=self.spice_lines(cdl), cdl=cdl, note=self.note, taps=taps)
         return deck.text
 
     def devices_table(self) -> list[tuple[str, str, str]]:
-        rows = []
-        for f in fields(self):
-            v = getattr(self, f.name)
-            if isinstance(v, Mos):
-                rows.append((f.name, f"{v.kind} W={v.w * 1e6:.3f}u L={v.l * 1e6:.3f}u ng={v.ng}", f.metadata["desc"]))
-            elif isinstance(v, tuple):
-                rows.append((f.name, "; ".join(f"{x.kind} W={x.w * 1e6:.3f}u L={x.l * 1e6:.3f}u ng={x.ng}" for x in v),
-                             f.metadata["desc"]))
-            elif isinstance(v, Res):
-                rows.append((f.name, f"rppd w={v.w * 1e6:.2f}u l={v.l * 1e6:.2f}u ({v.r / 1e3:.2f} kohm)",
-                             f.metadata["desc"]))
-            elif isinstance(v, Cap):
-                rows.append((f.name, f"cmim {v.w * 1e6:.2f}u x {v.l * 1e6:.2f}u ({v.c * 1e15:.0f} fF)",
-                             f.metadata["desc"]))
-        return rows
+        return [(role, self.dev[role].describe(), ROLES[role]) for role in ROLES if role in self.dev]
+
+    def instances(self) -> dict[str, tuple[str, list[str], object]]:
+        return {n: (k, nodes, d) for n, k, nodes, d in self.elements()}
 
 
 def _u(x: float) -> str:
-    return f"{x * 1e6:.4g}u"
+    """Micrometres, exact to the nanometre (the layout draws and LVS reads these values)."""
+    return f"{round(x * 1e9) / 1000:.7g}u"
 
 
-def write_netlists(d: EnvDetDesign, out_dir: Path | str | None = None) -> tuple[Path, Path, Path]:
+def write_netlists(d: EnvDetDesign, out_dir: Path | str | None = None, taps: tuple[int, int] = (1, 1)
+                   ) -> tuple[Path, Path, Path]:
     """Write design.json, envdet.spice (simulation, x-instances) and envdet.cdl (LVS, with taps)."""
     out = Path(out_dir or BUILD)
     out.mkdir(parents=True, exist_ok=True)
@@ -442,7 +537,7 @@ def write_netlists(d: EnvDetDesign, out_dir: Path | str | None = None) -> tuple[
     sp = out / "envdet.spice"
     sp.write_text(d.subckt(cdl=False))
     cdl = out / "envdet.cdl"
-    cdl.write_text(d.subckt(cdl=True))
+    cdl.write_text(d.subckt(cdl=True, taps=taps))
     return js, sp, cdl
 
 
@@ -455,125 +550,181 @@ def _tables():
 
 
 def from_knobs(k: Knobs, table=None) -> EnvDetDesign:
-    """Device sizes from the knobs at typical (gm/ID tables, VDS = 0.5 V for NMOS, 0.4 V for PMOS)."""
+    """Device sizes from the knobs at typical (gm/ID tables; NMOS at VDS 0.4 V, PMOS at 0.4 V)."""
     t = table or _tables()
-    vds = 0.5
+    vds = 0.4
+    bn = t.lookup("nmos", k.l_bias, k.gmid_bn, vds)
+    bp = t.lookup("pmos", k.l_bias, k.gmid_bp, vds)
+    w_ba = bn.width_for(k.i_ref)                 # NMOS mirror unit (i_ref)
+    w_pb = bp.width_for(k.i_ref)                 # PMOS mirror unit (i_ref)
     sq = t.lookup("nmos", k.l_sq, k.gmid_sq, vds)
     w_sq = sq.width_for(k.i_sq)
-    pl = t.lookup("pmos", k.l_pl, k.gmid_pl, 0.4)
-    w_pl = pl.width_for(2 * k.i_sq)
-    a1 = t.lookup("nmos", k.l_a1, k.gmid_a1, vds)
-    w_a1 = a1.width_for(k.i_a1)
-    w_a2 = k.wl_a2 / k.l_a2
-    ref = t.lookup("nmos", k.l_tail, k.gmid_ref, vds)
-    w_ba = ref.width_for(k.i_ref)
-    pb = t.lookup("pmos", k.l_pb, k.gmid_pb, 0.4)
-    w_pb = pb.width_for(k.i_ref)
-    # mirrors: widths scale with the current (same L, same density)
-    w_t1 = w_ba * 2 * k.i_a1 / k.i_ref
-    w_t2 = w_ba * 2 * k.i_a2 / k.i_ref
+    c = t.lookup("nmos", k.l_c, k.gmid_c, vds)
+    pl = t.lookup("pmos", k.l_pl, k.gmid_pl, vds)
+    a = t.lookup("nmos", k.l_a, k.gmid_a, vds)
+    w_a = a.width_for(k.i_a)
+    w_b = k.wl_b / k.l_b
     i_q = k.i_sq / k.n_q
-    mrep1 = (Mos.of("nmos", w_a1 * k.i_rep / k.i_a1, k.l_a1), Mos.of("nmos", w_t1 * k.i_rep / (2 * k.i_a1), k.l_tail))
-    mrep2 = (Mos.of("nmos", w_a2 * k.i_rep / k.i_a2, k.l_a2), Mos.of("nmos", w_t2 * k.i_rep / (2 * k.i_a2), k.l_tail))
-    # beta multiplier resistor (strong-inversion estimate, refined in ngspice): gm_a = 2 (1 - 1/sqrt K) / Rs
-    r_s = k.r_s if k.r_s is not None else 2 * (1 - 1 / math.sqrt(k.k_bm)) / (ref.gm_id * k.i_ref)
-    return EnvDetDesign(
-        knobs=replace(k, r_s=r_s),
-        msq=Mos.of("nmos", w_sq, k.l_sq), mdq=Mos.of("nmos", w_sq / k.n_q, k.l_sq),
-        mpl=Mos.of("pmos", w_pl, k.l_pl), mc=Mos.of("nmos", 2 * w_sq * k.l_c / k.l_sq, k.l_c),
-        rcs=Res.of(k.v_dsq / i_q, 0.5e-6),
-        ma1=Mos.of("nmos", w_a1, k.l_a1), mt1=Mos.of("nmos", w_t1, k.l_tail),
-        ma2=Mos.of("nmos", w_a2, k.l_a2), mt2=Mos.of("nmos", w_t2, k.l_tail),
-        mrep1=mrep1, mrep2=mrep2,
-        mba=Mos.of("nmos", w_ba, k.l_tail), mbb=Mos.of("nmos", w_ba * k.k_bm, k.l_tail),
-        mpb=Mos.of("pmos", w_pb, k.l_pb), mpq=Mos.of("pmos", w_pb * i_q / k.i_ref, k.l_pb),
-        mpc=Mos.of("pmos", w_pb * k.i_rep / k.i_ref, k.l_pb),
-        msu1=Mos.of("nmos", 6e-6, 0.3e-6), msu2=Mos.of("nmos", 1e-6, 0.13e-6),
-        rf=Res.of(k.r_f, 1e-6), rg=Res.of(k.r_gate, 0.5e-6), rb=Res.of(k.r_b, 0.5e-6),
-        rl1=Res.of(k.r_l1, 1e-6), rl2=Res.of(k.r_l2, k.w_rl2), rout=Res.of(k.r_out, 1e-6),
-        rs=Res.of(r_s, 1e-6), rsu=Res.of(k.r_su, 0.5e-6),
-        cin=Cap.of(k.c_in), cc1=Cap.of(k.c_cc1), cc2=Cap.of(k.c_cc2), cout=Cap.of(k.c_out),
-    )
+    # beta multiplier resistor (weak inversion): I = n Vt ln K / Rs  ->  Rs = ln K / gm (gm of the diode)
+    r_s = k.r_s if k.r_s is not None else math.log(k.k_bm) / (bn.gm_id * k.i_ref)
+    calibrate()
+    dev = {
+        "mpb": Mos.of("pmos", w_pb, k.l_bias),
+        "mba": Mos.of("nmos", w_ba, k.l_bias),
+        "mbb": Mos.of("nmos", w_ba * k.k_bm, k.l_bias, W_FINGER_BIG),
+        "rs": Res.of(r_s, 1e-6),
+        "msu3": Mos.of("pmos", 1e-6, 4e-6),
+        "msu1": Mos.of("nmos", 12e-6, 0.5e-6),
+        "msu2": Mos.of("nmos", 1e-6, 0.5e-6),
+        "mpq": Mos.of("pmos", w_pb * i_q / k.i_ref, k.l_bias),
+        "mdq": Mos.of("nmos", w_sq / k.n_q, k.l_sq),
+        "rvg": Res.of(k.r_vg, 0.5e-6),
+        "cvg": Cap.of(k.c_vg),
+        "mpk": Mos.of("pmos", w_pb * i_q / k.i_ref, k.l_bias),
+        "mdk": Mos.of("nmos", c.width_for(2 * k.i_sq) / k.n_q, k.l_c),
+        "rcs": Res.of(k.v_dsq / i_q, 0.5e-6),
+        "cin": Cap.of(k.c_in),
+        "rg": Res.of(k.r_g, 0.5e-6),
+        "msq": Mos.of("nmos", w_sq, k.l_sq, even=True),
+        "msq34": Mos.of("nmos", 2 * w_sq, k.l_sq, even=True),
+        "mc": Mos.of("nmos", c.width_for(2 * k.i_sq), k.l_c),
+        "mpl": Mos.of("pmos", pl.width_for(2 * k.i_sq), k.l_pl, W_FINGER_BIG),
+        "rf": Res.of(k.r_f, 0.5e-6),
+        "mpc": Mos.of("pmos", w_pb, k.l_bias),
+        "mrda": Mos.of("nmos", w_a * k.i_ref / k.i_a, k.l_a),
+        "rrta": Res.of(k.v_t / k.i_ref, 0.5e-6),
+        "mncb": Mos.of("nmos", w_ba, k.l_bias),
+        "mrdb": Mos.of("pmos", w_b * k.i_ref / k.i_b, k.l_b),
+        "rrtb": Res.of(k.v_t / k.i_ref, 0.5e-6),
+        "cc": Cap.of(k.c_c),
+        "rb": Res.of(k.r_b, 0.5e-6),
+        "ma": Mos.of("nmos", w_a, k.l_a, even=True),
+        "rla": Res.of(k.r_la, 1e-6),
+        "mta": Mos.of("nmos", w_ba * 2 * k.i_a / k.i_ref, k.l_bias, W_FINGER_BIG),
+        "mb": Mos.of("pmos", w_b, k.l_b, even=True),
+        "rlb": Res.of(k.r_lb, 2e-6),
+        "mtb": Mos.of("pmos", w_pb * 2 * k.i_b / k.i_ref, k.l_bias, W_FINGER_BIG),
+        "rout": Res.of(k.r_out, 1e-6),
+        "cout": Cap.of(k.c_out),
+    }
+    return EnvDetDesign(knobs=replace(k, r_s=r_s), dev=dev)
 
 
-def offset_estimate(k: Knobs, gain2: float) -> float:
-    """Hand estimate of the static output offset sigma: stage-2 pair Pelgrom offset times its gain."""
-    mm = pdk.mos_mismatch(pdk.NMOS)
-    wl = k.wl_a2
-    sig_vos = math.sqrt(2) * math.hypot(mm["avt"] / math.sqrt(wl), mm["abeta"] / math.sqrt(wl) / 18.0)
-    return gain2 * sig_vos
+def offset_estimate(d: EnvDetDesign) -> float:
+    """Hand estimate of the static output offset sigma: last-stage PMOS pair Pelgrom offset times its gain."""
+    k = d.knobs
+    mm = pdk.mos_mismatch(pdk.PMOS)
+    mb = d.dev["mb"]
+    wl = mb.w * mb.l
+    t = _tables()
+    op = t.at_density("pmos", mb.l, k.i_b / mb.w, 0.4)
+    sig_vos = math.sqrt(2) * math.hypot(mm["avt"] / math.sqrt(wl), mm["abeta"] / math.sqrt(wl) / op.gm_id)
+    gain = op.gm_w * mb.w * d.dev["rlb"].r
+    return gain * sig_vos
+
+
+def sizing_corners() -> list[pdk.Corner]:
+    """Corners the sizer holds the envelope at: typical, the CI extremes and the grid's weakest point
+    (slow, low-R, hot, low supply: PTAT bias at its highest drop, squarer at its lowest fT)."""
+    return [pdk.TYPICAL, pdk.SLOW_HOT, pdk.FAST_COLD, pdk.Corner("mos_ss", "res_bcs", 1.08, 85.0)]
+
+
+C_IN_MAX = 35.7e-15      # F: most shunt capacitance per input pin the LNA may see at the carrier (the load it
+                         # was designed into); input_admittance() in the benches measures it
+HEADROOM_LOAD = 0.36     # V: most the NMOS-stage load may drop at typical; the PTAT bias raises it to about
+                         # 0.52 V at the hot, low-R corner, where the pairs must stay saturated at 1.08 V
+MAX_GAIN_STAGES = 7
+WL_B_MAX = 40e-12        # m2: largest last-stage pair (its gate capacitance loads the stage before)
+VOUT_MARGIN = 3.5        # sized envelope / limit at the weakest sizing corner: the extracted view of this
+                         # layout style measured about 0.45 x the schematic envelope (per-finger overlap
+                         # capacitance, wiring capacitance on the 20 k / 9 k nodes, supply drop)
 
 
 def size(spec: EnvDetSpec | None = None, out_dir: Path | str | None = None, build_dir: Path | None = None,
          log=print, start: Knobs | None = None, write: bool = True) -> EnvDetDesign:
     """Spec -> sized design: gm/ID start, then ngspice refinement.
 
-    1. Rs of the beta multiplier is bisected in ngspice until i_ref flows at typical.
-    2. The stage-2 pair area is set from the offset target (stage-2 gain from gm/ID, 70 % of the limit).
-    3. The burst bench runs at typical, slow-hot and fast-cold; the stage-1 load (gain) is raised until
-       the worst envelope has a 10 % margin, while idd and rise stay inside; then the three corners are
-       checked once more.  If the largest stage-1 gain the topology allows (load tau vs the burst) does not
-       reach the envelope, InfeasibleSpec names the row.
+    1. Rs of the beta multiplier is set in ngspice until i_ref flows at typical.
+    2. The last-stage PMOS pair area is raised until the Pelgrom estimate of the output offset (which
+       overstates the gain of the loaded stage) is 80 % of the limit, up to WL_B_MAX; the MC verifies it.
+    3. The burst bench runs at the sizing corners; the NMOS-stage load (the gain knob) grows until the
+       weakest envelope is VOUT_MARGIN x the limit, bounded by the load headroom; at the bound a gain
+       stage is added (up to MAX_GAIN_STAGES).  idd (81-corner op) and rise are checked each time.
+       If the envelope cannot be reached, InfeasibleSpec names the row; nothing is written.
     """
     from ..benches import envdet as B
 
     spec = spec or EnvDetSpec.from_file()
     k = start or Knobs()
     table = _tables()
-    calibrate_rppd(build_dir)
-    # offset: stage-2 gain ~ gm*R; pick the pair area for 50 % of the limit (the loads, tail and mirrors add to it)
-    a2 = table.lookup("nmos", k.l_a2, 18.0, 0.5)
-    g2 = a2.gm_id * k.i_a2 * k.r_l2
-    mm = pdk.mos_mismatch(pdk.NMOS)
-    sig_allow = 0.5 * spec.offset_max / g2
-    wl_need = 2 * (mm["avt"] ** 2 + (mm["abeta"] / a2.gm_id) ** 2) / sig_allow ** 2
-    k = replace(k, wl_a2=max(k.wl_a2, wl_need))
-    log(f"envdet: stage-2 gain ~{g2:.2f}, pair area {k.wl_a2 * 1e12:.1f} um2 per device for the offset")
+    calibrate(build_dir)
     d = from_knobs(replace(k, r_s=None), table)
-    # 1. beta-multiplier resistor in ngspice
+    for _ in range(6):
+        est = offset_estimate(d)
+        if est <= 0.8 * spec.offset_max or d.knobs.wl_b >= WL_B_MAX:
+            break
+        k = replace(d.knobs, wl_b=min(WL_B_MAX, d.knobs.wl_b * (est / (0.8 * spec.offset_max)) ** 2), r_s=None)
+        d = from_knobs(k, table)
+    log(f"envdet: last-stage pair {d.dev['mb'].describe()}, offset estimate {offset_estimate(d) * 1e3:.2f} mV")
     d = B.refine_rs(d, build_dir=build_dir, log=log)
-    # 3. gain for the envelope
-    corners = B.ci_corners()
-    margin = 1.10
-    r_max = 0.53 / k.i_a1      # front-stage load drop <= 0.53 V (pair saturated at 1.08 V)
-    for it in range(8):
+    corners = sizing_corners()
+    target = VOUT_MARGIN * spec.vout_min
+    worst = rise = idd = math.nan
+    for it in range(12):
         res = B.burst(d, spec, corners, build_dir=build_dir, tag="_size")
-        worst = min(r["vout"] for r in res)
+        wr = min(res, key=lambda r: r["vout"])
+        worst, rise = wr["vout"], max(r["rise"] for r in res)
         idd = max(r["idd"] for r in res)
-        rise = max(r["rise"] for r in res)
-        log(f"envdet: iter {it}: r_l1={d.knobs.r_l1 / 1e3:.2f}k worst vout={worst * 1e3:.2f} mV "
-            f"rise={rise * 1e9:.2f} ns idd={idd * 1e3:.3f} mA")
+        kk = d.knobs
+        log(f"envdet: iter {it}: {kk.n_gain}+1 stages, r_la={kk.r_la / 1e3:.2f}k: weakest vout "
+            f"{worst * 1e3:.2f} mV at {wr['corner']}, rise {rise * 1e9:.2f} ns, idd {idd * 1e3:.3f} mA")
         if idd > spec.idd_max:
             raise InfeasibleSpec(f"envdet.idd: {idd * 1e3:.3f} mA > {spec.idd_max * 1e3:.3f} mA",
-                                 where="envdet sizing", fix="lower the squarer or gain-stage currents")
-        if worst >= margin * spec.vout_min and rise <= spec.rise_max:
-            break
+                                 where="envdet sizing", fix="lower the squarer or stage currents")
         if rise > spec.rise_max:
             raise InfeasibleSpec(f"envdet.rise: {rise * 1e9:.2f} ns > {spec.rise_max * 1e9:.2f} ns",
                                  where="envdet sizing")
-        kk = d.knobs
-        # envelope ~ r_l1 until the stage-1 pole eats the burst: grow it by the missing ratio, bounded
-        grow = min(1.6, max(1.05, margin * spec.vout_min / max(worst, 1e-6)))
-        r_new = kk.r_l1 * grow
-        if kk.r_l1 >= r_max:
+        if worst >= target:
+            break
+        r_max = HEADROOM_LOAD / kk.i_a
+        if kk.r_la < 0.999 * r_max:
+            # gain ~ r_la per stage (n_gain stages): grow by the missing ratio's n-th root, bounded
+            grow = min(1.4, max(1.03, (target / max(worst, 1e-6)) ** (1 / kk.n_gain)))
+            kk = replace(kk, r_la=min(kk.r_la * grow, r_max))
+        elif kk.n_gain < MAX_GAIN_STAGES - 1:
+            kk = replace(kk, n_gain=kk.n_gain + 1, r_la=start.r_la if start else Knobs().r_la)
+        else:
             raise InfeasibleSpec(
-                f"envdet.vout: {worst * 1e3:.2f} mV < {spec.vout_min * 1e3:.1f} mV (+10 % margin) at the worst CI "
-                f"corner with the largest stage-1 load the headroom allows ({r_max / 1e3:.1f} kohm); input "
-                f"{spec.vin_pp * 1e3:.1f} mVpp ({spec.a_side * 1e3:.2f} mV peak per side)",
-                where="envdet sizing", fix="a larger input, a lower envelope limit, or a third gain stage")
-        # the load drop i_a1 * r_l1 must leave the pair in saturation at 1.08 V
-        r_new = min(r_new, r_max)
-        d = from_knobs(replace(kk, r_l1=r_new), table)
+                f"envdet.vout: {worst * 1e3:.2f} mV < {target * 1e3:.1f} mV ({VOUT_MARGIN:g} x the "
+                f"{spec.vout_min * 1e3:g} mV limit) at {wr['corner']} with {kk.n_gain}+1 stages at the largest "
+                f"load the headroom allows; input {spec.vin_pp * 1e3:g} mVpp ({spec.a_side * 1e3:.2f} mV peak per side)",
+                where="envdet sizing", fix="a larger input, a lower envelope limit, or more squarer gain")
+        d = from_knobs(kk, table)
         d = B.refine_rs(d, build_dir=build_dir, log=log)
-    d.note = (f"sized by zest-sizer for {Path(spec.source).name}: worst CI envelope {worst * 1e3:.2f} mV, "
-              f"rise {rise * 1e9:.2f} ns, idd {idd * 1e3:.3f} mA")
+    else:
+        raise InfeasibleSpec(f"envdet.vout: sizing did not converge (weakest {worst * 1e3:.2f} mV)",
+                             where="envdet sizing")
+    idd = max(B.idd_grid(d, build_dir=build_dir))
+    log(f"envdet: idd over the 81-corner grid: max {idd * 1e3:.3f} mA")
+    if idd > spec.idd_max:
+        raise InfeasibleSpec(f"envdet.idd: {idd * 1e3:.3f} mA > {spec.idd_max * 1e3:.3f} mA on the grid",
+                             where="envdet sizing", fix="lower the squarer or stage currents")
+    d.note = (f"sized by zest-sizer for {Path(spec.source).name} ({spec.vin_pp * 1e3:g} mVpp): weakest sizing-"
+              f"corner envelope {worst * 1e3:.2f} mV, rise {rise * 1e9:.2f} ns, grid idd max {idd * 1e3:.3f} mA")
     if write:
         write_netlists(d, out_dir)
     return d
 
 
-def mis_sized(d: EnvDetDesign, factor: float = 0.25) -> EnvDetDesign:
-    """Planted fault: the squaring devices drawn at `factor` of their width (schematic-level)."""
-    m = d.msq
-    bad = Mos.of("nmos", m.w * factor, m.l)
-    return replace(d, msq=bad, note=f"PLANTED FAULT: msq W x{factor}")
+FAULT_FACTOR = 0.1      # a decimal slip: the squarer drawn at a tenth of its width
+
+
+def scaled(m: Mos, factor: float) -> Mos:
+    """The same device with its width scaled, same finger count (finger width on the grid)."""
+    return Mos(m.kind, round(snap(m.w * factor / m.ng) * m.ng, 12), m.l, m.ng)
+
+
+def mis_sized(d: EnvDetDesign, factor: float = FAULT_FACTOR) -> EnvDetDesign:
+    """Planted fault: the squarer (msq1/msq2 and the replica) at `factor` of their width (key device mis-sized)."""
+    dev = dict(d.dev, msq=scaled(d.dev["msq"], factor), msq34=scaled(d.dev["msq34"], factor))
+    return EnvDetDesign(d.knobs, dev, note=f"PLANTED FAULT: squarer W x{factor}")

@@ -95,7 +95,7 @@ def layer(ly, name: str, purpose: int | None = None) -> int:
 def um(x_m: float) -> str:
     """A length in metres as the PCells want it ('2u', '0.13u'), snapped to the 5 nm grid."""
     nm = round(x_m / pdk.GRID) * round(pdk.GRID * 1e9)
-    return f"{nm / 1000:.4g}u"
+    return f"{nm / 1000:.7g}u"   # 7 digits: 108.68u must not become 108.7u
 
 
 def to_dbu(x_m: float) -> int:

@@ -87,12 +87,38 @@ def decks_run(rd: Path, cell: str) -> tuple[str, ...]:
     return tuple(ran)
 
 
+KLAYOUT_CRASH = "Signal number:"   # what KLayout prints when it dies on a signal (segfault)
+
+
 def run_drc(gds: Path | str, cell: str | None = None, run_dir: Path | str | None = None, *,
-            mp: int = 1, timeout: float = 1800.0) -> DrcResult:
+            mp: int = 1, timeout: float = 1800.0, threads: int | None = None,
+            crash_retries: int = 1) -> DrcResult:
     """Run the kit's full DRC deck (no density) on `gds`/`cell` in a fresh `run_dir`.
 
     mp: run_drc.py's --mp (split the main deck into per-table runs).  Keep 1: on the test cell
-    --mp=2 took 81 s against 27 s, since every table run re-reads and re-derives the layers."""
+    --mp=2 took 81 s against 27 s, since every table run re-reads and re-derives the layers.
+    threads: KLayout threads per deck (run_drc.py's --density_thr, which it applies to every deck);
+    None keeps the kit's default (all cores).  On the LNA (~0.05 mm2) KLayout 0.30.8 sometimes dies
+    with a segfault inside the multi-threaded maximal deck (seen with 8 and with 2 threads, never
+    with 1); 1 thread costs little there (103 s against ~90 s).
+    crash_retries: a run in which KLayout crashed on a signal (nothing was checked) is repeated in a
+    fresh folder up to this many times; violations are never retried away."""
+    for attempt in range(crash_retries + 1):
+        try:
+            return _run_drc_once(gds, cell, run_dir, mp=mp, timeout=timeout, threads=threads)
+        except _KLayoutCrash as exc:
+            if attempt == crash_retries:
+                raise SignoffError(str(exc.args[0]), where=exc.args[1],
+                                   fix=f"inspect {exc.args[2]}; try threads=1") from None
+            print(f"  DRC: KLayout crashed ({exc.args[0][:80]}...), running again", flush=True)
+    raise AssertionError("unreachable")
+
+
+class _KLayoutCrash(Exception):
+    pass
+
+
+def _run_drc_once(gds, cell, run_dir, *, mp: int, timeout: float, threads: int | None) -> DrcResult:
     gds = check_gds(gds)
     cell = cell or gds.stem
     pdk.require_tool("klayout")  # run_drc.py starts `klayout -b`
@@ -102,6 +128,8 @@ def run_drc(gds: Path | str, cell: str | None = None, run_dir: Path | str | None
     rd = fresh_run_dir(run_dir, cell, "drc")
     cmd = [python_for_kit_scripts(), str(script), f"--path={gds}", f"--run_dir={rd}", f"--topcell={cell}",
            "--run_mode=deep", f"--mp={max(1, int(mp))}", *DECK_FLAGS]
+    if threads is not None:
+        cmd.append(f"--density_thr={max(1, int(threads))}")
     t0 = time.perf_counter()
     try:
         proc = subprocess.run(cmd, cwd=rd, env=env(), stdin=subprocess.DEVNULL, capture_output=True,
@@ -111,6 +139,8 @@ def run_drc(gds: Path | str, cell: str | None = None, run_dir: Path | str | None
     elapsed = time.perf_counter() - t0
     (rd / "run_drc.stdout").write_text(proc.stdout + "\n" + proc.stderr)
     full = sorted(rd.glob(f"*_{cell}_full.lyrdb"))
+    if (proc.returncode not in (0, 1) or not full) and KLAYOUT_CRASH in proc.stdout + proc.stderr:
+        raise _KLayoutCrash(f"run_drc.py failed: KLayout crashed (exit {proc.returncode})", cell, rd)
     if proc.returncode not in (0, 1) or not full:
         raise SignoffError(f"run_drc.py failed (exit {proc.returncode}, no merged lyrdb): "
                            + tail(rd / "run_drc.stdout"), where=cell, fix=f"inspect {rd}")

@@ -154,7 +154,11 @@ def write_lef(gds: Path | str, cell: str | None = None, out: Path | str | None =
     rd = fresh_run_dir(run_dir, cell, "lef")
     out = Path(out).resolve() if out is not None else rd / f"{cell}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
-    script = [f"gds read {{{gds}}}", f"load {cell}", "select top cell", "property LEFclass BLOCK"]
+    # Magic's own box leaves out layers it does not read (it came out 0.18 um short on the LNA): pin the
+    # abstract's boundary to the GDS bounding box
+    (bx0, by0, bx1, by1), _ = gds_facts(gds, cell)
+    script = [f"gds read {{{gds}}}", f"load {cell}", "select top cell", "property LEFclass BLOCK",
+              f"box {bx0:.4f}um {by0:.4f}um {bx1:.4f}um {by1:.4f}um", "property FIXED_BBOX [box values]"]
     script += [f"port {n} use power" for n in power] + [f"port {n} use ground" for n in ground]
     script += [f"lef write {{{rd / cell}.lef}} -hide -pinonly", "quit -noprompt"]
     (rd / "lef.tcl").write_text("\n".join(script) + "\n")

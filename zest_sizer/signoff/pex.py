@@ -92,7 +92,7 @@ def device_signatures(text: str, pins: Sequence[str], cell: str | None = None) -
             if inside and found:
                 break
             continue
-        if not inside or head[0] not in "XMR":
+        if not inside or head[0] not in "XMRC":   # C: a CDL capacitor device line (cap_cmim ...)
             continue
         plain = [w for w in words[1:] if "=" not in w]
         params = {k.lower(): v for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
@@ -105,14 +105,14 @@ def device_signatures(text: str, pins: Sequence[str], cell: str | None = None) -
             w = spice_number(params.get("w", "0"))
             ng = int(round(spice_number(params.get("ng", "1"))))
             m = int(round(spice_number(params.get("m", "1"))))
-            key = f"{model} L={L * 1e6:.4g}u G={g} B={b} SD={'|'.join(sorted((d, s)))}"
+            key = f"{model} L={round(L * 1e6, 4):.7g}u G={g} B={b} SD={'|'.join(sorted((d, s)))}"
             out[key][0] += ng * m
             out[key][1] += w * m
-        elif head[0] in "XR" and re.match(r"^[a-z]", model):
+        elif head[0] in "XRC" and re.match(r"^[a-z]", model):
             main = sorted(_norm(n, keep) for n in nodes[:2]) + [_norm(n, keep) for n in nodes[2:]]
             size = ""
             if "w" in params and "l" in params:
-                size = f" w={spice_number(params['w']) * 1e6:.4g}u l={spice_number(params['l']) * 1e6:.4g}u"
+                size = f" w={round(spice_number(params['w']) * 1e6, 4):.7g}u l={round(spice_number(params['l']) * 1e6, 4):.7g}u"
             m = int(round(spice_number(params.get("m", "1"))))
             out[f"{model} {' '.join(main)}{size}"][0] += m
     return {k: (v[0], round(v[1] * 1e6, 4)) for k, v in out.items()}
@@ -136,16 +136,25 @@ _SUBCKT_RE = re.compile(r"^\.SUBCKT\s+(\S+)\s+(.*)$", re.I | re.M)
 
 def run_pex(gds: Path | str, pins: Sequence[str], cell: str | None = None, out_dir: Path | str | None = None,
             schematic: Path | str | None = None, run_dir: Path | str | None = None, *,
-            threads: int | None = None, timeout: float = 1800.0) -> PexResult:
-    """kpex --2.5D --mode RC on `gds`/`cell`; writes <out_dir>/<cell>_pex.spice with ports
-    `pins` + substrate.  `schematic` (CDL) names kpex's LVS nets and is the device reference."""
+            threads: int | None = None, timeout: float = 1800.0, substrate: bool = True,
+            reduce: str | None = None, reduce_tau: str | None = None, mode: str = "RC",
+            blackbox: bool = False) -> PexResult:
+    """kpex --2.5D --mode RC (or `mode` R / CC) on `gds`/`cell`; writes <out_dir>/<cell>_pex.spice with ports
+    `pins` + substrate.  `schematic` (CDL) names kpex's LVS nets and is the device reference.
+    substrate=False: the layout ties the substrate to a pin net with plain taps (no separate sub! port).
+    reduce ('floating' or 'ticer', with reduce_tau): kpex's netlist reduction; the reduced netlist is written
+    (the full one stays in the run folder as raw_netlist)."""
     gds = check_gds(gds)
     cell = cell or gds.stem
     exe = kpex_exe()
     rd = fresh_run_dir(run_dir, cell, "pex")
     out_dir = Path(out_dir).resolve() if out_dir is not None else rd.parent
-    cmd = [exe, "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell, "--2.5D", "--mode", "RC",
+    cmd = [exe, "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell, "--2.5D", "--mode", mode,
            "--out-dir", str(rd), "--threads", str(threads or os.cpu_count() or 1)]
+    if blackbox:  # MIM/MOM caps stay devices (their SPICE models), their plates are not extracted
+        cmd += ["--blackbox", "True"]
+    if reduce:
+        cmd += ["--reduce", reduce] + (["--reduce-tau", reduce_tau] if reduce_tau else [])
     sch_text = None
     if schematic is not None:
         schematic = Path(schematic).resolve()
@@ -159,7 +168,7 @@ def run_pex(gds: Path | str, pins: Sequence[str], cell: str | None = None, out_d
         raise SignoffError(f"kpex did not finish within {timeout:.0f} s", where=cell, fix=f"see {rd}") from None
     elapsed = time.perf_counter() - t0
     (rd / "kpex.stdout").write_text(proc.stdout + "\n" + proc.stderr)
-    raw = sorted(rd.glob(f"*/{cell}_k25d_pex_netlist.spice"))
+    raw = sorted(rd.glob(f"*/{cell}_k25d_pex_netlist{'_reduced' if reduce else ''}.spice"))
     if proc.returncode != 0 or not raw:
         raise SignoffError(f"kpex failed (exit {proc.returncode}): " + tail(rd / "kpex.stdout"),
                            where=cell, fix=f"inspect {rd}")
@@ -168,7 +177,7 @@ def run_pex(gds: Path | str, pins: Sequence[str], cell: str | None = None, out_d
     if m is None:
         raise SignoffError(f"kpex netlist has no subckt {cell}", where=str(raw[0]))
     ports = m.group(2).split()
-    want = list(pins) + [SUBSTRATE]
+    want = list(pins) + ([SUBSTRATE] if substrate else [])
     missing = [p for p in want if p.upper() not in {q.upper() for q in ports}]
     extra = [q for q in ports if q.upper() not in {p.upper() for p in want}]
     if missing or extra:

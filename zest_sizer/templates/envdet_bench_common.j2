@@ -3,7 +3,7 @@
 * supplies (bench)
 vdd vdd 0 {vdd}
 vss vss 0 0
-xdut inp inn outp outn vdd vss envdet
+{{ dut }}
 * LNA output impedance, per side (bench model): series {{ r_lna }} ohm from the source, {{ c_lna }} F at the LNA output
 rlnap srcp inp {{ r_lna }} noisy=0
 rlnan srcn inn {{ r_lna }} noisy=0

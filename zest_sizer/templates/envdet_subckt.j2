@@ -1,7 +1,8 @@
-* envelope detector (zest-sizer): squaring pair + replica, PMOS loads with parallel Rf, cascoded squarer, AC-coupled gain stages, Rout/Cout
+* envelope detector (zest-sizer): squaring pair + replica, cascodes, PMOS loads with parallel Rf,
+* AC-coupled NMOS gain stages, a large-pair PMOS last stage, Rout/Cout
 * pins: INP INN OUTP OUTN VDD VSS; differential output, v(OUTP)-v(OUTN) rises with the envelope
 {% if cdl %}
-* LVS view: NMOS bulk and rppd third pin = VSS (substrate via ptap1), PMOS bulk = VDD (ntap1)
+* LVS view: NMOS bulks and resistor substrate pins on sub! (tied to VSS by the ptap1 devices), PMOS bulks VDD
 {% else %}
 * simulation view: needs the kit's MOS/RES corner libraries and cornerCAP.lib (cap_cmim) loaded by the bench
 {% endif %}
@@ -13,7 +14,11 @@
 {{ line }}
 {% endfor %}
 {% if cdl %}
-Rptap1 VSS sub! ptap1 w=0.78u l=0.78u
-Rntap1 VDD sub! ntap1 w=0.78u l=0.78u
+{% for i in range(taps[0]) %}
+Rptap{{ i }} VSS sub! ptap1 A=0.6084p P=3.12u m=1
+{% endfor %}
+{% for i in range(taps[1]) %}
+Rntap{{ i }} VDD VDD ntap1 A=0.6084p P=3.12u m=1
+{% endfor %}
 {% endif %}
 .ENDS

@@ -5,11 +5,8 @@ vup up 0 dc 0 pwl({{ pwl }})
 esp srcp 0 up 0 {asrc}
 esn srcn 0 up 0 {-asrc}
 {% if noise %}
-* transient noise at the output (bench): trrandom gaussian S/H, shaped by a noiseless RC, added to OUTP
-.options seed={{ seed }}
-vnz nz0 0 dc 0 trrandom(2 {{ ts }} 0 {{ nsig }} 0)
-rnz nz0 nz 1k noisy=0
-cnz nz 0 {{ cnz }}
+{% include "envdet_shaping.j2" %}
+* the noise adds to OUTP (bench node outpn = v(outp) + noise)
 enz outpn 0 vol='v(outp)+v(nz)'
 {% else %}
 enz outpn 0 vol='v(outp)'
@@ -18,5 +15,5 @@ enz outpn 0 vol='v(outp)'
 .control
 option method=gear
 .endc
-.tran {{ tstep }} {{ tstop }}
+.tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
 .end

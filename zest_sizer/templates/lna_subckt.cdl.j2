@@ -1,9 +1,7 @@
 * 3-stage differential shunt-feedback LNA (zest-sizer, LVS view for the kit's KLayout LVS)
-* rppd third pin and NMOS bulk = VSS (the substrate, tied by the ptap1 tap); PMOS bulk = VDD (ntap1)
+* NMOS bulks and rppd bodies on sub! (the substrate, tied to VSS by the ptap1 taps); PMOS bulks on their n-well nets (ntap1 to VDD)
 .SUBCKT lna {{ pins }}
 {% for line in lines %}
 {{ line }}
 {% endfor %}
-Rptap1 VSS sub! ptap1 w=0.78u l=0.78u
-Rntap1 VDD sub! ntap1 w=0.78u l=0.78u
 .ENDS

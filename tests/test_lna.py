@@ -1,0 +1,198 @@
+"""LNA (issue 3): design snapping and netlists (fast), hand bounds, schematic benches against the spec
+table, planted faults, and the sizing of a second spec (ngspice, marked sim)."""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from zest_sizer import gmid, pdk
+from zest_sizer.benches import lna as B
+from zest_sizer.blocks import lna as L
+from zest_sizer.checker import check
+from zest_sizer.errors import InfeasibleSpec
+from zest_sizer.sizing import lna as S
+from zest_sizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DEFAULT_KNOBS = CASES / "lna_default_knobs.json"
+LOW_POWER = CASES / "lna_low_power.toml"
+INFEASIBLE = CASES / "lna_infeasible.toml"
+
+
+def _knobs(path: Path) -> L.Knobs:
+    return L.Knobs(**json.loads(path.read_text())["knobs"])
+
+
+@pytest.fixture(scope="session")
+def tables():
+    gmid.ensure_tables([pdk.TYPICAL])
+
+
+@pytest.fixture(scope="session")
+def spec() -> L.LnaSpec:
+    return L.LnaSpec.from_file()
+
+
+@pytest.fixture(scope="session")
+def design(tmp_path_factory) -> L.LnaDesign:
+    """The default design, rebuilt from the committed sizing result (the knobs `zest-sizer size lna`
+    chose for specs/uwb_rx.toml) with the bias reference measured again."""
+    k = _knobs(DEFAULT_KNOBS)
+    return L.build(k, B.measure_bias_i0(k.kc, k.kv, build_dir=tmp_path_factory.mktemp("bias")))
+
+
+# ----------------------------------------------------------------------------- fast: snapping, netlists
+
+def _paper_design() -> L.LnaDesign:
+    return L.build(_knobs(DEFAULT_KNOBS), 60e-6)
+
+
+def test_devices_snap_to_kit_limits():
+    d = _paper_design()
+    devs = L.expand(L.devices(d))
+    assert len(devs) > 60
+    for name, kind, nodes, dev in devs:
+        for v in (dev.w, dev.l):
+            assert abs(v / pdk.GRID - round(v / pdk.GRID)) < 1e-6, (name, v)
+        if kind == "mos":
+            assert dev.l >= pdk.L_MIN - 1e-12 and dev.w / dev.ng >= pdk.W_FINGER_MIN - 1e-12, name
+            assert dev.w / dev.ng <= 5e-6 + 1e-12, (name, dev.w / dev.ng)
+        elif kind == "res":
+            assert dev.w >= 0.5e-6 - 1e-12 and L.RPPD_L_MIN - 1e-12 <= dev.l <= L.RPPD_SEG_MAX + 1e-12, name
+        else:
+            assert L.CMIM_SIDE_MIN - 1e-12 <= dev.w <= L.CMIM_SIDE_MAX + 1e-12, name
+
+
+def test_rppd_segments_add_up():
+    r = L.Res.make(20e3, w=0.5e-6)
+    assert r.segments > 1 and r.l_segment <= L.RPPD_SEG_MAX
+    assert r.r == pytest.approx(20e3, rel=0.01)
+    assert L.Res.make(500.0, w=2e-6).segments == 1
+
+
+def test_both_netlists_come_from_one_design():
+    d = _paper_design()
+    sp, cdl = L.render(d, "spice"), L.render(d, "cdl")
+    assert re.search(r"^\.subckt lna INP INN OUTP OUTN VDD VSS GLO$", sp, re.M)
+    assert re.search(r"^\.SUBCKT lna INP INN OUTP OUTN VDD VSS GLO$", cdl, re.M)
+    body = [ln for ln in sp.splitlines() if ln and not ln.startswith(("*", ".subckt", ".ends"))]
+    # no ideal element in the block: every line is a kit x-instance
+    assert body and all(ln.startswith("x") for ln in body)
+    assert all(re.search(r" (sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim) ", ln) for ln in body)
+    cdl_dev = [ln for ln in cdl.splitlines() if ln[:1] in "MRC"]
+    taps = [ln for ln in cdl_dev if "tap1" in ln]
+    assert len(cdl_dev) - len(taps) == len(body)
+    names_sp = sorted(ln.split()[0][1:] for ln in body)
+    names_cdl = sorted(ln.split()[0][1:] for ln in cdl_dev if "tap1" not in ln)
+    assert names_sp == names_cdl
+    # low-gain switch gate on GLO, the input pair on the pins
+    assert re.search(r"^Mmsw2 \S+ GLO ", cdl, re.M) and re.search(r"^Mmn1p o1p INP VSS sub! ", cdl, re.M)
+
+
+def test_design_round_trips(tmp_path):
+    d = _paper_design()
+    assert L.LnaDesign.load(d.save(tmp_path / "d.json")) == d
+
+
+def test_bad_design_file_is_a_clear_error(tmp_path):
+    bad = tmp_path / "design.json"
+    bad.write_text(json.dumps({"mn": []}))
+    with pytest.raises(Exception) as exc:
+        L.LnaDesign.load(bad)
+    assert "re-run `zest-sizer size lna`" in str(exc.value)
+
+
+def test_planted_faults_change_only_their_device():
+    d = _paper_design()
+    nominal = {n: dev for n, _, _, dev in L.devices(d)}
+    for fault, name in (({"mn1_scale": 0.25}, "mn1p"), ({"rf_scale": 0.5}, "rf1p")):
+        faulty = {n: dev for n, _, _, dev in L.devices(d, fault)}
+        changed = {n for n in nominal if nominal[n] != faulty[n]}
+        assert changed == {name, name[:-1] + "n"}
+
+
+# ----------------------------------------------------------------------------- hand bounds
+
+def test_infeasible_spec_is_refused_naming_the_row(tables):
+    spec = L.LnaSpec.from_file(INFEASIBLE)
+    assert spec.gain_min == 40.0 and spec.idd_max == pytest.approx(2e-3)
+    with pytest.raises(InfeasibleSpec) as exc:
+        S.hand_check(spec)
+    msg = exc.value.message()
+    assert "lna.gain" in msg and "lna.idd" in msg and str(INFEASIBLE) in msg
+
+
+def test_default_spec_passes_the_hand_bounds(tables, spec):
+    b = S.hand_check(spec)
+    assert b["gain_ceiling_db"] > spec.gain_min and b["nf_floor_db"] < spec.nf_max
+
+
+def test_infeasible_spec_from_the_command_line(tables, capsys):
+    from zest_sizer.cli import main
+    assert main(["size", "lna", "--spec", str(INFEASIBLE)]) == 2
+    err = capsys.readouterr().err
+    assert "lna.gain" in err and "Traceback" not in err
+
+
+# ----------------------------------------------------------------------------- ngspice: the default design
+
+@pytest.fixture(scope="session")
+def ci_results(design, spec):
+    corners = list(dict.fromkeys(B.ci_corners() + list(S.SIZING_CORNERS)))
+    return B.run(design, spec, corners, tran=True, tag="_test")
+
+
+@pytest.mark.sim
+def test_default_design_meets_every_row(ci_results):
+    table = load_spec(L.default_spec_path()).rows_for("lna")
+    rep = check(B.measurements(ci_results), table, corners=[r.corner.name for r in ci_results])
+    print(rep.table())
+    assert rep.ok, rep.table()
+    for res in rep.results:
+        assert res.margin > 0, (res.id, res.margin)
+
+
+@pytest.mark.sim
+def test_default_design_is_stable(ci_results):
+    st = B.stability(ci_results)
+    assert st["ok"], st
+    assert st["peaking_db_max"] < B.PEAKING_MAX and st["settle_ratio_max"] < B.SETTLE_MAX
+
+
+@pytest.mark.sim
+def test_planted_fault_quarter_input_width_fails_gain_and_nf(design, spec):
+    corners = [pdk.TYPICAL, pdk.SLOW_HOT]
+    res = B.run(design, spec, corners, fault={"mn1_scale": 0.25}, tag="_fault_mn1", lowgain=False)
+    rep = check(B.measurements(res), load_spec(L.default_spec_path()).rows_for("lna"),
+                corners=[c.name for c in corners])
+    failed = {r.id for r in rep.failed}
+    assert {"lna.gain", "lna.nf"} <= failed, rep.table()
+
+
+@pytest.mark.sim
+def test_planted_fault_too_much_cross_coupling_fails_stability(design, spec):
+    unstable = L.build(replace(design.knobs, cx3=design.knobs.cx3 * 8), design.bias_i0)
+    res = B.run(unstable, spec, [pdk.FAST_COLD], tran=True, tag="_fault_cx3", lowgain=False)
+    assert not B.stability(res)["ok"]
+
+
+# ----------------------------------------------------------------------------- ngspice: the tool really sizes
+
+@pytest.mark.sim
+def test_second_spec_gives_a_different_design_that_meets_it(tables, tmp_path, design):
+    spec2 = L.LnaSpec.from_file(LOW_POWER)
+    d2 = S.size(spec2, budget_s=420, out_dir=tmp_path / "lna", build_dir=tmp_path, log=print)
+    assert (tmp_path / "lna" / "design.json").is_file() and (tmp_path / "lna" / "lna.cdl").is_file()
+    # a different design: less current in every stage than the default one
+    assert d2.knobs.i1 < design.knobs.i1 and d2.knobs.i1 + d2.knobs.i2 + d2.knobs.i3 < \
+        design.knobs.i1 + design.knobs.i2 + design.knobs.i3
+    res = B.run(d2, spec2, S.SIZING_CORNERS, tag="_lowpower", build_dir=tmp_path)
+    rep = check(B.measurements(res), load_spec(LOW_POWER).rows_for("lna"), corners=[c.name for c in S.SIZING_CORNERS])
+    assert rep.ok, rep.table()

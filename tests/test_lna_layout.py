@@ -1,0 +1,193 @@
+"""The LNA layout (zest_sizer.layout.lna): full-deck DRC 0, LVS match with the finger check, LEF, and
+each planted layout fault caught by the checker named for it.
+
+One session fixture builds the nominal layout and the faulty variants from the same generator
+(one knob each) and runs all DRC/LVS jobs two at a time; the tests only read the verdicts.
+The LVS netlist is always the nominal schematic (layout.lna.lvs_cdl), whatever the layout fault.
+"""
+
+from __future__ import annotations
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+pytestmark = pytest.mark.layout
+
+
+@pytest.fixture(scope="session")
+def design():
+    """The signed-off design: the committed sizing result (tests/cases/lna_default_knobs.json)."""
+    import json
+    from zest_sizer.benches import lna as B
+    from zest_sizer.blocks import lna as L
+
+    knobs = Path(__file__).parent / "cases" / "lna_default_knobs.json"
+    k = L.Knobs(**json.loads(knobs.read_text())["knobs"])
+    return L.build(k, B.measure_bias_i0(k.kc, k.kv))
+
+
+@pytest.fixture(scope="session")
+def work(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("lna_layout")
+
+
+FAULTS = {
+    "width_quarter": dict(devices={"mn1_scale": 0.25}),
+    "rf_half": dict(devices={"rf_scale": 0.5}),
+    "open": dict(open_net="o2p"),
+    "short": dict(short_nets=("o2p", "o2n")),
+    "spacing_cut": dict(spacing_cut=True),
+}
+
+
+@pytest.fixture(scope="session")
+def files(design, work):
+    from zest_sizer.layout import lna as LL
+
+    out = {"nominal": LL.write(design, work / "nominal", png=True, verbose=False)}
+    for tag, knobs in FAULTS.items():
+        out[tag] = LL.write(design, work / tag, LL.Faults(**knobs), png=False, verbose=False)
+    return out
+
+
+@pytest.fixture(scope="session")
+def runs(design, files, work):
+    """Every DRC and LVS run of this file, two at a time (DRC single-threaded: see run_drc)."""
+    from zest_sizer.layout import lna as LL
+    from zest_sizer.signoff.drc import run_drc
+    from zest_sizer.signoff.lvs import run_lvs
+
+    quarter_cdl = work / "width_quarter" / "lna_quarter.cdl"
+    quarter_cdl.write_text(LL.lvs_cdl(design, {"mn1_scale": 0.25}))
+    jobs = {
+        "drc_nominal": lambda: run_drc(files["nominal"].gds, "lna", work / "nominal" / "drc", threads=1),
+        "drc_spacing_cut": lambda: run_drc(files["spacing_cut"].gds, "lna", work / "spacing_cut" / "drc", threads=1),
+        "lvs_quarter_vs_quarter": lambda: run_lvs(files["width_quarter"].gds, quarter_cdl, "lna",
+                                                  work / "width_quarter" / "lvs_q"),
+    }
+    for tag in ("nominal", "width_quarter", "rf_half", "open", "short"):
+        jobs[f"lvs_{tag}"] = (lambda f, t: lambda: run_lvs(f.gds, f.cdl, "lna", work / t / "lvs"))(files[tag], tag)
+    with ThreadPoolExecutor(2) as pool:
+        futs = {k: pool.submit(job) for k, job in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+# ------------------------------------------------------------------ the nominal layout
+
+def test_layout_facts(design, files):
+    """Pins, area, mirror symmetry, taps and the LVS netlist's bulks, from the nominal build."""
+    from zest_sizer.blocks import lna as L
+    from zest_sizer.layout import lna as LL, route
+
+    f = files["nominal"]
+    lay = f.layout
+    assert f.gds.is_file() and f.png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    pins = route.pins_of(lay.top)
+    assert set(pins) == set(L.PINS)
+    for name, layer in (("INP", "Metal3"), ("INN", "Metal3"), ("OUTP", "Metal3"), ("OUTN", "Metal3"),
+                        ("GLO", "Metal3"), ("VDD", "TopMetal2"), ("VSS", "TopMetal2")):
+        assert pins[name][0] == layer and pins[name][1] is not None, (name, pins[name])
+    x0, y0, x1, y1 = lay.bbox_um
+    assert 0 < lay.area_mm2 < 0.1 and lay.area_mm2 == pytest.approx((x1 - x0) * (y1 - y0) * 1e-6)
+    # inputs at the left edge, outputs at the right edge; the n pins mirror the p pins
+    ip, inn, op, on = (pins[n][1] for n in ("INP", "INN", "OUTP", "OUTN"))
+    assert ip.left == round(x0 * 1000) and op.right == round(x1 * 1000)
+    axis2 = ip.center().y + inn.center().y
+    assert op.center().y + on.center().y == axis2 and ip.left == inn.left and op.right == on.right
+    # the two halves are one cell, placed once as is and once mirrored about the same axis
+    insts = [i for i in lay.top.each_inst() if i.cell.name == "lna_half"]
+    assert len(insts) == 2 and sorted(i.trans.is_mirror() for i in insts) == [False, True]
+    # every device is a kit PCell instance (no device drawn by hand)
+    ly = lay.layout
+    kit = {c.name.split("$")[0] for c in ly.each_cell() if c.is_library_cell() or c.is_pcell_variant()}
+    assert {"nmos", "pmos", "rppd", "cmim", "ptap1", "ntap1", "via_stack"} <= kit
+    # taps: the CDL lists exactly the strips the layout draws
+    taps = L.taps(design)
+    assert [(t[3].kind, round(t[3].w * 1e9), round(t[3].l * 1e9)) for t in taps] == \
+        [(s.kind, s.w, s.l) for _, s in lay.taps]
+    cdl = f.cdl.read_text()
+    wells = {ln.split()[2] for ln in cdl.splitlines() if re.match(r"^R\S+ VDD \S+ ntap1 ", ln)}
+    # one n-well per stage PMOS and half, and the bias island's
+    assert wells == {f"nw{k}{s}" for k in (1, 2, 3) for s in "pn"} | {"nw_bias"}
+    for ln in cdl.splitlines():
+        w = ln.split()
+        if ln.startswith("M") and "sg13_lv_nmos" in ln:
+            assert w[4] == "sub!", ln
+        elif ln.startswith("M") and "sg13_lv_pmos" in ln:
+            assert w[4] in wells, ln
+        elif ln.startswith("R") and " rppd " in ln:
+            assert w[3] == "sub!", ln
+    # the LVS view differs from render() only in the bulks and the size precision
+    plain = L.render(design, "cdl")
+    assert len(plain.splitlines()) == len(cdl.splitlines())
+    assert re.search(r"^Mmn1p o1p INP VSS sub! sg13_lv_nmos ", cdl, re.M)
+
+
+def test_nominal_drc_clean_and_lvs_match(runs, files):
+    drc = runs["drc_nominal"]
+    assert drc.violations == 0 and drc.by_rule == {}, drc.summary()
+    assert set(drc.decks_run) == {"main", "antenna", "sg13g2_maximal"}
+    lvs = runs["lvs_nominal"]
+    assert lvs.match and lvs.ng_match and lvs.ok and lvs.problems == [], lvs.summary()
+    n_mos = sum(1 for ln in files["nominal"].cdl.read_text().splitlines() if ln.startswith("M"))
+    assert len(lvs.fingers) == n_mos and all(a == b for a, b in lvs.fingers.values())
+    assert lvs.fingers["MN1P"] == lvs.fingers["MN1N"] and lvs.fingers["MN1P"][0] > 1
+
+
+def test_lef_pins_use_and_size(files, work):
+    from zest_sizer.blocks import lna as L
+    from zest_sizer.layout import lna as LL
+
+    f = files["nominal"]
+    r = LL.write_lef(f.gds, work / "nominal" / "lna.lef")
+    assert r.ok, r.problems
+    mac = r.macro
+    assert set(mac.pins) == set(L.PINS)
+    assert mac.pins["VDD"]["use"] == "POWER" and mac.pins["VSS"]["use"] == "GROUND"
+    for n in ("INP", "INN", "OUTP", "OUTN", "GLO"):
+        assert mac.pins[n]["layers"] == {"Metal3"}, (n, mac.pins[n])
+    assert mac.pins["VDD"]["layers"] == {"TopMetal2"} and mac.pins["VSS"]["layers"] == {"TopMetal2"}
+    x0, y0, x1, y1 = f.layout.bbox_um
+    assert mac.size == pytest.approx((x1 - x0, y1 - y0), abs=0.005)
+
+
+# ------------------------------------------------------------------ planted faults
+
+def test_fault_spacing_cut_caught_by_drc(runs):
+    r = runs["drc_spacing_cut"]
+    assert r.by_rule == {"M3.b": 1}, r.summary()     # exactly the cut, nothing else
+    assert "M3.b" in r.summary()
+
+
+def test_fault_width_quarter_caught_by_lvs(runs, design):
+    r = runs["lvs_width_quarter"]
+    assert not r.match and not r.ok, r.summary()
+    from zest_sizer.blocks import lna as L
+    quarter = L.Mos.make("nmos", design.mn[0].w * 0.25)
+    assert any(p.startswith(f"device size MN1P: W layout {quarter.w * 1e6:.4g}") for p in r.problems), r.problems
+    assert not r.ng_match and r.fingers["MN1P"] == (design.mn[0].ng, quarter.ng)
+    # the same layout against a schematic with the quarter width matches: the width was the fault
+    q = runs["lvs_quarter_vs_quarter"]
+    assert q.ok, q.summary()
+
+
+def test_fault_rf1_half_caught_by_lvs(runs):
+    r = runs["lvs_rf_half"]
+    assert not r.match, r.summary()
+    assert any(p.startswith("device size RF1P: l layout") for p in r.problems), r.problems
+    assert r.ng_match      # the finger check has nothing to say about a resistor
+
+
+def test_fault_open_caught_by_lvs(runs):
+    r = runs["lvs_open"]
+    assert not r.match, r.summary()
+    assert any(p.startswith("net") and "O2P" in p for p in r.problems), r.problems
+
+
+def test_fault_short_caught_by_lvs(runs):
+    r = runs["lvs_short"]
+    assert not r.match, r.summary()
+    assert any(p.startswith("net") and ("O2N" in p or "O2P" in p) for p in r.problems), r.problems

@@ -1,0 +1,1 @@
+"""Sizing: hand (gm/ID) start points and ngspice refinement, per block."""

@@ -39,10 +39,24 @@ check, KLayout-PEX 2.5D RC extraction, Magic LEF with a checker, and a PNG; `tes
 proves each on a small test cell and catches each planted fault (spacing cut, open, short, quarter width,
 finger count).
 
-Work in progress, **not signed off** (open issues 3 and 5): the LNA (`zest_sizer/blocks/lna.py`,
-`zest_sizer/benches/lna.py`) and the envelope detector (`zest_sizer/blocks/envdet.py`,
-`zest_sizer/benches/envdet.py`) size, netlist and run their benches, but neither yet meets its rows at all
-81 corners. Their test files are kept as `tests/wip_*.py` (not collected) until they do.
+Envelope detector (issue 5): `zest-sizer size envdet` sizes it from the spec (gm/ID start, ngspice
+refinement); `zest-sizer signoff envdet --view schematic|extracted` proves it over the 81-point grid and writes
+`build/envdet/signoff.json` (the extracted view first lays it out under `klayout -zz`, runs the full DRC deck,
+LVS with the finger check, KLayout-PEX and a Magic LEF); `zest-sizer report envdet` writes `docs/envdet.md`
+with the measured figures. `make signoff-envdet` runs all of it. Its tests are `tests/test_envdet.py`; the one
+known gap (6-sigma detection of the 10 mVpp burst against the detector's own noise) is an xfail test and is
+quantified in `docs/envdet.md`.
+
+LNA (issues 3 and 4): `zest-sizer size lna [--spec F] [--start KNOBS] [--parasitics none|budget|JSON]`
+sizes it (gm/ID hand start and bounds, then a pattern search with ngspice at 8 sizing corners; an infeasible
+spec is refused naming its binding row); `zest-sizer signoff lna --view schematic` proves it over the
+81-point grid; `--view extracted` lays it out (SG13_dev PCells under `klayout -zz`, our routing), runs the
+full DRC deck, LVS with the finger check, KLayout-PEX (R and C runs merged, `zest_sizer/signoff/pex_split.py`),
+the Magic LEF, writes `build/lna/parasitics.json` (extracted capacitance per net, for
+`size --parasitics`) and runs the same benches on the extracted netlist. `zest-sizer report lna` writes
+`docs/lna.md`. `make signoff-lna` runs it all. The schematic passes every row at all 81 corners; the
+**extracted view does not** (issue 4 stays open): see `docs/lna.md` for the schematic-versus-extracted
+table and the loss breakdown by net.
 
 ## The reviewed specification
 
