@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv tools gmid linkbudget spec review test test-fast bench clean envdet signoff-envdet signoff \
-        lna signoff-lna bench-lna
+        lna signoff-lna bench-lna views datasheet
 
 all: gmid linkbudget spec review
 
@@ -69,13 +69,23 @@ lna: gmid
 
 signoff-lna: lna
 	$(ZS) signoff lna --view schematic --spec $(SPEC)
-	$(ZS) signoff lna --view extracted --spec $(SPEC)
+	$(ZS) signoff lna --view extracted --attribute --spec $(SPEC)
 	$(ZS) report lna --spec $(SPEC)
 
 bench-lna: gmid
 	$(PY) scripts/bench_lna.py --layout
 
 signoff: signoff-lna signoff-envdet
+
+# Hand-over views: xschem .sym/.sch (netlisted and held against the CDL), Verilog-A models fitted to the
+# transistor benches and checked; datasheets from the sign-off records (run `make signoff` first for fresh ones)
+views: tools
+	$(ZS) views lna --spec $(SPEC)
+	$(ZS) views envdet --spec $(SPEC)
+
+datasheet: signoff views
+	$(ZS) datasheet lna
+	$(ZS) datasheet envdet
 
 clean:
 	rm -rf $(BUILD)

@@ -54,6 +54,8 @@ def main() -> int:
     ap.add_argument("--budget", type=float, default=600.0, help="refinement budget, s (default 600)")
     ap.add_argument("--out", default=None, help="output folder (default build/bench_lna)")
     ap.add_argument("--layout", action="store_true", help="also time the physical sign-off")
+    ap.add_argument("--start", default=str(L.ROOT / "tests" / "cases" / "lna_default_knobs.json"),
+                    help="warm start knobs.json, as `make lna` uses ('' = the gm/ID hand start)")
     args = ap.parse_args()
     out = Path(args.out) if args.out else L.ROOT / "build" / "bench_lna"
     out.mkdir(parents=True, exist_ok=True)
@@ -63,7 +65,11 @@ def main() -> int:
     cpu0 = (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
     with NgspiceClock() as clk:
         t0 = time.perf_counter()
-        d = S.size(spec, budget_s=args.budget, out_dir=out / "lna", build_dir=out, log=lambda s: None)
+        start = None
+        if args.start:
+            import json
+            start = L.Knobs(**json.loads(Path(args.start).read_text())["knobs"])
+        d = S.size(spec, budget_s=args.budget, start=start, out_dir=out / "lna", build_dir=out, log=lambda s: None)
         t1 = time.perf_counter()
         ng1 = clk.seconds
         res = B.run(d, spec, grid, tran=True, build_dir=out, tag="_bench")

@@ -168,7 +168,7 @@ def test_input_load_on_the_lna_within_budget(design, spec):
 
 @pytest.mark.sim
 def test_fault_mis_sized_squarer_fails_spec_check(design, spec):
-    """A key device mis-sized (the squarer at a tenth of its width, a decimal slip), simulated with its own
+    """A key device mis-sized (the squarer at ten times its gate length, a decimal slip), simulated with its own
     (matching) schematic: the spec check catches it at the sizer's weakest corner."""
     from zest_sizer.benches import envdet as B
     from zest_sizer.blocks import envdet as E
@@ -324,12 +324,14 @@ def _layout(design, out, **kw):
 @pytest.fixture(scope="module")
 def laid(design, work):
     """The sized design laid out under klayout -zz, with the planted faults, checked side by side:
-    clean (DRC + LVS + LEF), tail opened (LVS), squarer at a tenth of its width (LVS), Metal1 spacing cut (DRC)."""
+    clean (DRC + LVS + LEF), tail opened (LVS), squarer at ten times its gate length (LVS), Metal1 spacing cut (DRC)."""
     from concurrent.futures import ThreadPoolExecutor
+
+    from zest_sizer.blocks import envdet as E
 
     jobs = {"clean": dict(lef=True),
             "open_tail": dict(faults={"open_tail": True}, drc=False, lef=False),
-            "mis_size": dict(faults={"mis_size": 0.1}, drc=False, lef=False),
+            "mis_size": dict(faults={"mis_size": E.FAULT_FACTOR}, drc=False, lef=False),
             "spacing": dict(faults={"spacing_cut": True}, lvs=False, lef=False)}
     with ThreadPoolExecutor(2) as pool:
         futs = {k: pool.submit(_layout, design, work / k, **kw) for k, kw in jobs.items()}
@@ -385,7 +387,7 @@ def test_fault_open_tail_caught_by_lvs(laid):
 
 @pytest.mark.layout
 def test_fault_mis_sized_caught_by_lvs_then_by_the_spec_check(laid, design, work):
-    """The squarer drawn at a tenth of its width: LVS catches it against the nominal schematic.  Matching the
+    """The squarer drawn at ten times its gate length: LVS catches it against the nominal schematic.  Matching the
     schematic to the layout (E.mis_sized) makes LVS pass, and then the spec check catches it
     (test_fault_mis_sized_squarer_fails_spec_check simulates that very schematic)."""
     from zest_sizer.blocks import envdet as E
@@ -394,9 +396,9 @@ def test_fault_mis_sized_caught_by_lvs_then_by_the_spec_check(laid, design, work
 
     f = laid["mis_size"]
     assert not f["lvs"]["match"]
-    assert any("MSQ" in p.upper() and "W" in p for p in f["lvs"]["problems"]), f["lvs"]["problems"]
+    assert any("MSQ1" in p.upper() and ": L layout" in p for p in f["lvs"]["problems"]), f["lvs"]["problems"]
     matched = work / "mis_size" / "matched.cdl"
-    matched.write_text(L.cdl_for(E.mis_sized(design, 0.1)))
+    matched.write_text(L.cdl_for(E.mis_sized(design, E.FAULT_FACTOR)))
     r = run_lvs(f["gds"], matched, "envdet", work / "mis_size" / "lvs_matched")
     assert r.match and r.ng_match, r.summary()
 

@@ -15,7 +15,7 @@ from zest_sizer import gmid, pdk
 from zest_sizer.benches import lna as B
 from zest_sizer.blocks import lna as L
 from zest_sizer.checker import check
-from zest_sizer.errors import InfeasibleSpec
+from zest_sizer.errors import InfeasibleSpec, ZestError
 from zest_sizer.sizing import lna as S
 from zest_sizer.spec import load_spec
 
@@ -96,6 +96,19 @@ def test_both_netlists_come_from_one_design():
     assert re.search(r"^Mmsw2 \S+ GLO ", cdl, re.M) and re.search(r"^Mmn1p o1p INP VSS sub! ", cdl, re.M)
 
 
+def test_warm_start_is_scaled_to_a_new_current_limit():
+    doc = json.loads(DEFAULT_KNOBS.read_text())
+    k0 = L.Knobs(**doc["knobs"])
+    same = S.start_from(doc, L.LnaSpec.from_file(), log=None)
+    assert same == k0
+    low = S.start_from(doc, L.LnaSpec.from_file(LOW_POWER), log=None)
+    r = 0.95 * 7.0 / 9.0
+    assert low.i1 == pytest.approx(k0.i1 * r) and low.wn1 == pytest.approx(k0.wn1 * r)
+    assert low.rl2 == pytest.approx(k0.rl2 / r) and low.rf1 == k0.rf1
+    with pytest.raises(ZestError):
+        S.scaled_start(k0, 50.0)
+
+
 def test_design_round_trips(tmp_path):
     d = _paper_design()
     assert L.LnaDesign.load(d.save(tmp_path / "d.json")) == d
@@ -169,7 +182,7 @@ def test_default_design_is_stable(ci_results):
 @pytest.mark.sim
 def test_planted_fault_quarter_input_width_fails_gain_and_nf(design, spec):
     corners = [pdk.TYPICAL, pdk.SLOW_HOT]
-    res = B.run(design, spec, corners, fault={"mn1_scale": 0.25}, tag="_fault_mn1", lowgain=False)
+    res = B.run(design, spec, corners, fault={"in1_scale": 0.25}, tag="_fault_in1", lowgain=False)
     rep = check(B.measurements(res), load_spec(L.default_spec_path()).rows_for("lna"),
                 corners=[c.name for c in corners])
     failed = {r.id for r in rep.failed}
@@ -178,9 +191,11 @@ def test_planted_fault_quarter_input_width_fails_gain_and_nf(design, spec):
 
 @pytest.mark.sim
 def test_planted_fault_too_much_cross_coupling_fails_stability(design, spec):
-    unstable = L.build(replace(design.knobs, cx3=design.knobs.cx3 * 8), design.bias_i0)
+    # cross-coupling far too strong (x50): the negative capacitance latches stage 3; the step does not settle
+    unstable = L.build(replace(design.knobs, cx3=design.knobs.cx3 * 50), design.bias_i0)
     res = B.run(unstable, spec, [pdk.FAST_COLD], tran=True, tag="_fault_cx3", lowgain=False)
-    assert not B.stability(res)["ok"]
+    st = B.stability(res)
+    assert not st["ok"] and st["settle_ratio_max"] > B.SETTLE_MAX, st
 
 
 # ----------------------------------------------------------------------------- ngspice: the tool really sizes
@@ -188,7 +203,10 @@ def test_planted_fault_too_much_cross_coupling_fails_stability(design, spec):
 @pytest.mark.sim
 def test_second_spec_gives_a_different_design_that_meets_it(tables, tmp_path, design):
     spec2 = L.LnaSpec.from_file(LOW_POWER)
-    d2 = S.size(spec2, budget_s=420, out_dir=tmp_path / "lna", build_dir=tmp_path, log=print)
+    # warm start: the default design scaled to the new current limit (as `size lna --start` does)
+    start = S.start_from(json.loads(DEFAULT_KNOBS.read_text()), spec2)
+    assert start.i1 < design.knobs.i1
+    d2 = S.size(spec2, budget_s=420, start=start, out_dir=tmp_path / "lna", build_dir=tmp_path, log=print)
     assert (tmp_path / "lna" / "design.json").is_file() and (tmp_path / "lna" / "lna.cdl").is_file()
     # a different design: less current in every stage than the default one
     assert d2.knobs.i1 < design.knobs.i1 and d2.knobs.i1 + d2.knobs.i2 + d2.knobs.i3 < \

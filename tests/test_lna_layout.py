@@ -35,7 +35,7 @@ def work(tmp_path_factory) -> Path:
 
 
 FAULTS = {
-    "width_quarter": dict(devices={"mn1_scale": 0.25}),
+    "width_quarter": dict(devices={"in1_scale": 0.25}),   # both stage-1 input devices
     "rf_half": dict(devices={"rf_scale": 0.5}),
     "open": dict(open_net="o2p"),
     "short": dict(short_nets=("o2p", "o2n")),
@@ -61,7 +61,7 @@ def runs(design, files, work):
     from zest_sizer.signoff.lvs import run_lvs
 
     quarter_cdl = work / "width_quarter" / "lna_quarter.cdl"
-    quarter_cdl.write_text(LL.lvs_cdl(design, {"mn1_scale": 0.25}))
+    quarter_cdl.write_text(LL.lvs_cdl(design, {"in1_scale": 0.25}))
     jobs = {
         "drc_nominal": lambda: run_drc(files["nominal"].gds, "lna", work / "nominal" / "drc", threads=1),
         "drc_spacing_cut": lambda: run_drc(files["spacing_cut"].gds, "lna", work / "spacing_cut" / "drc", threads=1),
@@ -191,3 +191,30 @@ def test_fault_short_caught_by_lvs(runs):
     r = runs["lvs_short"]
     assert not r.match, r.summary()
     assert any(p.startswith("net") and ("O2N" in p or "O2P" in p) for p in r.problems), r.problems
+
+
+# ------------------------------------------------------------------ extraction
+
+def test_extraction_keeps_every_device_and_pin(design, files, work):
+    """KLayout-PEX of the nominal layout: its devices match the LVS netlist finger by finger, the subckt
+    has the block pins plus the substrate, every signal net got capacitance, and the reduced netlist the
+    benches simulate keeps the same devices and pins."""
+    from zest_sizer.blocks import lna as L
+    from zest_sizer.layout.lna_flow import write_parasitics
+    from zest_sizer.signoff.pex_split import run_pex_split
+    from zest_sizer.signoff.reduce import reduce_netlist
+
+    f = files["nominal"]
+    pex = run_pex_split(f.gds, L.PINS, "lna", work / "nominal", schematic=f.cdl, run_dir=work / "nominal" / "pex")
+    assert pex.ok, pex.problems
+    assert [p.upper() for p in pex.ports] == [*L.PINS, "SUB!"]
+    assert pex.n_res > 1000 and pex.n_cap > 100
+    import json
+    caps = json.loads(write_parasitics(pex, work / "nominal" / "parasitics.json").read_text())["net_capacitance_f"]
+    for net in ("INP", "INN", "OUTP", "OUTN", "o1p", "o1n", "o2p", "o2n"):
+        assert 1e-15 < caps[net] < 200e-15, (net, caps.get(net))
+    red = reduce_netlist(pex.netlist, work / "nominal" / "reduced.spice")
+    assert red.resistors_out < red.resistors_in
+    dev = lambda text: sorted(ln.split()[-1] if "=" not in ln.split()[-1] else  # noqa: E731
+                              [w for w in ln.split() if "=" not in w][-1] for ln in text.splitlines() if ln[:1] == "X")
+    assert dev(pex.netlist.read_text()) == dev((work / "nominal" / "reduced.spice").read_text())

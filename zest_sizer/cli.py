@@ -109,6 +109,18 @@ def cmd_report(args) -> int:
     return _block_command(args.block, "report")(args)
 
 
+def cmd_views(args) -> int:
+    from .views import cli as views_cli
+
+    return views_cli.views(args)
+
+
+def cmd_datasheet(args) -> int:
+    from .views import cli as views_cli
+
+    return views_cli.datasheet(args)
+
+
 def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
         prog="zest-sizer",
@@ -177,6 +189,9 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--corners", default="all", choices=("all", "ci"),
                    help="all: the 81-point grid (default); ci: typical and the two extremes")
     p.add_argument("--no-mc", action="store_true", help="skip the mismatch Monte Carlo")
+    p.add_argument("--attribute", action="store_true",
+                   help="extracted view (lna): also attribute the post-layout losses to net groups (routing R "
+                        "and wiring C one group at a time, typical corner); goes into docs/BLOCK.md")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.set_defaults(func=cmd_signoff)
 
@@ -184,6 +199,21 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("block", help="block to report (lna, envdet)")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.set_defaults(func=cmd_report)
+
+    p = sub.add_parser("views", help="hand-over views: xschem .sym/.sch (netlisted and compared with the CDL) and, "
+                                     "for the LNA, the fitted Verilog-A model checked against the transistor benches",
+                       description="Writes views/BLOCK/ (BLOCK.sym, BLOCK.sch, design.json; lna: lna_model.va and "
+                                   "lna_model.json) and build/views/BLOCK/ (netlists, OSDI, model_check.json, plot).")
+    p.add_argument("block", help="block (lna, envdet)")
+    p.add_argument("--no-model", action="store_true", help="xschem views only")
+    p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
+    p.set_defaults(func=cmd_views)
+
+    p = sub.add_parser("datasheet", help="write docs/datasheet/BLOCK.md and its PNGs from the sign-off records",
+                       description="Reads build/BLOCK/signoff_schematic.json and signoff_extracted.json (and the "
+                                   "model check of `zest-sizer views BLOCK` when present); nothing is typed in.")
+    p.add_argument("block", help="block (lna, envdet)")
+    p.set_defaults(func=cmd_datasheet)
     return parser
 
 

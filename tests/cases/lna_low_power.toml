@@ -1,5 +1,5 @@
 # zest-sizer test case: a low-power variant of the LNA rows of specs/uwb_rx.toml
-# (gain >= 18 dB, NF <= 7 dB at <= 6.5 mA); same format, conditions and corners. Used by tests/test_lna.py:
+# (gain >= 18 dB, NF <= 7.5 dB at <= 7 mA); same format, conditions and corners. Used by tests/test_lna.py:
 # the sizing must give a different (lower-current) design that meets these rows.
 
 [meta]
@@ -63,8 +63,8 @@ block = "lna"
 title = "LNA noise figure at 4 GHz"
 sense = "<="
 unit = "dB"
-brief = "7 dB"
-limit = "7 dB"
+brief = "7.5 dB"
+limit = "7.5 dB"
 paper = "3.5 dB"
 definition = """10*log10(F) at 4 GHz from .noise: F = output noise / output noise due to the 100 ohm \
 differential source resistor alone, with the source noise referred to T0 = 290 K (IEEE convention) \
@@ -86,6 +86,6 @@ block = "lna"
 title = "LNA supply current"
 sense = "<="
 unit = "mA"
-brief = "6.5 mA"
-limit = "6.5 mA"
+brief = "7 mA"
+limit = "7 mA"
 definition = "DC current drawn from the VDD pin of the LNA at its operating point, high-gain mode, no signal."

@@ -251,7 +251,7 @@ def signoff(view: str = "schematic", spec_path=None, corners=None, design_path=N
     if view == "schematic":
         dut = Dut.schematic(design)
     elif view == "extracted":
-        dut = Dut.extracted(extracted or L.BUILD / "lna_pex.spice")
+        dut = Dut.extracted(extracted or L.BUILD / "lna_pex_reduced.spice")
     else:
         raise ZestError(f"unknown view '{view}'", fix="use --view schematic or --view extracted")
     if corners == "ci":
@@ -276,6 +276,7 @@ def signoff(view: str = "schematic", spec_path=None, corners=None, design_path=N
     if layout_checks:
         drc, lvs, area = layout_checks.get("drc"), layout_checks.get("lvs"), layout_checks.get("area_mm2")
     extra["typical"] = typical_rows(results)
+    extra["measurements"] = measurements(results)   # every row at every corner (datasheet min/max)
     path = Path(out_path) if out_path else L.BUILD / "signoff.json"
     write_signoff(rep, "lna", view, len(corners), path, drc=drc, lvs=lvs, area_mm2=area, extra=extra)
     if out_path is None:  # keep each view's record for the report's schematic-versus-extracted table
@@ -364,7 +365,7 @@ def cli_size(args) -> int:
     start = None
     if getattr(args, "start", None):
         try:
-            start = L.Knobs(**json.loads(Path(args.start).read_text())["knobs"])
+            start = S.start_from(json.loads(Path(args.start).read_text()), spec)
         except (OSError, ValueError, KeyError, TypeError) as exc:
             raise ZestError(f"cannot read a start point from {args.start} ({exc})",
                             fix="give a knobs.json written by `zest-sizer size lna`") from None
@@ -387,10 +388,53 @@ def cli_signoff(args) -> int:
             return 1
     rep, results = signoff(args.view, spec_path=args.spec, corners=corners, layout_checks=checks,
                            extracted=checks.get("netlist") if checks else None)
+    if args.view == "extracted" and getattr(args, "attribute", False):
+        attribute_losses(spec_path=args.spec)
     print(rep.table())
     report_main(args.spec)
     stab = stability(results)
     return 0 if rep.ok and stab["ok"] else 1
+
+
+# Net groups of the loss attribution (schematic names; the p and n halves together).
+ATTRIBUTION_GROUPS = {
+    "input (INP/INN)": {"INP", "INN"}, "stage-1 output o1": {"o1p", "o1n"}, "stage-2 output o2": {"o2p", "o2n"},
+    "output OUT": {"OUTP", "OUTN"}, "stage-1 PMOS gate": {"gp1p", "gp1n"},
+    "stage-2 gates": {"gn2p", "gn2n", "gp2p", "gp2n"}, "stage-3 gates": {"gn3p", "gn3n", "gp3p", "gp3n"},
+    "low-gain switch network": {f"{a}{k}" for a in ("swa", "swb", "swc", "swd", "ct") for k in (2, 3)},
+    "VDD": {"VDD"}, "VSS": {"VSS"},
+}
+
+
+def attribute_losses(spec_path=None, netlist=None, run_dir=None, out=None, workers: int | None = None,
+                     log=print) -> Path:
+    """Post-layout loss attribution at the typical corner (zest_sizer.signoff.attribution): for each net
+    group, the rows with its routing resistance shorted and with its wiring capacitance removed, against
+    the full extracted netlist. Writes build/lna/pex_attribution.json."""
+    import json
+    import os
+    from ..fileio import atomic_write_text
+    from ..signoff.attribution import attribute
+    from ..signoff.pex_split import layout_to_schematic_nets
+
+    spec = L.LnaSpec.from_file(spec_path)
+    netlist = Path(netlist) if netlist else L.BUILD / "lna_pex_reduced.spice"
+    names = layout_to_schematic_nets(Path(run_dir) if run_dir else L.BUILD / "pex_run")
+    bdir = L.BUILD / "attribution"
+
+    def evaluate(path: Path, tag: str) -> dict[str, float]:
+        r = run(Dut.extracted(path), spec, [pdk.TYPICAL], build_dir=bdir, tag=tag, workers=1)[0]
+        return dict(r.rows)
+
+    res = attribute(netlist, names, ATTRIBUTION_GROUPS, evaluate, bdir / "netlists",
+                    workers=workers or max(1, min(6, (os.cpu_count() or 2) - 1)), log=log)
+    res["corner"] = pdk.TYPICAL.name
+    res["netlist"] = str(netlist)
+    path = Path(out) if out else L.BUILD / "pex_attribution.json"
+    atomic_write_text(path, json.dumps(res, indent=1) + "\n")
+    if log:
+        log(f"lna: wrote {path}")
+    return path
 
 
 def cli_report(args) -> int:
@@ -417,6 +461,31 @@ def report_main(spec_path=None, doc_path=None) -> Path:
 def _fmt_row(row: dict, key: str = "worst") -> str:
     v = row.get(key)
     return "-" if v is None else f"{v:.3g}"
+
+
+def attribution_lines(path: Path) -> list[str]:
+    """The post-layout loss attribution table (from attribute_losses), if it was run."""
+    import json
+    if not path.is_file():
+        return []
+    a = json.loads(path.read_text())
+    full = a["full"]
+    rows = ("lna.gain", "lna.nf", "lna.s11", "lna.lowgain_drop")
+    out = ["", f"## Where the extracted view loses (at {a['corner']}; `zest-sizer signoff lna --view extracted "
+               "--attribute`)", "",
+           "Each net group's routing resistance shorted (R) or wiring capacitance removed (C), one group at a time; "
+           "the figure is what the extracted netlist recovers (gain, low-gain drop: dB up; NF, S11: dB down). "
+           f"Full extracted netlist: gain {full['lna.gain']:.2f} dB, NF {full['lna.nf']:.2f} dB, "
+           f"S11 {full['lna.s11']:.2f} dB, low-gain drop {full['lna.lowgain_drop']:.2f} dB.", "",
+           "| net group | gain R | gain C | NF R | NF C | S11 R | S11 C | drop R | drop C |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for g, v in a["groups"].items():
+        cells = []
+        for row in rows:
+            sign = -1 if row in ("lna.nf", "lna.s11") else 1
+            cells += [f"{sign * (v[k][row] - full[row]):+.2f}" for k in ("R", "C")]
+        out.append(f"| {g} | " + " | ".join(cells) + " |")
+    return out
 
 
 def render_report(design: L.LnaDesign, recs: dict[str, dict]) -> str:
@@ -489,6 +558,7 @@ def render_report(design: L.LnaDesign, recs: dict[str, dict]) -> str:
             if e and row["worst"] is not None and e["worst"] is not None:
                 lines.append(f"| {row['id']} | {row['worst']:.3g} {row['unit']} | {e['worst']:.3g} {row['unit']} | "
                              f"{e['worst'] - row['worst']:+.3g} |")
+    lines += attribution_lines(L.BUILD / "pex_attribution.json")
     lines += ["", "## Conventions", "",
               "- Gain: 20 log10 |v(OUTP)-v(OUTN)| / |v(INP)-v(INN)| from the pins, minimum over 3.1-5.0 GHz (39 "
               "points); ripple = max - min of the same curve.",

@@ -716,7 +716,7 @@ def size(spec: EnvDetSpec | None = None, out_dir: Path | str | None = None, buil
     return d
 
 
-FAULT_FACTOR = 0.1      # a decimal slip: the squarer drawn at a tenth of its width
+FAULT_FACTOR = 10.0     # a decimal slip: the squarer drawn at ten times its gate length
 
 
 def scaled(m: Mos, factor: float) -> Mos:
@@ -724,7 +724,13 @@ def scaled(m: Mos, factor: float) -> Mos:
     return Mos(m.kind, round(snap(m.w * factor / m.ng) * m.ng, 12), m.l, m.ng)
 
 
+def lengthened(m: Mos, factor: float) -> Mos:
+    """The same device (width, fingers) with its gate length scaled (on the grid)."""
+    return Mos(m.kind, m.w, snap(m.l * factor), m.ng)
+
+
 def mis_sized(d: EnvDetDesign, factor: float = FAULT_FACTOR) -> EnvDetDesign:
-    """Planted fault: the squarer (msq1/msq2 and the replica) at `factor` of their width (key device mis-sized)."""
-    dev = dict(d.dev, msq=scaled(d.dev["msq"], factor), msq34=scaled(d.dev["msq34"], factor))
-    return EnvDetDesign(d.knobs, dev, note=f"PLANTED FAULT: squarer W x{factor}")
+    """Planted fault: the squarer (msq1/msq2 and the replica) at `factor` times its gate length (a key device
+    mis-sized; the fingers keep their width, so the layout stays drawable and LVS compares L)."""
+    dev = dict(d.dev, msq=lengthened(d.dev["msq"], factor), msq34=lengthened(d.dev["msq34"], factor))
+    return EnvDetDesign(d.knobs, dev, note=f"PLANTED FAULT: squarer L x{factor:g}")

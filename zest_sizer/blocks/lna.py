@@ -377,10 +377,13 @@ def bias_devices(kc: float, kv: float = 0.0) -> list[tuple[str, str, list[str], 
 def devices(d: LnaDesign, fault: dict | None = None) -> list[tuple[str, str, list[str], object]]:
     """Flat device list (name, kind 'mos'/'res'/'cap', nodes, device): the one source of both netlists
     and of the layout. `fault` plants a defect for tests: {'rf_scale': s} scales Rf1,
-    {'mn1_scale': s} scales the stage-1 NMOS width."""
+    {'mn1_scale': s} scales the stage-1 NMOS width, {'in1_scale': s} the widths of both stage-1 input
+    devices (NMOS and current-reuse PMOS: both gates carry the input)."""
     fault = fault or {}
     rf1 = d.rf[0] if "rf_scale" not in fault else Res.make(d.rf[0].r * fault["rf_scale"], w=d.rf[0].w)
-    mn1 = d.mn[0] if "mn1_scale" not in fault else Mos.make("nmos", d.mn[0].w * fault["mn1_scale"])
+    n_scale = fault.get("mn1_scale", 1.0) * fault.get("in1_scale", 1.0)
+    mn1 = d.mn[0] if n_scale == 1.0 else Mos.make("nmos", d.mn[0].w * n_scale)
+    mp1 = d.mp[0] if "in1_scale" not in fault else Mos.make("pmos", d.mp[0].w * fault["in1_scale"])
     out = []
     for s, pin_in, pin_out in (("p", "INP", "OUTP"), ("n", "INN", "OUTN")):
         ins = (pin_in, f"o1{s}", f"o2{s}")
@@ -394,7 +397,7 @@ def devices(d: LnaDesign, fault: dict | None = None) -> list[tuple[str, str, lis
             out.append((f"ccp{K}{s}", "cap", [ins[k], gp], d.ccp[k]))
             out.append((f"rbp{K}{s}", "res", [gp, f"vbp{K}"], d.rbp))
             out.append((f"mn{K}{s}", "mos", [outs[k], gn, "VSS", "VSS"], mn1 if k == 0 else d.mn[k]))
-            out.append((f"mp{K}{s}", "mos", [outs[k], gp, "VDD", "VDD"], d.mp[k]))
+            out.append((f"mp{K}{s}", "mos", [outs[k], gp, "VDD", "VDD"], mp1 if k == 0 else d.mp[k]))
             out.append((f"rf{K}{s}", "res", [outs[k], gn], rf1 if k == 0 else d.rf[k]))
             if k > 0 and d.rl[k - 1] is not None:
                 out.append((f"rl{K}{s}", "res", [outs[k], f"ct{K}"], d.rl[k - 1]))

@@ -17,7 +17,7 @@ Floorplan (y up)::
 * Taps are drawn by hand (Activ + pSD/n+ + Cont + Metal1): plain ties, so NMOS bulks and the resistor
   substrate are the VSS net and PMOS bulks the VDD net (no tap devices in the schematic).
 * Faults (layout only; the schematic stays nominal): ``open_tail`` cuts the drain of the first stage's
-  tail from its net, ``mis_size`` draws one device at another width, ``spacing_cut`` moves a Metal1 pad
+  tail from its net, ``mis_size`` draws the squarer quad at another gate length, ``spacing_cut`` moves a Metal1 pad
   to 10 nm below the Metal1 spacing rule.
 
 Runs in-process (pip klayout) or under ``klayout -zz`` (:func:`main`, used by :func:`build_with_klayout`):
@@ -39,7 +39,7 @@ from ..blocks import envdet as E
 from . import cells, route
 
 CELL = "envdet"
-UNIT_GAP = 1200          # nm between units in a row
+UNIT_GAP = 1000          # nm between units in a row
 TRACK_W = 300            # Metal3 track width
 TRACK_PITCH = 800
 STUB_W = 290             # Metal2/Metal4 stub width (= via pad width)
@@ -217,7 +217,7 @@ class Faults:
     """Layout-only faults (the schematic stays nominal)."""
 
     open_tail: bool = False          # first gain stage's tail drain left unconnected
-    mis_size: float | None = None    # the squarer quad (msq1..msq4) drawn at this width factor (E.scaled)
+    mis_size: float | None = None    # the squarer quad (msq1..msq4) drawn at this gate-length factor (E.mis_sized)
     spacing_cut: bool = False        # a Metal1 pad 10 nm below the Metal1 spacing rule
 
 
@@ -228,17 +228,24 @@ BOTTOM_RES = ("rs", "rcs", "rrta")
 
 
 def _slices(d: E.EnvDetDesign) -> list[tuple[list, list]]:
-    """Signal-flow slices, left to right: (bottom row, top row) with x-mirror flags.  Each slice holds what
+    """Signal-flow slices, left to right (squarer, bias, gain stages, last stage): (bottom row, top row) with
+    x-mirror flags.  Each slice holds what
     its nets connect, so most tracks stay inside one slice (short wires on the high-impedance nodes)."""
     n = d.n_stages
-    sl = [([("mba", 0), ("mbb", 0), ("msu1", 0), ("msu2", 0), ("rs", 0), ("mdq", 0), ("mdk", 0), ("rcs", 0),
-            ("mrda", 0), ("rrta", 0), ("mncb", 0)],
-           [("mpa", 0), ("mpb", 1), ("mpq", 0), ("mpk", 0), ("mpc", 0), ("msu3", 0), ("mrdb", 0), ("rrtb", 0),
-            ("rvg", 0), ("cvg", 0)]),
-          ([("GUARD_L", 0), ("msq3", 0), ("msq1", 0), ("msq2", 1), ("msq4", 1), ("GUARD_R", 0),
+    bias = ([("mba", 0), ("mbb", 0), ("msu1", 0), ("msu2", 0), ("rs", 0), ("mdq", 0), ("mdk", 0), ("rcs", 0),
+             ("mrda", 0), ("rrta", 0), ("mncb", 0)],
+            [("mpa", 0), ("mpb", 1), ("mpq", 0), ("mpk", 0), ("mpc", 0), ("msu3", 0), ("mrdb", 0), ("rrtb", 0),
+             ("rvg", 0), ("cvg", 0)])
+    # the squarer slice first: the input caps sit next to the INP/INN pins at the left edge, so the pins'
+    # tracks (wiring capacitance on the LNA's output) stay a few um long.  The bias slice follows it: only the
+    # first stage's gate tracks cross it, and the OUTP/OUTN tracks at the right end run over nothing but the
+    # last stage (under a bias slice at the right end, the output coupled back into vg/vcas in the extracted
+    # view and the chain regenerated)
+    sl = [([("GUARD_L", 0), ("msq3", 0), ("msq1", 0), ("msq2", 1), ("msq4", 1), ("GUARD_R", 0),
             ("mc1", 0), ("mc2", 1)],
            [("cinp", 0), ("cinn", 0), ("rgp", 0), ("rgn", 1), ("mpl1", 0), ("mpl2", 1), ("rf1", 0), ("rf2", 1),
-            ("cc1p", 0), ("cc1n", 0)])]
+            ("cc1p", 0), ("cc1n", 0)]),
+          bias]
     for i in range(1, n):
         sl.append(([(f"ma{i}p", 0), (f"ma{i}n", 1), (f"mt{i}", 0)],
                    [(f"rb{i}p", 0), (f"rb{i}n", 1), (f"rl{i}p", 0), (f"rl{i}n", 1),
@@ -260,7 +267,7 @@ def make_units(ly, d: E.EnvDetDesign, faults: Faults) -> dict[str, Unit]:
     units = {}
     for name, kind, nodes, dev in d.elements():
         if faults.mis_size and name in ("msq1", "msq2", "msq34"):
-            dev = E.scaled(dev, faults.mis_size)
+            dev = E.lengthened(dev, faults.mis_size)
         if name == "msq34":      # one schematic device, two physical halves (common centroid with msq1/2)
             half = E.Mos(dev.kind, dev.w / 2, dev.l, dev.ng // 2)
             for h in ("msq3", "msq4"):

@@ -118,6 +118,8 @@ SUP_TM2 = 2400         # TopMetal2 source strap over a stage device (and its fin
 EDGE_W = 8000          # TopMetal2 edge straps
 BUS_W = 8000           # TopMetal2 VDD buses (top and bottom)
 MARGIN = 1500          # block edge to the edge straps
+IN_FEED_H = 2400       # stage-1 input feed (Metal3) height
+IN_VIA_ROWS = 4        # Metal1 -> Metal3 via rows on the stage-1 gate bar
 HC_MIN = 13000         # centre strip height (rsd of the switch network stands in it)
 
 
@@ -1563,12 +1565,15 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
     s1 = slices[0]
     y_in = heads[1]["mn_bot"] + s1.mn.bar.top - 300
     gx = s1.x0 + GATE_X
-    route.rect(cell, "Metal3", 0, y_in - 150, gx + 145, y_in + 150)
-    stack(cell, gx, y_in, "Metal1", "Metal3", horizontal=True)
+    # The input feed is in series with the 50 ohm source: a wide Metal3 strip and via arrays (a single
+    # 0.3 um line and single vias cost about 30 ohm: 2 dB of gain and 1 dB of NF post-layout).
+    route.rect(cell, "Metal3", 0, y_in - IN_FEED_H + 150, gx + 145, y_in + 150)
+    _via(cell, gx, y_in - IN_FEED_H // 2 + 150, "Metal1", "Metal3", 1, IN_VIA_ROWS)
     c = caps["ccp1p"]
     xt = c.tm1.left + 820
-    route.rect(cell, "TopMetal1", xt - 820, y_in - 820, xt + 820, c.tm1.bottom + 1640)
-    stack(cell, xt, y_in, "Metal3", "TopMetal1", horizontal=True)
+    yt = y_in - IN_FEED_H + 950          # low in the feed: its Metal5 pad clear of the plate above
+    route.rect(cell, "TopMetal1", xt - 820, yt - 820, xt + 820, c.tm1.bottom + 1640)
+    _via(cell, xt, yt, "Metal3", "TopMetal1", 2, 2)
     # ---- stage 3 output: seam stack (Metal2 -> Metal3) -> OUTP to the right edge (drawn by the top cell from
     # out_x); the OUT link down to the centre
     x_os3, _ = seam_stack[3]
@@ -1700,7 +1705,9 @@ def draw_centre(ly, devs: dict, half: HalfInfo, hc2: int, x_right: int, faults: 
             route.rect(cell, "Metal5", min(xs, x_end) - 145, yb - 145, max(xs, x_end) + 145, yb + 145)
             if not (cap.m5.bottom <= yb <= cap.m5.top):
                 ye = cap.m5.bottom + 300 if yb < cap.m5.bottom else cap.m5.top - 300
-                route.rect(cell, "Metal5", x_end - 145, min(yb, ye) - 145, x_end + 145, max(yb, ye) + 145)
+                # flush with the plate's near edge: a stub just inside it left a notch under M5.b on small plates
+                sx0, sx1 = (x_end - 145, cap.m5.right) if sgn > 0 else (cap.m5.left, x_end + 145)
+                route.rect(cell, "Metal5", sx0, min(yb, ye) - 145, sx1, max(yb, ye) + 145)
     # ---- low-gain switches: msw with the rsd pair beside it on a ptap strip + VSS rail, placed in the first
     # span of the strip (right of the swc link) that no Metal4 link and no cross-cap pair crosses; the swc/swd
     # links (Metal5) jog to it along the strip edges

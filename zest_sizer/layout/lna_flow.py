@@ -66,9 +66,9 @@ def layout_extract(design: L.LnaDesign, out_dir=None, *, fault=None, extract: bo
            "lvs": {"match": lvs.ok, "kit_verdict": lvs.match, "fingers_match": lvs.ng_match,
                    "problems": lvs.problems[:20]}}
     ok = drc.clean and lvs.ok
-    netlist = out / "lna_pex.spice"
-    if netlist.exists():
-        netlist.unlink()  # never leave an older extraction beside a new layout
+    for stale in (out / "lna_pex.spice", out / "lna_pex_reduced.spice"):
+        if stale.exists():
+            stale.unlink()  # never leave an older extraction beside a new layout
     if ok and extract:
         t = time.perf_counter()
         pex = run_pex_split(gds, L.PINS, cell, out, schematic=cdl, run_dir=out / "pex_run")
@@ -79,7 +79,14 @@ def layout_extract(design: L.LnaDesign, out_dir=None, *, fault=None, extract: bo
                       "problems": pex.problems}
         ok = ok and pex.ok
         if pex.ok:
-            res["netlist"] = str(pex.netlist)
+            from ..signoff.reduce import reduce_netlist
+            sim = out / "lna_pex_reduced.spice"
+            red = reduce_netlist(pex.netlist, sim)
+            res["pex"]["reduction"] = {"resistors_in": red.resistors_in, "resistors_out": red.resistors_out,
+                                       "shorted": red.shorted, "r_short_ohm": red.r_short}
+            log(f"lna PEX: {red.resistors_in} -> {red.resistors_out} resistors for simulation "
+                f"({red.shorted} below {red.r_short} ohm shorted, series/parallel merged exactly)")
+            res["netlist"] = str(sim)
             res["parasitics"] = str(write_parasitics(pex, out / "parasitics.json"))
     if lef:
         t = time.perf_counter()

@@ -107,6 +107,39 @@ def hand_start(spec: L.LnaSpec) -> L.Knobs:
                    ccp3=1.0e-12)
 
 
+SCALE_WITH_CURRENT = ("i1", "wn1", "wp1", "i2", "wn2", "wp2", "i3", "wn3", "wp3", "cx1", "cx2", "cx3", "ccp1",
+                      "ccn2", "ccp2", "ccn3", "ccp3", "csw", "wsw")
+SCALE_AGAINST_CURRENT = ("rf2", "rl2", "rf3", "rl3", "rsw")
+
+
+def scaled_start(reference: L.Knobs, ratio: float) -> L.Knobs:
+    """A sized design scaled to `ratio` times its current: same current densities (so the same gm/ID and
+    fT), gm*R held (load and feedback resistors / ratio), Rf1 kept (the match is set by gm1*Ro1, which
+    the scaling holds). The warm start for a spec with another current budget."""
+    if not 0.1 <= ratio <= 10:
+        raise ZestError(f"cannot scale a design by {ratio:.3g} in current", fix="start from the gm/ID hand start")
+    k = asdict(reference)
+    for name in SCALE_WITH_CURRENT:
+        k[name] *= ratio
+    for name in SCALE_AGAINST_CURRENT:
+        k[name] /= ratio
+    return L.Knobs(**k)
+
+
+def start_from(doc: dict, spec: L.LnaSpec, log=print) -> L.Knobs:
+    """The warm start from a knobs.json document (save_knobs): as is when it was sized for this spec's
+    current limit, otherwise scaled to 95 % of the new limit's share (the search takes it from there)."""
+    k = L.Knobs(**doc["knobs"])
+    ref = (doc.get("limits") or {}).get("lna.idd")
+    if ref and abs(ref - spec.idd_max) > 1e-6:
+        ratio = 0.95 * spec.idd_max / ref
+        if log:
+            log(f"lna size: warm start sized for lna.idd <= {ref * 1e3:.3g} mA, scaled by {ratio:.3f} for "
+                f"{spec.idd_max * 1e3:.3g} mA")
+        k = scaled_start(k, ratio)
+    return k
+
+
 def hand_check(spec: L.LnaSpec) -> dict[str, float]:
     """Best-case bounds from the gm/ID tables; raise InfeasibleSpec (naming the row) when the spec is
     beyond them. Returns the bounds (NF floor in dB, gain ceiling at the upper band edge in dB)."""
@@ -249,7 +282,7 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     def good_enough(m: dict) -> bool:
         return bool(m) and "error" not in m and all(m[k] >= TARGET_MARGIN[k] for k in m)
 
-    x0 = asdict(k0)
+    x0 = match_first(asdict(k0), evaluate, workers, log)
     r = pattern_search(evaluate, x0, _bounds(k0), budget_s=budget_s, seed=seed, workers=workers,
                        log=lambda s: log("lna size:" + s), good_enough=good_enough)
     best = L.Knobs(**r.x)
@@ -275,6 +308,24 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     save_knobs(design, spec, out / "knobs.json")
     L.write_netlists(design, out)
     return design
+
+
+RF1_STEPS = (1.0, 0.9, 0.8, 1.12)
+
+
+def match_first(x0: dict, evaluate, workers: int, log=print) -> dict:
+    """Rf1 sets the input match (and trades NF) more than any other variable, and a warm start scaled to a
+    new current keeps the old Rf1: try it at a few steps first (in parallel), keep the best start."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    cands = [dict(x0, rf1=x0["rf1"] * f) for f in RF1_STEPS]
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        costs = [c for c, _ in pool.map(evaluate, cands)]
+    best = min(range(len(cands)), key=lambda i: costs[i])
+    if log and best:
+        log(f"lna size: match first: Rf1 {x0['rf1']:.0f} -> {cands[best]['rf1']:.0f} ohm (cost {costs[0]:.3f} -> "
+            f"{costs[best]:.3f})")
+    return cands[best]
 
 
 def save_knobs(design: L.LnaDesign, spec: L.LnaSpec, path) -> Path:

@@ -58,6 +58,20 @@ the Magic LEF, writes `build/lna/parasitics.json` (extracted capacitance per net
 **extracted view does not** (issue 4 stays open): see `docs/lna.md` for the schematic-versus-extracted
 table and the loss breakdown by net.
 
+Hand-over views (issue 7, in progress): `zest-sizer views lna|envdet` generates the xschem symbol and
+schematic under `views/<block>/` from the design (kit sg13g2_pr symbols; netlisted headless and compared with
+our CDL device by device), fits a Verilog-A model to the transistor benches (LNA: rational gain fit in both gain
+modes, input R||C from S11, input-referred noise, supply current; detector: square law, poles fitted to the
+burst, offset, current), compiles it with OpenVAF and holds it against the transistor benches. `zest-sizer
+datasheet lna|envdet` writes `docs/datasheet/<block>.md` from the sign-off records; a FAIL row is printed as
+such. `make views`, `make datasheet` (the latter runs `make signoff` first: hours).
+
+Extraction for simulation: the kpex netlist (about 18k resistors on the LNA) is reduced before the benches
+(`zest_sizer/signoff/reduce.py`: resistors below 0.1 ohm shorted, series/parallel merged exactly; on the LNA
+it moved gain by 0.03 dB and NF by 0.01 dB at typical and halved the ngspice time). `zest-sizer signoff lna
+--view extracted --attribute` also attributes the post-layout losses to net groups (routing R and wiring C,
+one group at a time) in `docs/lna.md`.
+
 ## The reviewed specification
 
 `specs/uwb_rx.toml` holds every row of the brief with the brief's limit, the reviewed limit, the paper's

@@ -82,6 +82,36 @@ Information corners (mos_fs / mos_sf, not signed off): gain >= 22.90 dB, NF <= 5
 
 Plots: `build/lna/lna_gain_schematic.png`, `build/lna/lna_s11_schematic.png`, `build/lna/lna_nf_schematic.png`.
 
+## Spec table, extracted view (81 corners)
+
+| row | brief | reviewed limit | paper | typical | worst | worst corner | margin | verdict |
+|---|---|---|---|---|---|---|---|---|
+| lna.gain | >= 24 | >= 20 | 30 dB | 15.5 | 11.2 dB | ss_wcs_1.08V_+85C | -8.82 | FAIL |
+| lna.ripple | <= 3 | <= 3 | - | 6.09 | 7.38 dB | ff_wcs_1.08V_+85C | -4.38 | FAIL |
+| lna.s11 | <= -10 | <= -10 | -10 dB | -10.8 | -9.37 dB | ff_wcs_1.08V_+85C | -0.627 | FAIL |
+| lna.nf | <= 6 | <= 6 | 3.5 dB | 6.97 | 8.86 dB | ss_wcs_1.08V_+85C | -2.86 | FAIL |
+| lna.lowgain_drop | >= 12 | >= 12 | - | 10.1 | 9.42 dB | ss_bcs_1.08V_+85C | -2.58 | FAIL |
+| lna.idd | <= 9 | <= 9 | - | 6.67 | 8.55 mA | ss_bcs_1.32V_+85C | 0.45 | PASS |
+
+Stability: gain peaking above the band <= -3.31 dB (limit 1 dB, both gain modes); step/kick ringing ratio <= 0.0012 (limit 0.02): PASS.
+
+Information corners (mos_fs / mos_sf, not signed off): gain >= 10.96 dB, NF <= 9.03 dB.
+
+Layout: DRC 0 violations (sg13g2 run_drc.py: main + maximal (extra) + antenna, no density); LVS match; area 0.05253 mm2.
+
+Plots: `build/lna/lna_gain_extracted.png`, `build/lna/lna_s11_extracted.png`, `build/lna/lna_nf_extracted.png`.
+
+## Schematic versus extracted
+
+| row | schematic worst | extracted worst | change |
+|---|---|---|---|
+| lna.gain | 22 dB | 11.2 dB | -10.8 |
+| lna.ripple | 2.58 dB | 7.38 dB | +4.8 |
+| lna.s11 | -11.1 dB | -9.37 dB | +1.74 |
+| lna.nf | 5.73 dB | 8.86 dB | +3.14 |
+| lna.lowgain_drop | 17.2 dB | 9.42 dB | -7.76 |
+| lna.idd | 8.98 mA | 8.55 mA | -0.431 |
+
 ## Conventions
 
 - Gain: 20 log10 |v(OUTP)-v(OUTN)| / |v(INP)-v(INN)| from the pins, minimum over 3.1-5.0 GHz (39 points); ripple = max - min of the same curve.
