@@ -496,11 +496,7 @@ def render(d: LnaDesign, view: str = "spice", fault=None, parasitics: dict[str, 
     """The subckt: view 'spice' (simulation, kit x-instances) or 'cdl' (LVS). `parasitics` (spice view
     only) adds an estimated capacitance to VSS on each named net: the sizing's model of the layout, never
     part of the block's netlist (lna.spice is written without it)."""
-    import jinja2
-    from ..spice.runner import TEMPLATE_DIR
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)), undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    tpl = env.get_template("lna_subckt.spice.j2" if view == "spice" else "lna_subckt.cdl.j2")
+    from ..spice.runner import render_template
     if view == "cdl":
         from ..layout.lna import well_of
         lines = _lines(devices(d, fault) + taps(d, fault), True, well_of(d, fault))
@@ -509,7 +505,8 @@ def render(d: LnaDesign, view: str = "spice", fault=None, parasitics: dict[str, 
         if parasitics:
             lines.append("* sizing model only: estimated layout capacitance per net (not part of the block)")
             lines += [f"cpx_{n} {n} VSS {c * 1e15:.4g}f" for n, c in sorted(parasitics.items()) if c > 0]
-    return tpl.render(pins=" ".join(PINS), lines=lines)
+    return render_template("lna_subckt.spice.j2" if view == "spice" else "lna_subckt.cdl.j2",
+                           pins=" ".join(PINS), lines=lines)
 
 
 def write_netlists(d: LnaDesign, out_dir=None) -> tuple[Path, Path]:

@@ -78,15 +78,19 @@ class Deck:
     @classmethod
     def from_template(cls, template: str, name: str | None = None, **context) -> "Deck":
         """Render zest_sizer/templates/<template> with jinja2 (StrictUndefined)."""
-        import jinja2
-
-        env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
-                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                 trim_blocks=True, lstrip_blocks=True)
-        text = env.get_template(template).render(**context)
+        text = render_template(template, **context)
         if name is None:
             name = template.split(".")[0]
         return cls(name, text)
+
+
+def render_template(template: str, **context) -> str:
+    """zest_sizer/templates/<template> rendered with jinja2 (StrictUndefined: a missing value is an error)."""
+    import jinja2
+
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return env.get_template(template).render(**context)
 
 
 def _fmt(x: float) -> str:

@@ -133,8 +133,6 @@ def fit(data: dict) -> dict:
 
 
 def render_va(p: dict, sigma_note: str = "not recorded") -> str:
-    import jinja2
-    from ..spice.runner import TEMPLATE_DIR
     g = lambda x: f"{x:.12g}"
     params = [("kconv", g(p["kconv"]), "1/V, conversion gain of the squarer (output V per V^2 of vd)"),
               ("tau", g(p["tau"]), f"s, time constant of each of the {p['n_poles']} low-pass poles"),
@@ -147,9 +145,8 @@ def render_va(p: dict, sigma_note: str = "not recorded") -> str:
               ("idd0", g(p["idd0"]), "A, supply current at vdd0"),
               ("kidd", g(p["kidd"]), "A/V, supply current slope"),
               ("vdd0", g(p["vdd0"]), "V, supply of the fit")]
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)), undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return env.get_template("views_envdet_model.va.j2").render(
+    from ..spice.runner import render_template
+    return render_template("views_envdet_model.va.j2",
         title="Envelope detector behavioural model", corner=p["corner"], n_poles=p["n_poles"], n_hp=p["n_hp"], params=params,
         sigma_note=sigma_note)
 

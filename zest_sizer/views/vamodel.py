@@ -185,9 +185,7 @@ def _g(x: float) -> str:
 
 
 def render_va(p: dict, title: str = "LNA behavioural model") -> str:
-    import jinja2
     from ..benches import lna as B
-    from ..spice.runner import TEMPLATE_DIR
 
     keep = ("num", "den", "band_err_db", "wide_err_db")
     hi, lo = (Rational(**{k: p[m][k] for k in keep}) for m in ("hi", "lo"))
@@ -208,9 +206,8 @@ def render_va(p: dict, title: str = "LNA behavioural model") -> str:
                ("kidd", _g(p["kidd"]), "A/V, supply current slope"),
                ("vdd0", _g(p["vdd0"]), "V, supply of the fit"),
                ("glo_width", _g(p["glo_width"]), "V, width of the GLO switch")]
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)), undefined=jinja2.StrictUndefined,
-                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return env.get_template("views_lna_model.va.j2").render(
+    from ..spice.runner import render_template
+    return render_template("views_lna_model.va.j2",
         title=title, corner=p["corner"], hi=hi, lo=lo, f0_ghz=f"{p['f0'] / 1e9:g}", params=params,
         c_load_ff=f"{B.C_LOAD * 1e15:g}", r_load_k=f"{B.R_LOAD / 1e3:g}", z0=f"{p['z0']:g}",
         glo_width_mv=f"{p['glo_width'] * 1e3:g}")
