@@ -112,6 +112,23 @@ Plots: `build/lna/lna_gain_extracted.png`, `build/lna/lna_s11_extracted.png`, `b
 | lna.lowgain_drop | 17.2 dB | 9.42 dB | -7.76 |
 | lna.idd | 8.98 mA | 8.55 mA | -0.431 |
 
+## Where the extracted view loses (at tt_typ_1.20V_+27C; `zest-sizer signoff lna --view extracted --attribute`)
+
+Each net group's routing resistance shorted (R) or wiring capacitance removed (C), one group at a time; the figure is what the extracted netlist recovers (gain, low-gain drop: dB up; NF, S11: dB down). Full extracted netlist: gain 15.51 dB, NF 6.97 dB, S11 -10.85 dB, low-gain drop 10.13 dB.
+
+| net group | gain R | gain C | NF R | NF C | S11 R | S11 C | drop R | drop C |
+|---|---|---|---|---|---|---|---|---|
+| input (INP/INN) | +0.62 | +0.04 | +0.32 | +0.05 | -0.00 | +0.38 | -0.00 | -0.00 |
+| stage-1 output o1 | +0.32 | +0.72 | +0.19 | +0.20 | +0.30 | +0.49 | +0.04 | -0.04 |
+| stage-2 output o2 | +0.24 | +0.99 | +0.05 | +0.20 | +0.04 | -0.07 | +0.13 | +0.41 |
+| output OUT | +0.15 | +0.67 | +0.01 | +0.01 | -0.00 | +0.00 | +0.29 | +0.25 |
+| stage-1 PMOS gate | +0.49 | +0.07 | +0.32 | +0.06 | -0.60 | +0.36 | -0.01 | -0.00 |
+| stage-2 gates | +0.26 | +0.58 | +0.19 | +0.15 | -0.02 | +0.39 | +0.07 | -0.01 |
+| stage-3 gates | +0.19 | +0.61 | +0.05 | +0.10 | +0.01 | -0.05 | -0.01 | +0.14 |
+| low-gain switch network | +0.06 | +2.28 | +0.00 | +0.23 | +0.00 | -0.12 | +5.06 | +1.50 |
+| VDD | +0.32 | +0.60 | +0.08 | +0.11 | +0.07 | +0.28 | -0.03 | +0.21 |
+| VSS | +0.31 | +0.65 | +0.10 | +0.12 | +0.03 | +0.33 | -0.03 | +0.12 |
+
 ## Conventions
 
 - Gain: 20 log10 |v(OUTP)-v(OUTN)| / |v(INP)-v(INN)| from the pins, minimum over 3.1-5.0 GHz (39 points); ripple = max - min of the same curve.
