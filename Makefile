@@ -50,7 +50,7 @@ bench: tools
 	$(PY) scripts/bench_foundation.py
 
 # Envelope detector: size, then prove it on the 81-point grid (schematic, then layout + DRC/LVS/PEX/LEF
-# and the extracted view), then write docs/envdet.md.  About 30 min on 8 cores.
+# and the extracted view), then write docs/envdet.md.  60-90 min on 8 cores.
 envdet: gmid
 	$(ZS) size envdet --spec $(SPEC)
 

@@ -43,6 +43,14 @@ MOS_LIB = "cornerMOSlv.lib"
 RES_LIB = "cornerRES.lib"
 
 
+def cores() -> int:
+    """CPUs this process may run on (taskset / cgroup affinity), not the machine's count."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT", "")
     if not root:

@@ -75,7 +75,7 @@ MAX_WORKERS = 4          # parallel ngspice processes (the machine is shared); Z
 
 def _workers() -> int:
     env = os.environ.get("ZEST_WORKERS")
-    return max(1, int(env) if env else min(MAX_WORKERS, os.cpu_count() or 1))
+    return max(1, int(env) if env else min(MAX_WORKERS, pdk.cores()))
 
 
 def _map(fn, items):

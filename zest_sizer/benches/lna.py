@@ -427,7 +427,7 @@ def attribute_losses(spec_path=None, netlist=None, run_dir=None, out=None, worke
         return dict(r.rows)
 
     res = attribute(netlist, names, ATTRIBUTION_GROUPS, evaluate, bdir / "netlists",
-                    workers=workers or max(1, min(6, (os.cpu_count() or 2) - 1)), log=log)
+                    workers=workers or max(1, min(6, pdk.cores() - 1)), log=log)
     res["corner"] = pdk.TYPICAL.name
     res["netlist"] = str(netlist)
     path = Path(out) if out else L.BUILD / "pex_attribution.json"

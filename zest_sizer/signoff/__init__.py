@@ -6,7 +6,6 @@ the detector all go through the same functions.  Outputs stay under build/ (git-
 
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import sys
@@ -68,7 +67,7 @@ def tail(path: Path, n: int = 8) -> str:
 
 def env() -> dict[str, str]:
     e = pdk.tool_env()
-    e.setdefault("OMP_NUM_THREADS", str(os.cpu_count() or 1))
+    e.setdefault("OMP_NUM_THREADS", str(pdk.cores()))
     return e
 
 

@@ -13,7 +13,6 @@ We copy it with the port list put into the block's pin order, substrate last, an
 
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -24,6 +23,7 @@ from collections.abc import Sequence
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import pdk
 from ..errors import ToolMissing
 from . import SignoffError, check_gds, env, fresh_run_dir, spice_lines, spice_number, tail
 
@@ -150,7 +150,7 @@ def run_pex(gds: Path | str, pins: Sequence[str], cell: str | None = None, out_d
     rd = fresh_run_dir(run_dir, cell, "pex")
     out_dir = Path(out_dir).resolve() if out_dir is not None else rd.parent
     cmd = [exe, "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell, "--2.5D", "--mode", mode,
-           "--out-dir", str(rd), "--threads", str(threads or os.cpu_count() or 1)]
+           "--out-dir", str(rd), "--threads", str(threads or pdk.cores())]
     if blackbox:  # MIM/MOM caps stay devices (their SPICE models), their plates are not extracted
         cmd += ["--blackbox", "True"]
     if reduce:

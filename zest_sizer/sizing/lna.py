@@ -15,7 +15,6 @@
 from __future__ import annotations
 
 import math
-import os
 import time
 from dataclasses import asdict, replace
 from pathlib import Path
@@ -251,7 +250,7 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     i0 = B.measure_bias_i0(k0.kc, k0.kv, build_dir=bdir)
     log(f"lna size: bias reference {i0 * 1e6:.1f} uA (typical); start: i1/i2/i3 = "
         f"{k0.i1 * 1e3:.2f}/{k0.i2 * 1e3:.2f}/{k0.i3 * 1e3:.2f} mA per side, Rf1 = {k0.rf1:.0f} ohm")
-    cpu = os.cpu_count() or 2
+    cpu = pdk.cores()
     workers = 2
     per_run = max(1, cpu // workers)
     count = [0]

@@ -29,7 +29,6 @@ reading the binary raw files (:class:`spicelib.RawRead`).
 
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import sys
@@ -348,7 +347,7 @@ class Runner:
             raise ZestError("the same corner appears twice; runs would share a folder", where=deck.name)
         if progress == "auto":
             progress = stderr_progress(deck.name) if len(corners) > 1 else None
-        workers = max(1, min(workers or os.cpu_count() or 1, len(corners) or 1))
+        workers = max(1, min(workers or pdk.cores(), len(corners) or 1))
         results: list[RunResult | None] = [None] * len(corners)
         errors: list[tuple[int, Exception]] = []
         lock = threading.Lock()

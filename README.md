@@ -39,13 +39,13 @@ check, KLayout-PEX 2.5D RC extraction, Magic LEF with a checker, and a PNG; `tes
 proves each on a small test cell and catches each planted fault (spacing cut, open, short, quarter width,
 finger count).
 
-Envelope detector (issue 5): `zest-sizer size envdet` sizes it from the spec (gm/ID start, ngspice
+Envelope detector (issue 5, open): `zest-sizer size envdet` sizes it from the spec (gm/ID start, ngspice
 refinement); `zest-sizer signoff envdet --view schematic|extracted` proves it over the 81-point grid and writes
 `build/envdet/signoff.json` (the extracted view first lays it out under `klayout -zz`, runs the full DRC deck,
 LVS with the finger check, KLayout-PEX and a Magic LEF); `zest-sizer report envdet` writes `docs/envdet.md`
-with the measured figures. `make signoff-envdet` runs all of it. Its tests are `tests/test_envdet.py`; the one
-known gap (6-sigma detection of the 10 mVpp burst against the detector's own noise) is an xfail test and is
-quantified in `docs/envdet.md`.
+with the measured figures. `make signoff-envdet` runs all of it (60-90 min on 8 cores). Every resistor is a kit
+rppd, every capacitor a cmim. Not met: detection of the 10 mVpp burst against the detector's own noise (see
+`docs/envdet.md`, Noise), and the extracted input load exceeds the 35.7 fF per side the LNA was sized for.
 
 LNA (issues 3 and 4): `zest-sizer size lna [--spec F] [--start KNOBS] [--parasitics none|budget|JSON]`
 sizes it (gm/ID hand start and bounds, then a pattern search with ngspice at 8 sizing corners; an infeasible

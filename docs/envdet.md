@@ -7,12 +7,15 @@ Generated from `build/envdet/signoff_schematic.json`, `build/envdet/signoff_extr
 Pins, in order: ``INP INN OUTP OUTN VDD VSS``.  The output is **differential**: v(OUTP)-v(OUTN)
 rises with the envelope; with no signal it is the static offset (ideally 0).
 
-* **Squarer (differential input).**  INP and INN are AC-coupled (cmim ``cinp/cinn``) to the gates
+* **Squarer (differential input).**  INP and INN are AC-coupled (cmim ``cinp/cinn``: top plate on the pin,
+  bottom plate with its larger substrate capacitance on the gate side) to the gates
   ``gp/gn`` of the squaring pair ``msq1/msq2`` (drains tied at ``s1``).  For v = a sin(wt) on the two
   gates in opposite phase the linear terms cancel and the common drain current rises by I''a^2/2: the
   envelope.  A replica ``msq34`` of twice the squarer's width (gate on the quiet bias ``vg``, drain ``s2``;
-  drawn as two halves msq3/msq4 flanking the pair, common centroid) carries the same static current.  The gates are biased from ``vg`` through high-value rhigh
-  resistors ``rgp/rgn`` (their noise sits below the coupling corners).  ``vg`` is a diode ``mdq`` at the
+  drawn as two halves msq3/msq4 flanking the pair, common centroid) carries the same static current.
+  The gates are biased from ``vg`` through rppd resistors ``rgp/rgn`` (10 kohm: with the 0.2 pF coupling
+  cap a high-pass far below the carrier, and a rectified shift of the gate level decays within the burst
+  window).  The input cap and the squarer's width set the load on the LNA (C_IN_MAX).  ``vg`` is a diode ``mdq`` at the
   squarer's current density, filtered by ``rvg/cvg``.  Cascodes ``mc1/mc2`` (gate ``vcas`` from the
   diode ``mdk`` over ``rcs``) fix the squarers' VDS and isolate the detection nodes.
 * **Active load with parallel Rf.**  PMOS ``mpl1/mpl2`` load ``d1``/``d2``; their gates sit at the
@@ -20,7 +23,7 @@ rises with the envelope; with no signal it is the static offset (ideally 0).
   (the DC level is VDD - VSG whatever Rf is), for the difference ct is a virtual ground and the load is
   Rf || ro: the detection gain is set by Rf independently of the DC bias.
 * **Gain after detection.**  ``n_gain`` identical AC-coupled NMOS differential stages (cmim ``cc*``,
-  gate bias rhigh ``rb*`` from ``vc1``, pair ``ma*``, rppd loads ``rl*``, tail ``mt*``), then one
+  gate bias rppd ``rb*`` from ``vc1``, pair ``ma*``, rppd loads ``rl*``, tail ``mt*``), then one
   PMOS stage with a large pair (``mb*``, loads ``rlb*`` to VSS, tail ``mtb``, gate bias ``vc2``).
   AC coupling blocks every offset before the last stage; only the last stage's own offset (a large,
   well-matched PMOS pair at low gain) reaches the static output.  ``vc1``/``vc2`` come from replica
@@ -28,51 +31,51 @@ rises with the envelope; with no signal it is the static offset (ideally 0).
 * **Rout/Cout low-pass** (rppd ``rop/ron``, cmim ``cop/con`` to VSS) removes the carrier ripple.
 * **Bias.**  A weak-inversion beta multiplier (``mba`` diode, ``mbb`` K times wider with rppd ``rs``,
   PMOS mirror ``mpa/mpb``): its gm = ln K / Rs tracks 1/R of the same rppd layer as every load, so each
-  stage's gm*R holds over corners (constant-gm bias).  Start-up: rhigh ``rsu`` pulls ``nsu`` up,
-  ``msu2`` pulls ``vbp`` down until ``msu1`` (gate on ``vbn``) releases ``nsu``.
+  stage's gm*R holds over corners (constant-gm bias).  Start-up: a long, weak PMOS ``msu3`` (gate on VSS)
+  pulls ``nsu`` up, ``msu2`` pulls ``vbp`` down until ``msu1`` (gate on ``vbn``) pulls ``nsu`` low again.
 
-No ideal element is in the block: every R is a kit rppd or rhigh, every C a kit cmim, every transistor a kit lv MOS. Pins, in order: `INP INN OUTP OUTN VDD VSS`; the output is differential.
+No ideal element is in the block: every R is a kit rppd (odd series pieces of at most 12 um, folded), every C a kit cmim, every transistor a kit lv MOS (sg13_lv_nmos / sg13_lv_pmos). Pins, in order: `INP INN OUTP OUTN VDD VSS`; the output is differential.
 
 ## Sizes
 
-Design note: sized by zest-sizer for uwb_rx.toml (10 mVpp): weakest sizing-corner envelope 99.90 mV, rise 1.70 ns, grid idd max 1.313 mA
+Design note: sized by zest-sizer for uwb_rx.toml (10 mVpp): weakest sizing-corner envelope 70.84 mV, rise 1.94 ns, grid idd max 1.351 mA
 
 | role | size | what |
 |---|---|---|
 | mpb | pmos W=7.160u L=1.000u ng=4 | PMOS mirror unit at i_ref (mpa, mpb, and scaled copies) |
 | mba | nmos W=10.230u L=1.000u ng=6 | beta-multiplier diode (VBN); NMOS mirror unit at i_ref |
 | mbb | nmos W=81.730u L=1.000u ng=22 | beta-multiplier K-times device |
-| rs | rppd w=1.00u l=38.12u (9.86 kohm) | beta-multiplier resistor |
-| rsu | rhigh w=0.50u l=67.90u (199.88 kohm) | start-up pull-up |
+| rs | rppd w=1.00u l=37.02u = 5 x 7.41u (9.86 kohm) | beta-multiplier resistor |
+| msu3 | pmos W=1.000u L=4.000u ng=2 | start-up pull-up (long PMOS, gate on VSS) |
 | msu1 | nmos W=12.000u L=0.500u ng=6 | start-up sense NMOS |
 | msu2 | nmos W=1.000u L=0.500u ng=2 | start-up kick NMOS |
 | mpq | pmos W=7.160u L=1.000u ng=4 | PMOS mirror feeding the vg diode (i_sq/n_q) |
-| mdq | nmos W=2.280u L=0.200u ng=2 | vg diode (squarer density) |
-| rvg | rhigh w=0.50u l=33.90u (99.95 kohm) | vg filter resistor |
-| cvg | cmim 36.52u x 36.52u (2000 fF) | vg filter cap |
+| mdq | nmos W=1.470u L=0.200u ng=2 | vg diode (squarer density) |
+| rvg | rppd w=0.50u l=47.57u = 5 x 9.51u (25.00 kohm) | vg filter resistor |
+| cvg | cmim 25.82u x 25.82u (1000 fF) | vg filter cap |
 | mpk | pmos W=7.160u L=1.000u ng=4 | PMOS mirror feeding the cascode-bias diode |
 | mdk | nmos W=0.910u L=0.130u ng=2 | cascode-bias diode |
-| rcs | rhigh w=0.50u l=10.10u (30.00 kohm) | cascode-bias source resistor (sets the squarers' VDS) |
-| cin | cmim 25.82u x 25.82u (1000 fF) | input coupling caps cinp/cinn |
-| rg | rhigh w=0.50u l=33.90u (99.95 kohm) | squarer gate bias resistors rgp/rgn |
-| msq | nmos W=22.800u L=0.200u ng=10 | squaring devices msq1/msq2 |
-| msq34 | nmos W=45.600u L=0.200u ng=20 | replica (twice msq; drawn as two halves msq3/msq4 flanking the pair) |
+| rcs | rppd w=0.50u l=57.35u = 5 x 11.47u (29.99 kohm) | cascode-bias source resistor (sets the squarers' VDS) |
+| cin | cmim 11.54u x 11.54u (200 fF) | input coupling caps cinp/cinn |
+| rg | rppd w=0.50u l=18.75u = 3 x 6.25u (10.00 kohm) | squarer gate bias resistors rgp/rgn |
+| msq | nmos W=14.700u L=0.200u ng=6 | squaring devices msq1/msq2 |
+| msq34 | nmos W=29.400u L=0.200u ng=12 | replica (twice msq; drawn as two halves msq3/msq4 flanking the pair) |
 | mc | nmos W=9.140u L=0.130u ng=4 | squarer cascodes mc1/mc2 |
 | mpl | pmos W=45.300u L=0.500u ng=12 | PMOS loads mpl1/mpl2 |
-| rf | rppd w=0.50u l=38.88u (20.00 kohm) | detection loads rf1/rf2 (d1/d2 to ct) |
+| rf | rppd w=0.50u l=37.77u = 5 x 7.55u (20.00 kohm) | detection loads rf1/rf2 (d1/d2 to ct) |
 | mpc | pmos W=7.160u L=1.000u ng=4 | PMOS mirror feeding the NMOS-stage replica stack (i_ref) |
 | mrda | nmos W=2.220u L=0.300u ng=2 | NMOS-stage replica diode (pair density) |
-| rrta | rppd w=0.50u l=34.97u (18.00 kohm) | NMOS-stage replica tail resistor (sets the tail VDS) |
+| rrta | rppd w=0.50u l=34.41u = 3 x 11.47u (18.00 kohm) | NMOS-stage replica tail resistor (sets the tail VDS) |
 | mncb | nmos W=10.230u L=1.000u ng=6 | NMOS mirror feeding the PMOS-stage replica stack (i_ref) |
 | mrdb | pmos W=7.120u L=0.500u ng=4 | PMOS-stage replica diode (pair density) |
-| rrtb | rppd w=0.50u l=34.97u (18.00 kohm) | PMOS-stage replica tail resistor |
-| cc | cmim 18.25u x 18.25u (500 fF) | stage coupling caps |
-| rb | rhigh w=0.50u l=33.90u (99.95 kohm) | stage gate bias resistors |
+| rrtb | rppd w=0.50u l=34.41u = 3 x 11.47u (18.00 kohm) | PMOS-stage replica tail resistor |
+| cc | cmim 20.00u x 20.00u (600 fF) | stage coupling caps |
+| rb | rppd w=0.50u l=152.47u = 15 x 10.17u (79.98 kohm) | stage gate bias resistors |
 | ma | nmos W=7.780u L=0.300u ng=4 | NMOS stage pair devices |
-| rla | rppd w=1.00u l=34.76u (9.00 kohm) | NMOS stage loads |
+| rla | rppd w=1.00u l=35.85u = 5 x 7.17u (9.56 kohm) | NMOS stage loads |
 | mta | nmos W=71.550u L=1.000u ng=18 | NMOS stage tails |
 | mb | pmos W=31.990u L=0.500u ng=14 | last-stage PMOS pair devices (large: offset) |
-| rlb | rppd w=2.00u l=34.66u (4.50 kohm) | last-stage loads (to VSS) |
+| rlb | rppd w=2.00u l=34.11u = 3 x 11.37u (4.50 kohm) | last-stage loads (to VSS) |
 | mtb | pmos W=64.440u L=1.000u ng=18 | last-stage PMOS tail |
 | rout | rppd w=1.00u l=3.62u (1.00 kohm) | output low-pass resistors rop/ron |
 | cout | cmim 8.17u x 8.17u (100 fF) | output low-pass caps cop/con |
@@ -81,29 +84,33 @@ Design note: sized by zest-sizer for uwb_rx.toml (10 mVpp): weakest sizing-corne
 
 | row | limit | worst | worst corner | margin | verdict |
 |---|---|---|---|---|---|
-| envdet.idd | <= 1.5 mA | 1.313 mA | ff_bcs_1.32V_+85C | 0.1869 mA | PASS |
-| envdet.vout | >= 20 mV | 99.9 mV | ss_bcs_1.08V_+85C | 79.9 mV | PASS |
-| envdet.rise | <= 5 ns | 1.836 ns | ff_wcs_1.32V_+27C | 3.164 ns | PASS |
-| envdet.offset_sigma | <= 3 mV | 2.235 mV | ss_wcs_1.08V_+85C | 0.7649 mV | PASS |
+| envdet.idd | <= 1.5 mA | 1.351 mA | tt_bcs_1.32V_+85C | 0.1486 mA | PASS |
+| envdet.vout | >= 20 mV | 70.84 mV | ss_bcs_1.08V_+85C | 50.84 mV | PASS |
+| envdet.rise | <= 5 ns | 2.165 ns | tt_wcs_1.20V_-40C | 2.835 ns | PASS |
+| envdet.offset_sigma | <= 3 mV | 2.494 mV | ff_bcs_1.32V_-40C | 0.5062 mV | PASS |
 
-MC sigma of the static differential output: tt_typ_1.20V_+27C 2.134 mV, ss_wcs_1.08V_+85C 2.235 mV, ff_bcs_1.32V_-40C 1.963 mV
+MC sigma of the static differential output: tt_typ_1.20V_+27C 2.290 mV, ss_wcs_1.08V_+85C 2.331 mV, ff_bcs_1.32V_-40C 2.494 mV
 
-## Spec table, extracted view (81 PVT corners; offset at 3 corners, 30 MC runs, seed 12345)
+Load on the LNA per input pin at 4 GHz (INP driven, INN at AC ground): shunt C 25.49 fF at typical, at most 27.68 fF (ff_bcs_1.32V_-40C), budget 35.7 fF; parallel R at least 6.09 kohm.
+
+## Spec table, extracted view (3 PVT corners; offset at 3 corners, 30 MC runs, seed 12345)
 
 | row | limit | worst | worst corner | margin | verdict |
 |---|---|---|---|---|---|
-| envdet.idd | <= 1.5 mA | 1.282 mA | ff_bcs_1.32V_+85C | 0.2178 mA | PASS |
-| envdet.vout | >= 20 mV | 41.29 mV | ss_bcs_1.08V_+85C | 21.29 mV | PASS |
-| envdet.rise | <= 5 ns | 2.394 ns | ff_wcs_1.20V_-40C | 2.606 ns | PASS |
-| envdet.offset_sigma | <= 3 mV | 1.985 mV | ss_wcs_1.08V_+85C | 1.015 mV | PASS |
+| envdet.idd | <= 1.5 mA | 1.077 mA | ff_bcs_1.32V_-40C | 0.4231 mA | PASS |
+| envdet.vout | >= 20 mV | 41.81 mV | ss_wcs_1.08V_+85C | 21.81 mV | PASS |
+| envdet.rise | <= 5 ns | 2.376 ns | ss_wcs_1.08V_+85C | 2.624 ns | PASS |
+| envdet.offset_sigma | <= 3 mV | 1.91 mV | ff_bcs_1.32V_-40C | 1.09 mV | PASS |
 
-MC sigma of the static differential output: tt_typ_1.20V_+27C 1.970 mV, ss_wcs_1.08V_+85C 1.985 mV, ff_bcs_1.32V_-40C 1.925 mV
+MC sigma of the static differential output: tt_typ_1.20V_+27C 1.724 mV, ss_wcs_1.08V_+85C 1.718 mV, ff_bcs_1.32V_-40C 1.910 mV
+
+Load on the LNA per input pin at 4 GHz (INP driven, INN at AC ground): shunt C 40.79 fF at typical, at most 42.53 fF (ff_bcs_1.32V_-40C), budget 35.7 fF; parallel R at least 3.97 kohm.
 
 ## Layout
 
-Generated by `zest_sizer/layout/envdet.py` (klayout -zz) from SG13_dev PCells with our own placement and channel routing: 0.0738 mm2. DRC (sg13g2 run_drc.py: main + maximal (extra) + antenna, no density): **0 violations** (counted from the lyrdb). LVS (kit deck, deep, parsed from the lvsdb): **match**, our finger check: **match**.
+Generated by `zest_sizer/layout/envdet.py` (klayout -zz) from SG13_dev PCells with our own placement and channel routing: 0.0743 mm2. DRC (sg13g2 run_drc.py: main + maximal (extra) + antenna, no density): **0 violations** (counted from the lyrdb). LVS (kit deck, deep, parsed from the lvsdb): **match**, our finger check: **match**.
 
-KLayout-PEX 2.5D RC: 1947 resistors, 17115 capacitors (1145 fF total) in `build/envdet/envdet_pex.spice`; device check against the schematic: ok.
+KLayout-PEX 2.5D RC: 2105 resistors, 21066 capacitors (1457 fF total) in `build/envdet/envdet_pex.spice`; device check against the schematic: ok.
 
 LEF (Magic): `build/envdet/envdet.lef`, checker: every pin, USE and SIZE agree with the GDS.
 
@@ -114,6 +121,13 @@ LEF (Magic): `build/envdet/envdet.lef`, checker: every pin, USE and SIZE agree w
 Bench: LNA output impedance 400 ohm + 40 fF per side (noiseless, bench only); 10 mVpp differential = 2.5 mV peak per side in opposite phase at the detector pins (source amplitude set per corner from an .ac run), 4 GHz for 2 ns from t = 3 ns. Worst schematic corner for the envelope: ss_bcs_1.08V_+85C.
 
 ![burst](../build/envdet/burst.png)
+
+After the burst the AC-coupled chain swings below its baseline before it recovers (every coupling network gives back the charge the pulse put on it, and the stages compress at the strong corners); within the 11 ns window:
+
+- schematic tt_typ_1.20V_+27C: peak 199.1 mV at 6.87 ns, lowest after it -150.0 mV
+- schematic ss_bcs_1.08V_+85C: peak 70.8 mV at 6.41 ns, lowest after it -22.4 mV
+- extracted tt_typ_1.20V_+27C: peak 81.3 mV at 8.52 ns, lowest after it 37.9 mV
+- extracted ss_bcs_1.08V_+85C: peak 28.5 mV at 7.94 ns, lowest after it 3.3 mV
 
 ## Mismatch Monte Carlo
 
@@ -127,10 +141,10 @@ Output noise of v(OUTP,OUTN) from `.noise` at the static op point (10 kHz - 20 G
 
 | corner | output noise sigma (mV) | envelope (mV) | envelope / sigma | matched-filter estimate | transient vs .noise: variance, mean PSD in band | detected at 6 sigma | false alarms | input for 6+2 sigma if square-law held |
 |---|---|---|---|---|---|---|---|---|
-| tt_typ_1.20V_+27C | 1944.8 | 277.51 | 0.143 | 0.173 | -0.09 dB, -0.13 dB (worst bin 2.1 dB) | 0/5 | 0 | x7.5 (75 mVpp) |
-| ss_bcs_1.08V_+85C | 835.3 | 99.90 | 0.120 | 0.116 | -0.09 dB, -0.60 dB (worst bin 2.3 dB) | 0/5 | 0 | x8.2 (82 mVpp) |
+| tt_typ_1.20V_+27C | 3152.7 | 199.08 | 0.063 | 0.085 | -0.05 dB, -0.20 dB (worst bin 1.0 dB) | 0/5 | 0 | x11.3 (113 mVpp) |
+| ss_bcs_1.08V_+85C | 1424.5 | 70.84 | 0.050 | 0.052 | -0.04 dB, -0.14 dB (worst bin 0.8 dB) | 0/5 | 0 | x12.7 (127 mVpp) |
 
-**Detection at 6 sigma is NOT met at the spec input.** The detector's own noise (PMOS load and squarer channel noise, the squarer's gate-bias resistors) is far above the burst envelope at the output, and a matched filter on this output would do no better (the estimate in the table: SNR^2 = 2 int |Y|^2/S over the band within 60 dB of the noise peak, Y the simulated envelope's spectrum): the limit sits in the square-law front end (envelope ~ a^2 against white channel noise), not in the filtering. The last column is an estimate only (the gain stages compress long before). The bench itself is checked in the tests: with the injected noise scaled down it detects in every seed, with the burst off it detects nothing.
+**Detection at 6 sigma is NOT met at the spec input.** The detector's own output noise is far above the burst envelope, and a matched filter on this output would do no better (the estimate in the table: SNR^2 = 2 int |Y|^2/S over the band within 60 dB of the noise peak, Y the simulated envelope's spectrum): the limit sits in the square-law front end, not in the filtering. The envelope grows as a^2 (a = 2.5 mV per gate: the current change is I (gm/ID)^2 a^2 / 2, a few tens of nA), while every noise at the squarer's gates that is not equal and opposite on the two gates passes LINEARLY to the common drain: the gate-bias resistors' kT/C (each gate node is only the 0.2 pF coupling cap plus the gate, as the load on the LNA must stay small) and the squarer's and loads' channel noise (hundreds of nA in the envelope band). Reaching 6 sigma at 10 mVpp needs RF gain ahead of the square law (several times at 4 GHz, within the current budget) or a larger input; the last column is an estimate only (the gain stages compress long before). The bench itself is checked in the tests: with the injected noise scaled down it detects in every seed, with the burst off it detects nothing.
 
 ![noise tt_typ_1.20V_+27C](../build/envdet/noise_tt_typ_1.20V_+27C.png)
 
@@ -138,6 +152,6 @@ Output noise of v(OUTP,OUTN) from `.noise` at the static op point (10 kHz - 20 G
 
 ## Runtimes
 
-- report runs (waveforms, noise study): 177 s
-- schematic sign-off (burst grid + MC): 200 s
-- extracted sign-off (burst grid + MC): 1882 s
+- report runs (waveforms, noise study): 383 s
+- schematic sign-off (burst grid + MC): 829 s
+- extracted sign-off (burst grid + MC): 328 s
