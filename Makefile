@@ -41,7 +41,7 @@ review: gmid
 	$(ZS) review --spec $(SPEC)
 
 test: tools
-	$(PY) -m pytest -q -ra
+	$(PY) -m pytest -q -ra --durations=15
 
 test-fast: venv
 	$(PY) -m pytest -q -m "not sim and not layout"

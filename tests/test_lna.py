@@ -206,7 +206,7 @@ def test_second_spec_gives_a_different_design_that_meets_it(tables, tmp_path, de
     # warm start: the default design scaled to the new current limit (as `size lna --start` does)
     start = S.start_from(json.loads(DEFAULT_KNOBS.read_text()), spec2)
     assert start.i1 < design.knobs.i1
-    d2 = S.size(spec2, budget_s=420, start=start, out_dir=tmp_path / "lna", build_dir=tmp_path, log=print)
+    d2 = S.size(spec2, budget_s=180, start=start, out_dir=tmp_path / "lna", build_dir=tmp_path, log=print)
     assert (tmp_path / "lna" / "design.json").is_file() and (tmp_path / "lna" / "lna.cdl").is_file()
     # a different design: less current in every stage than the default one
     assert d2.knobs.i1 < design.knobs.i1 and d2.knobs.i1 + d2.knobs.i2 + d2.knobs.i3 < \

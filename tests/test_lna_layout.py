@@ -35,7 +35,7 @@ def work(tmp_path_factory) -> Path:
 
 
 FAULTS = {
-    "width_quarter": dict(devices={"in1_scale": 0.25}),   # both stage-1 input devices
+    "width_quarter": dict(devices={"mn1_scale": 0.25}),   # the stage-1 NMOS
     "rf_half": dict(devices={"rf_scale": 0.5}),
     "open": dict(open_net="o2p"),
     "short": dict(short_nets=("o2p", "o2n")),
@@ -61,7 +61,7 @@ def runs(design, files, work):
     from zest_sizer.signoff.lvs import run_lvs
 
     quarter_cdl = work / "width_quarter" / "lna_quarter.cdl"
-    quarter_cdl.write_text(LL.lvs_cdl(design, {"in1_scale": 0.25}))
+    quarter_cdl.write_text(LL.lvs_cdl(design, {"mn1_scale": 0.25}))
     jobs = {
         "drc_nominal": lambda: run_drc(files["nominal"].gds, "lna", work / "nominal" / "drc", threads=1),
         "drc_spacing_cut": lambda: run_drc(files["spacing_cut"].gds, "lna", work / "spacing_cut" / "drc", threads=1),
