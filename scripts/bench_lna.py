@@ -87,7 +87,7 @@ def main() -> int:
                 B.run(B.Dut.extracted(chk["netlist"]), spec, grid, tran=True, build_dir=out, tag="_bench")
                 rows.append(("post-layout, 81 corners x 5 benches", time.perf_counter() - t3, clk.seconds - ng3))
         total = time.perf_counter() - t0
-        print(f"LNA benchmark on {os.cpu_count()} cores ({clk.runs} ngspice runs)")
+        print(f"LNA benchmark on {pdk.cores()} cores ({clk.runs} ngspice runs)")
         print(f"{'step':40s} {'wall s':>8s} {'share':>6s} {'ngspice s':>10s}")
         for name, s, ng in rows:
             print(f"{name:40s} {s:8.1f} {100 * s / total:5.1f}% {ng:10.1f}")

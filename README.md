@@ -85,7 +85,12 @@ not carry a second, dated reason (`specs/uwb_rx.reviewed.json` is the frozen bas
 
 On this machine (8 cores), from a clean clone: `make` took 148 s (most of it the review's design-space
 search, cached afterwards under `build/review/`). CI as it runs (`CI=true taskset -c 0,1 bash .ci/run` on a
-fresh clone, venv and pip install included): 321 s on 2 cores, 234 tests passed.
+fresh clone, venv and pip install included), 2026-12-16: **48 min 39 s on 2 cores**, 296 tests passed, 2 skipped
+(the detector's extracted-view test needs an extraction of the same GDS in `build/`; the LNA datasheet test
+needs an LNA sign-off record). The slowest: the two second-spec sizings (envdet 557 s, LNA 446 s), the LNA
+layout DRC/LVS fixture (192 s) and its extraction (163 s).
+`scripts/bench_lna.py` (spec to a sized design verified at 81 corners, `taskset -c 2-7`, 6 cores): sizing
+657 s, 81 corners x 5 benches 871 s, total 1529 s; 95 % of the CPU time is inside ngspice.
 `make bench` on an idle machine printed: gm/ID sweep 2.35 s through the tool against 2.24 s for bare
 `ngspice -b` (ratio 1.05, goal <= 1.3); an 81-corner `.op + .ac` grid of a small amplifier 10.1 s serial,
 1.4 s on 8 workers (7.3x).
