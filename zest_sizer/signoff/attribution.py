@@ -14,9 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 import re
 from pathlib import Path
 
-
-def _base(node: str) -> str:
-    return node.split(".", 1)[0].replace("\\", "")
+from .pex_split import node_net
 
 
 def variant(text: str, net_of: Callable[[str], str], nets: set[str], what: str) -> str:
@@ -43,8 +41,7 @@ def attribute(netlist: Path, names: Mapping[str, str], groups: Mapping[str, set[
     work.mkdir(parents=True, exist_ok=True)
 
     def net_of(node: str) -> str:
-        b = _base(node)
-        return names.get(b, b).upper()
+        return node_net(node, names).upper()
 
     jobs = {("full", ""): Path(netlist)}
     for g, nets in groups.items():

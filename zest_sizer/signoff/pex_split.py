@@ -172,6 +172,12 @@ def layout_to_schematic_nets(run_dir: Path | str) -> dict[str, str]:
     return out
 
 
+def node_net(node: str, names: dict[str, str]) -> str:
+    """The schematic net of an extracted node ('$I26.P0.nSD' -> its layout net '$I26' -> `names`)."""
+    base = node.split(".", 1)[0].replace("\\", "")
+    return names.get(base, base)
+
+
 def net_capacitance(pex: PexResult) -> dict[str, float]:
     """Total extracted capacitance of each net (F), by schematic net name (upper case as the LVS
     reports it); a coupling capacitance counts on both of its nets."""
@@ -182,7 +188,6 @@ def net_capacitance(pex: PexResult) -> dict[str, float]:
         if w[0][:1] in "Cc" and len(w) >= 4:
             v = spice_number(w[3])
             for n in w[1:3]:
-                base = n.split(".", 1)[0].replace("\\", "")
-                key = names.get(base, base)
+                key = node_net(n, names)
                 tot[key] = tot.get(key, 0.0) + v
     return tot
