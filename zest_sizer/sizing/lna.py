@@ -209,9 +209,15 @@ def worst_margins(spec: L.LnaSpec, results) -> dict[str, float]:
     return worst
 
 
+FAIL_WEIGHT = 100.0
+
+
 def cost(margins: dict[str, float]) -> float:
     short = {k: (TARGET_MARGIN[k] - m) / SCALE[k] for k, m in margins.items()}
-    return sum(max(0.0, v) ** 2 for v in short.values()) + 0.02 * max(short.values())
+    # a failing row outweighs any shortfall against the target margins: the search never trades a
+    # passing point for a lower-cost one that fails a row
+    failing = sum(max(0.0, -m / SCALE[k]) for k, m in margins.items())
+    return sum(max(0.0, v) ** 2 for v in short.values()) + 0.02 * max(short.values()) + FAIL_WEIGHT * failing
 
 
 def _fmt(m: dict[str, float]) -> str:
@@ -265,10 +271,21 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
                 i0_cache[key] = B.measure_bias_i0(kc, kv, build_dir=bdir)
             return i0_cache[key]
 
+    seen: dict[tuple, tuple[float, dict]] = {}   # the search starts by evaluating match_first's pick again
+
     def evaluate(x: dict) -> tuple[float, dict]:
+        key = tuple(sorted(x.items()))
         with lock:
+            if key in seen:
+                return seen[key]
             count[0] += 1
             tag = f"_z{count[0] % 4}"
+        result = _evaluate(x, tag)
+        with lock:
+            seen[key] = result
+        return result
+
+    def _evaluate(x: dict, tag: str) -> tuple[float, dict]:
         k = L.Knobs(**x)
         try:
             res = B.run(B.Dut.sizing(L.build(k, bias_i0(k.kc, k.kv)), parasitics), spec, SIZING_CORNERS,
@@ -289,8 +306,9 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     log(f"lna size: search done: {r.evaluations} evaluations in {r.seconds:.0f} s; margins at the sizing "
         f"corners: {_fmt(r.info) if 'error' not in r.info else r.info['error']}")
     design = L.build(best, i0)
-    res = B.run(B.Dut.sizing(design, parasitics), spec, SIZING_CORNERS, build_dir=bdir, tag="_final", lowgain=True)
-    m = worst_margins(spec, res)
+    if "error" in r.info:
+        raise ZestError(f"the best LNA point did not simulate: {r.info['error']}", where=spec.path)
+    m = r.info   # the search's own margins of `best` (the same benches at the same corners)
     note = (f"sized by zest-sizer in {time.perf_counter() - t0:.0f} s ({r.evaluations} ngspice evaluations at "
             f"{len(SIZING_CORNERS)} sizing corners); worst margins there: {_fmt(m)}")
     design = replace(design, note=note)
