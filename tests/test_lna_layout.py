@@ -195,17 +195,23 @@ def test_fault_short_caught_by_lvs(runs):
 
 # ------------------------------------------------------------------ extraction
 
-def test_extraction_keeps_every_device_and_pin(design, files, work):
+@pytest.fixture(scope="session")
+def pex(files, work):
+    from zest_sizer.blocks import lna as L
+    from zest_sizer.signoff.pex_split import run_pex_split
+
+    f = files["nominal"]
+    return run_pex_split(f.gds, L.PINS, "lna", work / "nominal", schematic=f.cdl, run_dir=work / "nominal" / "pex")
+
+
+def test_extraction_keeps_every_device_and_pin(design, pex, work):
     """KLayout-PEX of the nominal layout: its devices match the LVS netlist finger by finger, the subckt
     has the block pins plus the substrate, every signal net got capacitance, and the reduced netlist the
     benches simulate keeps the same devices and pins."""
     from zest_sizer.blocks import lna as L
     from zest_sizer.layout.lna_flow import write_parasitics
-    from zest_sizer.signoff.pex_split import run_pex_split
     from zest_sizer.signoff.reduce import reduce_netlist
 
-    f = files["nominal"]
-    pex = run_pex_split(f.gds, L.PINS, "lna", work / "nominal", schematic=f.cdl, run_dir=work / "nominal" / "pex")
     assert pex.ok, pex.problems
     assert [p.upper() for p in pex.ports] == [*L.PINS, "SUB!"]
     assert pex.n_res > 1000 and pex.n_cap > 100
@@ -218,3 +224,25 @@ def test_extraction_keeps_every_device_and_pin(design, files, work):
     dev = lambda text: sorted(ln.split()[-1] if "=" not in ln.split()[-1] else  # noqa: E731
                               [w for w in ln.split() if "=" not in w][-1] for ln in text.splitlines() if ln[:1] == "X")
     assert dev(pex.netlist.read_text()) == dev((work / "nominal" / "reduced.spice").read_text())
+
+
+@pytest.mark.sim
+def test_extracted_devices_simulate_like_the_schematic(design, pex, work):
+    """The extracted netlist with its wiring stripped (resistors shorted, capacitors removed, ties ideal) must
+    give the schematic's figures at typical: extraction, finger regrouping (kit_form) and the tie model changed
+    nothing but the wiring. With kpex's one-finger devices as written, gain fell 2.3 dB here."""
+    from zest_sizer import pdk
+    from zest_sizer.benches import lna as B
+    from zest_sizer.blocks import lna as L
+    from zest_sizer.signoff.kit_form import devices_only
+
+    text = pex.netlist.read_text()
+    assert "ng=" in text and " R=" in text          # the kit form was applied
+    bare = work / "nominal" / "lna_devices_only.spice"
+    bare.write_text(devices_only(text))
+    spec = L.LnaSpec.from_file()
+    sch, ext = (B.run(dut, spec, [pdk.TYPICAL], build_dir=work / "bench", tag=tag, workers=1)[0].rows
+                for dut, tag in ((B.Dut.schematic(design), "_sch"), (B.Dut.extracted(bare), "_bare")))
+    for row in ("lna.gain", "lna.ripple", "lna.s11", "lna.nf", "lna.lowgain_drop"):
+        assert ext[row] == pytest.approx(sch[row], abs=0.05), (row, sch[row], ext[row])
+    assert ext["lna.idd"] == pytest.approx(sch["lna.idd"], rel=2e-3)

@@ -76,7 +76,7 @@ def device_signatures(text: str, pins: Sequence[str], cell: str | None = None) -
 
     MOS: 'model L=.. G=.. B=.. SD=a|b' -> (fingers, total W).  Others:
     'model nodes w=.. l=..' -> (count, 0).  Works on CDL (w = total over ng fingers, m
-    multiplies) and on kpex output (one line per finger)."""
+    multiplies) and on kpex output (one line per finger, or in the kit form of kit_form: m = 1/ng)."""
     keep = {p.upper() for p in pins} | {SUBSTRATE.upper()}
     out: dict[str, list] = defaultdict(lambda: [0, 0.0])
     inside = cell is None
@@ -104,7 +104,7 @@ def device_signatures(text: str, pins: Sequence[str], cell: str | None = None) -
             L = spice_number(params.get("l", "0"))
             w = spice_number(params.get("w", "0"))
             ng = int(round(spice_number(params.get("ng", "1"))))
-            m = int(round(spice_number(params.get("m", "1"))))
+            m = spice_number(params.get("m", "1"))   # 1/ng on a finger line in the kit's form (kit_form)
             key = f"{model} L={round(L * 1e6, 4):.7g}u G={g} B={b} SD={'|'.join(sorted((d, s)))}"
             out[key][0] += ng * m
             out[key][1] += w * m
@@ -115,7 +115,7 @@ def device_signatures(text: str, pins: Sequence[str], cell: str | None = None) -
                 size = f" w={round(spice_number(params['w']) * 1e6, 4):.7g}u l={round(spice_number(params['l']) * 1e6, 4):.7g}u"
             m = int(round(spice_number(params.get("m", "1"))))
             out[f"{model} {' '.join(main)}{size}"][0] += m
-    return {k: (v[0], round(v[1] * 1e6, 4)) for k, v in out.items()}
+    return {k: (int(round(v[0])), round(v[1] * 1e6, 4)) for k, v in out.items()}
 
 
 def compare_devices(layout: dict[str, tuple], schematic: dict[str, tuple]) -> list[str]:

@@ -24,6 +24,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import SignoffError, fresh_run_dir, spice_lines, spice_number
+from .kit_form import drawn_devices, kit_device_form, read_lvsdb
 from .pex import SUBSTRATE, PexResult, compare_devices, device_signatures, run_pex
 
 
@@ -127,9 +128,14 @@ def run_pex_split(gds: Path | str, pins: Sequence[str], cell: str, out_dir: Path
                          timeout=timeout, mode="CC", blackbox=True)
         r, c = fr.result(), fc.result()
     text, n_res, n_cap, total = merge(r.netlist.read_text(), c.netlist.read_text(), cell)
+    form = "devices as kpex wrote them (no schematic: fingers not regrouped, ties at the default R)"
+    if schematic is not None:
+        text, stats = kit_device_form(text, drawn_devices(rd / "r"))
+        form = (f"devices in the kit's form: {stats['mos_fingers_regrouped']} MOS finger lines as 1/ng of their "
+                f"drawn device, {stats['ties_sized']} ties sized from their drawn area and perimeter")
     text = (f"* {cell}: KLayout-PEX 2.5D, resistance (--mode R) and capacitance (--mode CC) runs merged by "
             f"zest_sizer.signoff.pex_split (capacitances lumped at each net's main node); ports = block pins + "
-            f"substrate ({SUBSTRATE})\n" + text)
+            f"substrate ({SUBSTRATE})\n* {form} (zest_sizer.signoff.kit_form)\n" + text)
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{cell}_pex.spice"
     tmp = netlist.with_suffix(".spice.tmp")
@@ -148,21 +154,7 @@ def run_pex_split(gds: Path | str, pins: Sequence[str], cell: str, out_dir: Path
 
 def layout_to_schematic_nets(run_dir: Path | str) -> dict[str, str]:
     """Layout net name -> schematic net name, from the LVS cross-reference kpex wrote in `run_dir`."""
-    import gzip
-    import tempfile
-
-    import klayout.db as kdb
-
-    found = sorted(Path(run_dir).rglob("*.lvsdb.gz")) + sorted(Path(run_dir).rglob("*.lvsdb"))
-    if not found:
-        raise SignoffError(f"no LVS database under {run_dir}", fix="run the extraction with a schematic")
-    path = found[0]
-    if path.suffix == ".gz":
-        with tempfile.NamedTemporaryFile(suffix=".lvsdb", delete=False) as fh:
-            fh.write(gzip.open(path).read())
-            path = Path(fh.name)
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(path))
+    lvs = read_lvsdb(run_dir)
     out = {}
     for cp in lvs.xref().each_circuit_pair():
         for np_ in lvs.xref().each_net_pair(cp):
