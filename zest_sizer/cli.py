@@ -176,7 +176,11 @@ def build_parser() -> argparse.ArgumentParser:
                    help="warm start from a knobs.json of an earlier sizing (lna)")
     p.add_argument("--parasitics", default=None, metavar="none|budget|JSON",
                    help="net capacitances the sizing benches carry (lna): none (default, the schematic), "
-                        "budget (the layout estimate) or build/lna/parasitics.json from the extraction")
+                        "budget (the layout estimate) or build/lna/parasitics.json from the extraction "
+                        "(with its extracted-minus-model offsets once a layout iteration measured them)")
+    p.add_argument("--closure", type=int, default=0, metavar="N",
+                   help="lna: size against its own layout: up to N rounds of size, lay out, check, extract and "
+                        "back-annotate, until the extracted view meets every row at the sizing corners")
     p.set_defaults(func=cmd_size)
 
     p = sub.add_parser("signoff", help="prove a sized block over the PVT grid on the schematic or the extracted "

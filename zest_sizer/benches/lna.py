@@ -338,17 +338,59 @@ def typical_rows(results: list[CornerResult]) -> dict[str, float]:
 
 # --------------------------------------------------------------------------- command line hooks
 
-def load_parasitics(arg: str | None) -> dict[str, float]:
+@dataclass
+class BackAnnotation:
+    """What the sizing knows of its layout (``--parasitics``): extracted capacitance per net (lumped to VSS in
+    the sizing model) and, from a layout iteration, the offset of every row between the extracted view and
+    that model at each sizing corner (output space mapping: the sizing then aims at model + offset, which
+    carries what lumped capacitance does not model: routing resistance, coupling, device wiring)."""
+
+    caps: dict[str, float] = field(default_factory=dict)
+    offsets: dict[str, dict[str, float]] = field(default_factory=dict)   # corner name -> row/peaking -> dB (or A)
+    source: str = "none"
+
+    def apply(self, results: list[CornerResult]) -> list[CornerResult]:
+        """The model's results shifted by the offsets (in place; corners without offsets unchanged)."""
+        for r in results:
+            off = self.offsets.get(r.corner.name, {})
+            for k in r.rows:
+                r.rows[k] += off.get(k, 0.0)
+            for k in ("peaking_db", "peaking_lo_db"):
+                if k in r.info:
+                    r.info[k] += off.get("peaking_db", 0.0)
+        return results
+
+
+OFFSET_KEYS = ROW_IDS + ("peaking_db",)
+
+
+def measure_offsets(design: L.LnaDesign, extracted: Path | str, caps: dict[str, float], spec: L.LnaSpec, corners,
+                    build_dir=None, workers: int | None = None) -> dict[str, dict[str, float]]:
+    """Extracted view minus the sizing model (schematic + `caps`) of the same design, per corner and row."""
+    model = run(Dut.sizing(design, caps), spec, corners, build_dir=build_dir, tag="_bam", workers=workers)
+    ext = run(Dut.extracted(extracted), spec, corners, build_dir=build_dir, tag="_bax", workers=workers)
+    out = {}
+    for m, e in zip(model, ext):
+        off = {k: e.rows[k] - m.rows[k] for k in ROW_IDS if k in m.rows and k in e.rows}
+        off["peaking_db"] = max(e.info["peaking_db"], e.info.get("peaking_lo_db", -math.inf)) - \
+            max(m.info["peaking_db"], m.info.get("peaking_lo_db", -math.inf))
+        out[m.corner.name] = off
+    return out
+
+
+def load_parasitics(arg: str | None) -> BackAnnotation:
     """--parasitics: none (the schematic), 'budget' (L.PARASITIC_BUDGET) or a parasitics.json that the
-    extraction wrote (net -> F)."""
+    extraction wrote (net -> F; with 'offsets' once a layout iteration measured them)."""
     import json
     if not arg or arg == "none":
-        return {}
+        return BackAnnotation()
     if arg == "budget":
-        return dict(L.PARASITIC_BUDGET)
+        return BackAnnotation(dict(L.PARASITIC_BUDGET), {}, "budget")
     try:
         doc = json.loads(Path(arg).read_text())
-        return {str(k): float(v) for k, v in doc["net_capacitance_f"].items()}
+        caps = {str(k): float(v) for k, v in doc["net_capacitance_f"].items()}
+        offsets = {str(c): {str(k): float(v) for k, v in o.items()} for c, o in doc.get("offsets", {}).items()}
+        return BackAnnotation(caps, offsets, str(arg))
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
         raise ZestError(f"cannot read net parasitics from {arg} ({exc})",
                         fix="give none, budget, or the parasitics.json written by `zest-sizer signoff lna "
@@ -369,8 +411,12 @@ def cli_size(args) -> int:
         except (OSError, ValueError, KeyError, TypeError) as exc:
             raise ZestError(f"cannot read a start point from {args.start} ({exc})",
                             fix="give a knobs.json written by `zest-sizer size lna`") from None
-    d = S.size(spec, budget_s=float(getattr(args, "budget", None) or 600.0), start=start,
-               parasitics=load_parasitics(getattr(args, "parasitics", None)))
+    budget = float(getattr(args, "budget", None) or 600.0)
+    ann = load_parasitics(getattr(args, "parasitics", None))
+    if getattr(args, "closure", 0):
+        d = S.close_on_layout(spec, start=start, iterations=int(args.closure), budget_s=budget, annotation=ann)
+    else:
+        d = S.size(spec, budget_s=budget, start=start, annotation=ann)
     print(f"lna: sized in {time.perf_counter() - t0:.0f} s -> {L.BUILD / 'design.json'}, {L.BUILD / 'lna.spice'}, "
           f"{L.BUILD / 'lna.cdl'}")
     return 0

@@ -236,14 +236,15 @@ def _bounds(start: L.Knobs) -> dict[str, tuple[float, float]]:
 
 
 def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Knobs | None = None,
-         out_dir=None, build_dir=None, log=print, seed: int = 1,
-         parasitics: dict[str, float] | None = None) -> L.LnaDesign:
-    """Spec -> sized design (design.json + netlists in out_dir, default build/lna). `parasitics`
-    (net -> F to VSS; None = the schematic alone) are carried by the benches only, so the design can be
-    sized against a layout estimate (L.PARASITIC_BUDGET) or the back-annotated extraction
-    (build/lna/parasitics.json); the design and its netlists never contain them."""
-    parasitics = dict(parasitics or {})
+         out_dir=None, build_dir=None, log=print, seed: int = 1, annotation=None) -> L.LnaDesign:
+    """Spec -> sized design (design.json + netlists in out_dir, default build/lna). `annotation`
+    (benches.lna.BackAnnotation; None = the schematic alone) is carried by the benches only: net
+    capacitances to VSS from a layout estimate (L.PARASITIC_BUDGET) or the back-annotated extraction
+    (build/lna/parasitics.json), plus the extracted-minus-model offsets of a layout iteration; the design
+    and its netlists never contain them."""
     from ..benches import lna as B
+    annotation = annotation or B.BackAnnotation()
+    parasitics = dict(annotation.caps)
 
     t0 = time.perf_counter()
     spec = spec or L.LnaSpec.from_file()
@@ -288,8 +289,8 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     def _evaluate(x: dict, tag: str) -> tuple[float, dict]:
         k = L.Knobs(**x)
         try:
-            res = B.run(B.Dut.sizing(L.build(k, bias_i0(k.kc, k.kv)), parasitics), spec, SIZING_CORNERS,
-                        build_dir=bdir, tag=tag, workers=per_run, lowgain=True)
+            res = annotation.apply(B.run(B.Dut.sizing(L.build(k, bias_i0(k.kc, k.kv)), parasitics), spec,
+                                         SIZING_CORNERS, build_dir=bdir, tag=tag, workers=per_run, lowgain=True))
         except ZestError as exc:
             return math.inf, {"error": exc.message()}
         m = worst_margins(spec, res)
@@ -352,3 +353,53 @@ def save_knobs(design: L.LnaDesign, spec: L.LnaSpec, path) -> Path:
     from ..fileio import atomic_write_text
     doc = {"spec": Path(spec.path).name, "limits": spec.limits(), "note": design.note, "knobs": asdict(design.knobs)}
     return atomic_write_text(Path(path), json.dumps(doc, indent=2) + "\n")
+
+
+def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = None, iterations: int = 3,
+                    budget_s: float = 600.0, annotation=None, log=print) -> L.LnaDesign:
+    """Size against the block's own layout: size (with the back-annotation so far), lay out, check and
+    extract, then measure the new back-annotation (net capacitances, extracted-minus-model offsets at the
+    sizing corners) and size again from the last design, until the extracted view meets every row at the
+    sizing corners or `iterations` are spent. Writes build/lna/parasitics.json (the last back-annotation),
+    build/lna/closure.json (each iteration's extracted margins) and design.json (the last sized design).
+    Raises InfeasibleSpec when no iteration's extracted view meets the rows."""
+    import json
+    from ..benches import lna as B
+    from ..fileio import atomic_write_text
+    from ..layout import lna_flow
+
+    spec = spec or L.LnaSpec.from_file()
+    ann = annotation or B.BackAnnotation()
+    history = []
+    k = start
+    design = None
+    for it in range(1, iterations + 1):
+        log(f"lna closure {it}/{iterations}: sizing against {ann.source} "
+            f"({len(ann.caps)} net capacitances, offsets at {len(ann.offsets)} corners)")
+        design = size(spec, budget_s=budget_s, start=k, annotation=ann, log=log)
+        lay = lna_flow.layout_extract(design, L.BUILD, log=log)
+        if not lay["ok"] or not lay.get("netlist"):
+            raise ZestError(f"layout iteration {it} did not pass its checks: {lay['summary']}",
+                            where=str(L.BUILD / "lna.gds"), fix="see the DRC/LVS reports under build/lna")
+        doc = json.loads(Path(lay["parasitics"]).read_text())
+        caps = {str(n): float(c) for n, c in doc["net_capacitance_f"].items()}
+        offsets = B.measure_offsets(design, lay["netlist"], caps, spec, SIZING_CORNERS, build_dir=L.BUILD.parent)
+        doc.update(offsets=offsets, offsets_for=str(L.BUILD / "design.json"), offset_corners=[c.name for c in
+                                                                                              SIZING_CORNERS])
+        atomic_write_text(Path(lay["parasitics"]), json.dumps(doc, indent=1) + "\n")
+        ext = B.run(B.Dut.extracted(lay["netlist"]), spec, SIZING_CORNERS, build_dir=L.BUILD.parent, tag="_clx")
+        m = worst_margins(spec, ext)
+        history.append({"iteration": it, "area_mm2": lay["area_mm2"], "extracted_margins": m,
+                        "knobs": asdict(design.knobs)})
+        atomic_write_text(L.BUILD / "closure.json", json.dumps(history, indent=1) + "\n")
+        log(f"lna closure {it}/{iterations}: extracted margins at the sizing corners: {_fmt(m)}")
+        if all(v >= 0 for v in m.values()):
+            return design
+        ann = B.BackAnnotation(caps, offsets, f"{lay['parasitics']} (iteration {it})")
+        k = design.knobs
+    worst = min(history[-1]["extracted_margins"].items(), key=lambda kv: kv[1] / SCALE[kv[0]])
+    raise InfeasibleSpec(f"after {iterations} layout iterations the extracted LNA still misses {worst[0]} by "
+                         f"{-worst[1] * (1e3 if worst[0] == 'lna.idd' else 1):.3g}"
+                         f"{' mA' if worst[0] == 'lna.idd' else ' dB'} at the sizing corners "
+                         f"(margins: {_fmt(history[-1]['extracted_margins'])})",
+                         where=spec.path, fix="see build/lna/closure.json; relax the row or raise lna.idd")
