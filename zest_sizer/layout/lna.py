@@ -19,14 +19,18 @@ Floorplan (y up; the n half is the p half mirrored about the horizontal centre l
 
 * Stage slices: each stage's NMOS and PMOS are rotated (fingers horizontal) and stacked in one column, with
   their gate bars on the left (facing the coupling caps of their own stage) and their drain straps on the
-  right, in one line (Metal2): the stage output o_k is that strap, and one via stack at the seam takes it
-  up to a TopMetal1 bar on the top plates of the next stage's coupling caps, which sit right next to it.
-  The caps' bottom plates (Metal5) reach the next gate bars directly across the narrow left lane (through a
-  TopMetal2 bridge where the plate is large against the gate area, for the antenna rules).  The feedback
+  right, in one line (Metal2): the stage output o_k is that strap, and a via-array stack on it at the seam
+  takes it up to a TopMetal1 bar on the top plates of the next stage's coupling caps, which sit right next to
+  it.  The caps' bottom plates (Metal5) reach the next gate bars directly across the narrow left lane, over a
+  Metal5 band LINK_H tall (through a TopMetal2 bridge where the plate is large against the gate area, for the
+  antenna rules); each gate bar carries a via column up to Metal5 all along it.  The feedback
   rppd rf_k sits right under mn_k with its heads at the gate bar and the drain strap; rl_k and the
   low-gain shunt rsw_k sit in the right lane next to the drain strap, csw_k above.  RF nets are short,
   minimum width, and do not run in parallel with each other.
-* Supplies: every MOS source strap is Metal2+Metal3+Metal4; NMOS sources run straight into the VSS band
+* Routing resistance: every RF and supply path goes through via arrays (kpex counts 9 ohm per Via1..Via4,
+  2.2 per TopVia1): a single via stack in series with a gate or an output cost up to 45 ohm and 3 dB of gain.
+* Supplies: every MOS source strap is Metal2..Metal5 (+ TopMetal1/2 with two TopVia1 columns) joined by via
+  arrays all along it; NMOS sources run straight into the VSS band
   below, PMOS sources into the VDD band above; each band has a via stack to a TopMetal2 finger (VSS fingers
   join the TopMetal2 bus along the centre line, VDD fingers the TopMetal2 VDD buses at the top and bottom
   of the halves, which the TopMetal2 edge straps join).  A TopMetal1 strap under the left VDD strap carries
@@ -104,6 +108,8 @@ FT_W_RF, FT_W = PIN_W, PIN_W
 
 # slices (rotated stage devices), see the module docstring
 GATE_X = -350          # gate bar centre of a rotated device (bar -520..-180, 180 from the stripes)
+BAR_X0 = -820          # left end of a wide gate bar (Metal1; its poly strap 40 further)
+GATE_VX = -520         # via column of a wide gate bar (pads -620..-420: 0.57 um from the source straps)
 WF_ROT_MIN = 1.2e-6    # narrowest finger of a rotated stage device (source and drain straps side by side)
 SEAM_N = 1830          # mn active top below the seam: gap 700, ptap strip 780, 350 to the n-well
 SEAM_P = 2430          # mp active bottom above the seam: n-well 350 + 600, ntap 780, gap 700
@@ -115,12 +121,19 @@ CAP_GAP = 1700         # Metal5 plate to plate across the seam (MIM.e: the outpu
 COL_GAP = 1000         # column caps (Metal5) to the lane next to them
 FINGER_W = 3000        # TopMetal2 supply finger width
 SUP_TM2 = 2400         # TopMetal2 source strap over a stage device (and its finger)
+TM1_SRC_W = 2100       # TopMetal1 source strap (two TopVia1 columns)
+TV1_PAIR_W = 1460      # Metal5 under two TopVia1 columns
 EDGE_W = 8000          # TopMetal2 edge straps
 BUS_W = 8000           # TopMetal2 VDD buses (top and bottom)
 MARGIN = 1500          # block edge to the edge straps
+IN_STRAP_W = 980       # gate straps along the stage-1 bars (INP: Metal2 + Metal3; gp1: Metal2..Metal5)
 IN_FEED_H = 2400       # stage-1 input feed (Metal3) height
-IN_VIA_ROWS = 4        # Metal1 -> Metal3 via rows on the stage-1 gate bar
 HC_MIN = 13000         # centre strip height (rsd of the switch network stands in it)
+SEAM_TM1 = 2940        # TopMetal1 pad of the seam stack (three TopVia1 in a row)
+OUT_W = 400            # stage-3 output bar (Metal3) to the right edge
+SW_W = 1200            # low-gain shunt: Metal5 swc/swd lines (cap bottom plate -> switch)
+SW_LINK = 600          # low-gain shunt: rsw head links (Metal2 from the drain strap, Metal4 riser to csw)
+LINK_H = 4000          # Metal5 band from a coupling cap's plate (or its bridge landing) to the gate strap
 
 
 def _is_rf(net: str) -> bool:
@@ -153,6 +166,23 @@ def _stack_array(cell, x: int, y: int, bottom: str, top: str) -> None:
     vs = cells.pcell(cell.layout(), "via_stack", b_layer=bottom, t_layer=top, vn_columns=3, vn_rows=3,
                      vt1_columns=2, vt1_rows=2, vt2_columns=2, vt2_rows=2)
     cell.insert(db.CellInstArray(vs.cell_index(), db.Trans(int(x), int(y))))
+
+
+def astack(cell, x: int, y: int, bottom: str, top: str, cols: int = 1, rows: int = 1, tcols: int = 1,
+           trows: int = 1, t2: tuple = (1, 1)) -> None:
+    """A kit via_stack from `bottom` to `top` at (x, y) with via arrays: cols x rows per level up to Metal5,
+    tcols x trows TopVia1, t2 = (columns, rows) TopVia2 (kpex counts 9 ohm per Via1..Via4, 2.2 per TopVia1,
+    1.1 per TopVia2)."""
+    db = _db()
+    vs = cells.pcell(cell.layout(), "via_stack", b_layer=bottom, t_layer=top, vn_columns=int(cols),
+                     vn_rows=int(rows), vt1_columns=int(tcols), vt1_rows=int(trows), vt2_columns=int(t2[0]),
+                     vt2_rows=int(t2[1]))
+    cell.insert(db.CellInstArray(vs.cell_index(), db.Trans(int(x), int(y))))
+
+
+def n_vias(span: int, pitch: int = 410, size: int = 190, enc: int = 50) -> int:
+    """How many vias of one row fit in `span` nm (pads enclose the row by `enc` at both ends)."""
+    return max(1, (int(span) - 2 * enc - size) // pitch + 1)
 
 
 def _vpad(cell, layer: str, x: int, y: int, h: int = 520) -> None:
@@ -1028,8 +1058,12 @@ class RMos:
     tm: tuple | None = None  # (x centre, y0, y1) of the TopMetal1/TopMetal2 source strap
 
 
-def mk_rmos(ly, name: str, dev: L.Mos, thin: bool = False) -> RMos:
-    """`thin`: source strap on Metal2 only (a switch: no supply current)."""
+def mk_rmos(ly, name: str, dev: L.Mos, thin: bool = False, gate_top: str = "Metal1", strap_w: int = 0) -> RMos:
+    """`thin`: source strap on Metal2 only (a switch: no supply current).  `gate_top` above Metal1: a wide gate
+    bar (poly strap and Metal1 out to BAR_X0, two contacts per finger) with one via column (GATE_VX) up to
+    `gate_top` all along it, 0.9 um from the source straps; `strap_w` > 0 adds straps that wide on Metal2..
+    `gate_top` along the bar (long bars).  (The old bar, 0.34 um of Metal1 reached through single vias, cost
+    up to 45 ohm of gate resistance post-layout.)"""
     if dev.w / dev.ng < WF_ROT_MIN - 1e-12:
         raise LayoutError(f"{name}: finger width {dev.w / dev.ng * 1e6:.3g} um is below {WF_ROT_MIN * 1e6:.2g} um",
                           where="LNA layout", fix="size the stage devices with wider fingers (the rotated stage "
@@ -1050,17 +1084,29 @@ def mk_rmos(ly, name: str, dev: L.Mos, thin: bool = False) -> RMos:
     gates = [rb(b) for b in g.gates]
     sd = [rb(b) for b in g.sd]
     gy = [g5((b.bottom + b.top) / 2) for b in gates]
-    route.rect(cell, "GatPoly", -520, gates[0].bottom, -160, gates[-1].top)
+    wide = gate_top != "Metal1"
+    if wide:      # (covering the contact pads of the end fingers: two pads side by side would leave a notch)
+        route.rect(cell, "GatPoly", BAR_X0 - 40, gy[0] - 150, -160, gy[-1] + 150)
+    else:
+        route.rect(cell, "GatPoly", -520, gates[0].bottom, -160, gates[-1].top)
     for y in gy:
         _via(cell, -340, y, "GatPoly", "Metal1")
+        if wide:
+            _via(cell, -700, y, "GatPoly", "Metal1")
     by0, by1 = gy[0] - 80, gy[-1] + 80
     if by1 - by0 < 520:
         c = (by0 + by1) // 2
         by0, by1 = c - 260, c + 260
-    bar = route.rect(cell, "Metal1", -520, by0, -180, by1)      # centred at x -350 (GATE_X): stack pads fit
-    two = wf >= 2000                      # three source vias per stripe (else one)
-    xsc = 705 if two else 300
-    xs0, xs1 = (150, 1260) if two else (155, 445)
+    bar = route.rect(cell, "Metal1", BAR_X0 if wide else -520, by0, -180, by1)   # covers x -350 (GATE_X)
+    if wide:
+        _via(cell, GATE_VX, g5((by0 + by1) / 2), "Metal1", gate_top, 1, n_vias(by1 - by0 - 10))
+        if strap_w:
+            for lay in METAL_ORDER[1:METAL_ORDER.index(gate_top) + 1]:
+                route.rect(cell, lay, GATE_VX + 100 - strap_w, by0, GATE_VX + 100, by1)
+    two = wf >= 2000                      # three source vias per stripe (else one; two on a switch)
+    pair = thin and not two and wf - 300 - 145 - 855 >= 240
+    xsc = 705 if two else (505 if pair else 300)
+    xs0, xs1 = (150, 1260) if two else ((155, 855) if pair else (155, 445))
     xd = g5(wf - 300)
     if xd - 145 - xs1 < 240:
         raise LayoutError(f"{name}: no room for source and drain straps on a {wf} nm finger")
@@ -1070,38 +1116,36 @@ def mk_rmos(ly, name: str, dev: L.Mos, thin: bool = False) -> RMos:
     sy = [g5((b.bottom + b.top) / 2) for b in src]
     dy = [g5((b.bottom + b.top) / 2) for b in drn]
     for y in sy:
-        _via(cell, xsc, y, "Metal1", "Metal2", 3 if two else 1, 1)
-        if not thin:
-            _via(cell, xsc, y, "Metal2", "Metal5", 3 if two else 1, 1)
+        _via(cell, xsc, y, "Metal1", "Metal2", 3 if two else (2 if pair else 1), 1)
     for y in dy:
         _via(cell, xd, y, "Metal1", "Metal2")
     s0, s1 = sy[0] - 105, sy[-1] + 105
     route.rect(cell, "Metal2", xs0, s0, xs1, s1)
     tm = None
     if not thin:
-        # the source strap is stacked Metal2..Metal5 + TopMetal1 + TopMetal2 with via rows all along it, so the
-        # supply fingers feed every source stripe directly (a via costs 9 ohm, a TopVia1 2.2 ohm in kpex)
-        for lay in ("Metal3", "Metal4", "Metal5"):
+        # the source strap is stacked Metal2..Metal5 + TopMetal1 + TopMetal2, joined by via arrays all along it
+        # (Via2..Via4 every 0.41 um, two columns of TopVia1, a column of TopVia2), so the supply fingers feed every
+        # source stripe directly (kpex: 9 ohm a via, 2.2 a TopVia1, 1.1 a TopVia2)
+        for lay in ("Metal3", "Metal4"):
             route.rect(cell, lay, xs0, s0, xs_m34, s1)
-        xc = g5((xs0 + xs_m34) / 2)
+        xm5 = max(xs_m34, xs0 + TV1_PAIR_W)
+        route.rect(cell, "Metal5", xs0, s0, xm5, s1)
+        _via(cell, xsc, g5((s0 + s1) / 2), "Metal2", "Metal5", 3 if two else 1, n_vias(s1 - s0 - 10))
+        xc = g5((xs0 + xm5) / 2)
         tm_top = length - 800          # clear of the output bar (TopMetal1) at the seam
         if tm_top - s0 >= 2000:
-            route.rect(cell, "TopMetal1", xc - 950, s0, xc + 950, tm_top)
+            route.rect(cell, "TopMetal1", xc - TM1_SRC_W // 2, s0, xc + TM1_SRC_W // 2, tm_top)
             route.rect(cell, "TopMetal2", xc - SUP_TM2 // 2, s0, xc + SUP_TM2 // 2, tm_top)
-            y = s0 + 820                 # (the TopVia1 pads, 1.64 um, stay inside the 1.9 um strap)
-            while y + 820 <= tm_top:
-                _via(cell, xc, y, "Metal5", "TopMetal1")
-                y += 900
-            y = s0 + 1000
-            while y + 950 <= tm_top:
-                _via(cell, xc, y, "TopMetal1", "TopMetal2")
-                y += 2000
+            ym = g5((s0 + tm_top) / 2)
+            _via(cell, xc, ym, "Metal5", "TopMetal1", 2, n_vias(tm_top - s0, 840, 420, 420))
+            _via(cell, xc, ym, "TopMetal1", "TopMetal2", 1, n_vias(tm_top - s0, 1960, 900, 500))
             tm = (xc, s0, tm_top)
     if dy:
         route.rect(cell, "Metal2", xd - 145, dy[0] - 105, xd + 145, dy[-1] + 105)
     bb = rb(pc.bbox())
     return RMos(cell, name, wf, length, bar, xs0, xs1, xs_m34, xsc, xd, tuple(sy), tuple(dy),
-                min(bb.left, -520), max(bb.right, xd + 145), dev.w * dev.l * 1e12, tm)
+                min(bb.left, BAR_X0 - 40 if wide else -520, GATE_VX + 100 - strap_w), max(bb.right, xd + 145),
+                dev.w * dev.l * 1e12, tm)
 
 
 @dataclass
@@ -1306,8 +1350,10 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
     # ---- units
     slices = []
     for k in (1, 2, 3):
-        mn = mk_rmos(ly, f"mn{k}p", dv(f"mn{k}p"))
-        mp = mk_rmos(ly, f"mp{k}p", dv(f"mp{k}p"))
+        # gate straps: stage 1's NMOS (INP, fed on Metal3) up to Metal3, the cap-coupled gates up to Metal5
+        mn = mk_rmos(ly, f"mn{k}p", dv(f"mn{k}p"), gate_top="Metal3" if k == 1 else "Metal5",
+                     strap_w=IN_STRAP_W if k == 1 else 0)
+        mp = mk_rmos(ly, f"mp{k}p", dv(f"mp{k}p"), gate_top="Metal5", strap_w=IN_STRAP_W if k == 1 else 0)
         rf = mk_res(ly, f"rf{k}p", dv(f"rf{k}p"))
         rbp = mk_res(ly, f"rbp{k}p", dv(f"rbp{k}p"))
         rl = mk_res(ly, f"rl{k}p", dv(f"rl{k}p")) if f"rl{k}p" in devs else None
@@ -1396,8 +1442,8 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
             route.rect(cell, lay, X + mn.xs0, ys_n - 400, X + xr, mn_bot + mn.src_y[0])
             xr = mp.xs1 if lay == "Metal2" else mp.xs_m34
             route.rect(cell, lay, X + s.dxp + mp.xs0, mp_top - mp.src_y[0], X + s.dxp + xr, ys_p + 400)
-        for xx, yy in ((xsc_n, ys_n), (xsc_p, ys_p)):
-            _supply_via(cell, xx, yy)
+        for xx, yy in ((xsc_n, ys_n), (xsc_p, ys_p)):      # (via arrays: 3 x 3 per level, 2 x 2 TopVia1)
+            astack(cell, xx, yy, "Metal1", "TopMetal2", 3, 3, 2, 2)
         # TopMetal2 fingers: VSS from the inner edge over the band up the NMOS source strap, VDD from the top
         # edge down over the band and the PMOS source strap
         fw = SUP_TM2 // 2
@@ -1408,14 +1454,14 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
                    ys_n + 1930)
         vss_f.append((xfn - fw, xfn + fw))
         if mn.tm:      # join the band stack's TopMetal1 to the strap (no TM1 gap between them)
-            route.rect(cell, "TopMetal1", xfn - 950, ys_n, xfn + 950, mn_bot + mn.tm[1] + 500)
+            route.rect(cell, "TopMetal1", xfn - TM1_SRC_W // 2, ys_n, xfn + TM1_SRC_W // 2, mn_bot + mn.tm[1] + 500)
         xfp = X + s.dxp + (mp.tm[0] if mp.tm else mp.xsc)
         yfp = mp_top - mp.tm[2] if mp.tm else ys_p - 1930
         route.rect(cell, "TopMetal2", min(xfp - fw, xsc_p - 1930), ys_p - 1930, max(xfp + fw, xsc_p + 1930),
                    ys_p + 1930)
         vdd_f.append((xfp - fw, xfp + fw, yfp))
         if mp.tm:
-            route.rect(cell, "TopMetal1", xfp - 950, mp_top - mp.tm[1] - 500, xfp + 950, ys_p)
+            route.rect(cell, "TopMetal1", xfp - TM1_SRC_W // 2, mp_top - mp.tm[1] - 500, xfp + TM1_SRC_W // 2, ys_p)
         heads[k] = dict(rf_a=rf_a, rf_b=rf_b, rbp_a=rbp_a, rbp_b=rbp_b, mn_bot=mn_bot, mp_bot=mp_bot, mp_top=mp_top,
                         rbp_top=rbp_bot + s.rbp.ext.height(), rx0=rx0, rx1=rx1, vss_strip=vss_strip,
                         band_top=band_top)
@@ -1425,12 +1471,10 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         if rf_a.left > bx1 or rf_a.right < bx0:
             route.rect(cell, "Metal1", min(rf_a.left, bx0), rf_a.bottom, max(rf_a.right, bx1), rf_a.top)
         pbx = X + s.dxp + GATE_X
-        pb_top = mp_top + 300
-        route.rect(cell, "Metal1", pbx - 170, mp_top - mp.bar.top, pbx + 170, pb_top)
-        stack(cell, pbx, pb_top - 170, "Metal1", "Metal2")
+        # (the bar's Metal2 strap runs on over the VDD band to rbp's head a)
         ya = (rbp_a.bottom + rbp_a.top) // 2
         xa = (rbp_a.left + rbp_a.right) // 2
-        route.rect(cell, "Metal2", pbx - 145, pb_top - 430, pbx + 145, ya + 260)
+        route.rect(cell, "Metal2", X + s.dxp + GATE_VX - 100, mp_top - mp.bar.bottom - 600, pbx + 170, ya + 260)
         if abs(xa - pbx) > 0:
             route.rect(cell, "Metal2", min(xa, pbx) - 145, ya - 145, max(xa, pbx) + 145, ya + 145)
         stack(cell, xa, ya, "Metal1", "Metal2", horizontal=True)
@@ -1447,7 +1491,8 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         lane0 = rx1 + NW_OVER + LANE_GAP
         x_os = lane0 + 1200
         seam_stack[k] = (x_os, y_s)
-        route.rect(cell, "Metal2", xd - 145, y_s - 145, x_os + 145, y_s + 145)
+        if k == 2:        # the o2_l link to the centre leaves from the lane
+            route.rect(cell, "Metal2", xd - 145, y_s - 145, x_os + 145, y_s + 145)
         if s.rl is not None:
             rl = s.rl
             rl_top = y_s - 1300
@@ -1477,16 +1522,19 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
             trw.place(cell, rw.cell)
             a, b = trw.box(rw.a), trw.box(rw.b)
             ya, xa = (a.bottom + a.top) // 2, (a.left + a.right) // 2
-            stack(cell, xa, ya, "Metal1", "Metal2", horizontal=True)
-            route.rect(cell, "Metal2", xd - 145, ya - 145, xa, ya + 145)
-            if ya + 145 > d_hi:
-                route.rect(cell, "Metal2", xd - 145, d_hi - 10, xd + 145, ya + 145)
+            astack(cell, xa, ya, "Metal1", "Metal2", 1, n_vias(a.height()))      # (a via column on the head)
+            route.rect(cell, "Metal2", xd - 145, ya - SW_LINK // 2, xa + 100, ya + SW_LINK // 2)
+            if ya + SW_LINK // 2 > d_hi:
+                route.rect(cell, "Metal2", xd - 145, d_hi - 10, xd + 145, ya + SW_LINK // 2)
             heads[k]["swa"] = ((b.left + b.right) // 2, (b.bottom + b.top) // 2)
+            heads[k]["swa_h"] = b.height()
             heads[k]["swc_x"] = s.right - COL_GAP - 700
         # vbp head: Metal4 up to the top edge (drawn once the top is known)
         heads[k]["vbp"] = ((rbp_b.left + rbp_b.right) // 2, (rbp_b.bottom + rbp_b.top) // 2)
-        heads[k]["gate_n"] = (X + GATE_X, mn_bot + mn.bar.top - 400)
-        heads[k]["gate_p"] = (pbx, mp_top - mp.bar.top + 400)
+        heads[k]["bar_n"] = (mn_bot + mn.bar.bottom, mn_bot + mn.bar.top)
+        heads[k]["bar_p"] = (mp_top - mp.bar.top, mp_top - mp.bar.bottom)
+        heads[k]["gate_n"] = (X + GATE_VX, mn_bot + mn.bar.top - 400)         # (the bars' via columns)
+        heads[k]["gate_p"] = (X + s.dxp + GATE_VX, mp_top - mp.bar.top + 400)
         heads[k]["xd"] = xd
 
     # ---- caps
@@ -1501,7 +1549,8 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
             x0 = c1 - w                     # right aligned: the gate side
             y0 = y_s - CAP_GAP // 2 - h if t == "n" else y_s + CAP_GAP // 2
             caps[nm] = put_cap(ly, cell, capdev[nm], x0 + 600, y0 + 600)
-    # ---- gate connections: plate Metal5 -> gate bar (directly or over a TopMetal2 bridge)
+    # ---- gate connections: plate Metal5 -> the gate bar's Metal5 strap (directly or over a TopMetal2 bridge),
+    # over a band LINK_H tall (one square of Metal5 instead of a 0.29 um line and a single-via stack)
     for k in (1, 2, 3):
         for t in ("n", "p"):
             nm = f"cc{t}{k}p"
@@ -1509,39 +1558,50 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
                 continue
             c = caps[nm]
             gx, gy = heads[k]["gate_" + t]
+            b0, b1 = heads[k]["bar_" + t]
             if t == "n":
                 gy = min(gy, c.m5.top - 400)
             else:
                 gy = max(gy, c.m5.bottom + 400)
-            stack(cell, gx, gy, "Metal1", "Metal5", horizontal=True)
+            lo, hi = b0 + 100, b1 - 100
             if not bridge[nm]:
-                route.rect(cell, "Metal5", c.m5.right - 100, gy - 145, gx + 145, gy + 145)
+                lo, hi = max(lo, c.m5.bottom + 300), min(hi, c.m5.top - 300)
+            if t == "n":
+                y1 = min(hi, max(gy + 300, lo + 600))
+                y0 = max(lo, y1 - LINK_H)
+            else:
+                y0 = max(lo, min(gy - 300, hi - 600))
+                y1 = min(hi, y0 + LINK_H)
+            if y1 - y0 < 600:
+                raise LayoutError(f"{nm}: no room for the plate-to-gate link (gate bar {b0}..{b1}, plate "
+                                  f"{c.m5.bottom}..{c.m5.top})", where="LNA layout",
+                                  fix="report this design to the layout owner")
+            if not bridge[nm]:
+                route.rect(cell, "Metal5", c.m5.right - 100, y0, gx + 100, y1)
             else:
                 xb1 = c.m5.right + 1900                  # on a Metal5 tab out of the plate
                 xb2 = xb1 + 3900                         # gate side landing
-                route.rect(cell, "Metal5", c.m5.right - 100, gy - 310, xb1 + 310, gy + 310)
-                stack(cell, xb1, gy, "Metal5", "TopMetal1")
-                _via(cell, xb1, gy, "TopMetal1", "TopMetal2")
-                stack(cell, xb2, gy, "Metal5", "TopMetal1")
-                _via(cell, xb2, gy, "TopMetal1", "TopMetal2")
+                route.rect(cell, "Metal5", c.m5.right - 100, gy - 730, xb1 + 310, gy + 730)
+                astack(cell, xb1, gy, "Metal5", "TopMetal2", tcols=1, trows=2)
+                astack(cell, xb2, gy, "Metal5", "TopMetal2", tcols=1, trows=2)
                 route.rect(cell, "TopMetal2", xb1 - 1000, gy - 1000, xb2 + 1000, gy + 1000)
-                route.rect(cell, "Metal5", xb2 - 310, gy - 310, xb2 + 310, gy + 310)
-                route.rect(cell, "Metal4", xb2 - 145, gy - 145, gx + 145, gy + 145)
-                stack(cell, xb2, gy, "Metal4", "Metal5", horizontal=True)
-                stack(cell, gx, gy, "Metal1", "Metal4", horizontal=True)
+                route.rect(cell, "Metal5", xb2 - 310, min(y0, gy - 730), gx + 100, max(y1, gy + 730))
     # ---- stage outputs: seam stack -> TopMetal1 bar on the next column's top plates
     for k in (1, 2):
-        x_os, ys = seam_stack[k]
-        stack(cell, x_os, ys, "Metal2", "TopMetal1")
+        # the output node o_k: a via array stack on the drain strap at the seam (3 x 3 vias per level, three
+        # TopVia1), its TopMetal1 pad (1.64 um tall: TM1.b to the source straps' TopMetal1) the start of the bar
+        xd_k, ys = heads[k]["xd"], y_s
+        astack(cell, xd_k, ys, "Metal2", "TopMetal1", 3, 3, 3, 1)
         cn, cp = caps[f"ccn{k + 1}p"], caps[f"ccp{k + 1}p"]
         bx0 = min(cn.tm1.left, cp.tm1.left)
         bar_lo, bar_hi = cn.tm1.top - 2000, cp.tm1.bottom + 2000
         cut = fault_open == f"o{k}p"
+        xp0, xp1 = xd_k - SEAM_TM1 // 2, xd_k + SEAM_TM1 // 2
         if cut:   # the stack keeps its pad, the bar starts one TM1 space away: the caps lose o_k
-            route.rect(cell, "TopMetal1", x_os - 820, ys - 820, x_os + 820, ys + 820)
-            route.rect(cell, "TopMetal1", x_os + 820 + 1700, ys - 820, bx0 + 1640, ys + 820)
+            route.rect(cell, "TopMetal1", xp0, ys - 820, xp1, ys + 820)
+            route.rect(cell, "TopMetal1", xp1 + 1700, ys - 820, bx0 + 1640, ys + 820)
         else:
-            route.rect(cell, "TopMetal1", x_os - 820, ys - 820, bx0 + 1640, ys + 820)
+            route.rect(cell, "TopMetal1", xp0, ys - 820, bx0 + 1640, ys + 820)
         route.rect(cell, "TopMetal1", bx0, bar_lo, bx0 + 1640, bar_hi)
         for c in (cn, cp):
             if c.tm1.left > bx0 + 1640:
@@ -1559,16 +1619,17 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         route.rect(cell, "Metal4", xl - 145, 0, xl + 145, yl + 260)
         exports[f"o{k - 1}_r"] = (xl, "Metal4")
     x_os2, ys2 = seam_stack[2]
+    astack(cell, x_os2, ys2, "Metal2", "Metal4", 2, 2)
     route.rect(cell, "Metal4", x_os2 - 145, 0, x_os2 + 145, ys2 + 260)
     exports["o2_l"] = (x_os2, "Metal4")
     # ---- stage 1 input: INP at the left edge (Metal3) -> mn1 gate bar, ccp1 top plate; rf1 head a is on the bar
     s1 = slices[0]
-    y_in = heads[1]["mn_bot"] + s1.mn.bar.top - 300
-    gx = s1.x0 + GATE_X
-    # The input feed is in series with the 50 ohm source: a wide Metal3 strip and via arrays (a single
-    # 0.3 um line and single vias cost about 30 ohm: 2 dB of gain and 1 dB of NF post-layout).
-    route.rect(cell, "Metal3", 0, y_in - IN_FEED_H + 150, gx + 145, y_in + 150)
-    _via(cell, gx, y_in - IN_FEED_H // 2 + 150, "Metal1", "Metal3", 1, IN_VIA_ROWS)
+    y_in = heads[1]["mn_bot"] + (s1.mn.bar.bottom + s1.mn.bar.top) // 2 + IN_FEED_H // 2 - 150
+    gx = s1.x0 + GATE_VX
+    # The input feed is in series with the 50 ohm source: a wide Metal3 strip into the middle of the bar's
+    # Metal2/Metal3 straps (a single 0.3 um line and single vias cost about 30 ohm: 2 dB of gain and 1 dB of NF
+    # post-layout; the feed at the bar's end cost 1.8 ohm along the straps).
+    route.rect(cell, "Metal3", 0, y_in - IN_FEED_H + 150, gx + 100, y_in + 150)
     c = caps["ccp1p"]
     xt = c.tm1.left + 820
     yt = y_in - IN_FEED_H + 950          # low in the feed: its Metal5 pad clear of the plate above
@@ -1576,10 +1637,12 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
     _via(cell, xt, yt, "Metal3", "TopMetal1", 2, 2)
     # ---- stage 3 output: seam stack (Metal2 -> Metal3) -> OUTP to the right edge (drawn by the top cell from
     # out_x); the OUT link down to the centre
-    x_os3, _ = seam_stack[3]
-    stack(cell, x_os3, y_s, "Metal2", "Metal3", horizontal=True)
-    route.rect(cell, "Metal3", x_os3 - 260, y_s - 150, x_out_link + 145, y_s + 150)
-    stack(cell, x_out_link, y_s, "Metal3", "Metal4")
+    # (a via array stack on the drain strap at the seam, then a Metal3 bar OUT_W tall: its wiring capacitance
+    # costs more than its resistance here, the output drives only the 36 fF detector input)
+    x_os3 = heads[3]["xd"]
+    astack(cell, x_os3, y_s, "Metal2", "Metal3", 3, 3)
+    route.rect(cell, "Metal3", x_os3 - 555, y_s - OUT_W // 2, x_out_link + 145, y_s + OUT_W // 2)
+    astack(cell, x_out_link, y_s, "Metal3", "Metal4", 1, 3)
     route.rect(cell, "Metal4", x_out_link - 145, 0, x_out_link + 145, y_s + 260)
     exports["out"] = (x_out_link, "Metal4")
     # ---- csw (above): top plate from rsw's head b, bottom plate down to the centre (Metal5)
@@ -1603,18 +1666,20 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         caps[nm] = cap
         xa, ya = heads[k]["swa"]
         ys = cap.m5.bottom - 1300
-        stack(cell, xa, ya, "Metal1", "Metal4")
-        route.rect(cell, "Metal4", xa - 145, ya - 260, xa + 145, ys + 260)
-        stack(cell, xa, ys, "Metal4", "TopMetal1")
-        xt = max(xa, cap.tm1.left + 820)
-        route.rect(cell, "TopMetal1", min(xa, xt) - 820, ys - 820, max(xa, xt) + 820, ys + 820)
-        route.rect(cell, "TopMetal1", xt - 820, ys - 820, xt + 820, cap.tm1.bottom + 1640)
+        # (the shunt's series wiring: via columns on the rsw head, a wide Metal4 riser, an array stack up)
+        astack(cell, xa, ya, "Metal1", "Metal4", 1, n_vias(heads[k]["swa_h"]))
+        route.rect(cell, "Metal4", xa - SW_LINK // 2, ya - 260, xa + SW_LINK // 2, ys + 305)
+        astack(cell, xa, ys, "Metal4", "TopMetal1", 2, 2, 2, 1)
+        xt = max(xa, cap.tm1.left + 1050)
+        route.rect(cell, "TopMetal1", min(xa, xt) - 1050, ys - 1050, max(xa, xt) + 1050, ys + 1050)
+        route.rect(cell, "TopMetal1", xt - 1050, ys - 1050, xt + 1050, cap.tm1.bottom + 1640)
         # swc: Metal5 from the bottom plate straight down
         xs_ = heads[k]["swc_x"] if k == 2 else x_out_link + 2500      # (a lane no column cap stands in)
-        route.rect(cell, "Metal5", xs_ - 150, 0, xs_ + 150, cap.m5.bottom + 300)
+        hw = SW_W // 2                      # (wide: it is in series with the shunt, 60 um long)
+        route.rect(cell, "Metal5", xs_ - hw, 0, xs_ + hw, cap.m5.bottom + 300)
         if not (cap.m5.left + 300 <= xs_ <= cap.m5.right - 300):      # tab along the plate's bottom edge
             xe = cap.m5.left + 300 if xs_ < cap.m5.left else cap.m5.right - 300
-            route.rect(cell, "Metal5", min(xs_, xe) - 150, cap.m5.bottom - 300, max(xs_, xe) + 150,
+            route.rect(cell, "Metal5", min(xs_, xe) - hw, cap.m5.bottom - 300, max(xs_, xe) + hw,
                        cap.m5.bottom + 300)
         exports[f"swc{k}"] = (xs_, "Metal5")
     # ---- top edge, vbp links, VDD fingers
@@ -1744,16 +1809,18 @@ def draw_centre(ly, devs: dict, half: HalfInfo, hc2: int, x_right: int, faults: 
         ys = Y - 900
         yj = hc2 - 700
         route.rect(cell, "Metal2", xdm - 145, Y + msw.drn_y[0] - 105, xdm + 145, yd + 260)
-        stack(cell, xdm, yd, "Metal2", "Metal5")
+        astack(cell, xdm, yd, "Metal2", "Metal5", 2, 2)
         route.rect(cell, "Metal2", X + msw.xs0, ys - 260, X + msw.xs1, Y + msw.src_y[-1])
-        stack(cell, xsm, ys, "Metal2", "Metal5")
-        # swc: down at xsw to yj, along the strip to the drain; swd likewise below
-        m5(xsw, yj - 150, hc2)
-        route.rect(cell, "Metal5", min(xsw, xdm) - 150, yj - 150, max(xsw, xdm) + 150, yj + 150)
-        m5(xdm, yd - 150, yj + 150)
-        m5(xsw, -hc2, -yj + 150)
-        route.rect(cell, "Metal5", min(xsw, xsm) - 150, -yj - 150, max(xsw, xsm) + 150, -yj + 150)
-        m5(xsm, -yj - 150, ys + 150)
+        astack(cell, xsm, ys, "Metal2", "Metal5", 2, 2)
+        # swc: down at xsw to yj, along the strip to the drain; swd likewise below (SW_W wide: in series with
+        # the shunt)
+        hw = SW_W // 2
+        m5(xsw, yj - hw, hc2, SW_W)
+        route.rect(cell, "Metal5", min(xsw, xdm) - hw, yj - hw, max(xsw, xdm) + hw, yj + hw)
+        m5(xdm, yd - 310, yj + hw, SW_W)
+        m5(xsw, -hc2, -yj + hw, SW_W)
+        route.rect(cell, "Metal5", min(xsw, xsm) - hw, -yj - hw, max(xsw, xsm) + hw, -yj + hw)
+        m5(xsm, -yj - hw, ys + 310, SW_W)
         # gate bar -> GLO (Metal3 at y=0)
         gx = X + GATE_X
         route.rect(cell, "Metal1", gx - 170, min(Y + msw.bar.bottom, -400), gx + 170, max(Y + msw.bar.top, 400))
@@ -1956,7 +2023,7 @@ def build(d: L.LnaDesign, faults: Faults | None = None, name: str = CELL, verbos
         pins[net] = ("Metal3", b)
     for net, y in (("OUTP", hc2 + half.y_out), ("OUTN", -hc2 - half.y_out)):
         x_from = half.exports["out"][0] - 145
-        route.rect(top, "Metal3", x_from, y - 150, W, y + 150)
+        route.rect(top, "Metal3", x_from, y - OUT_W // 2, W, y + OUT_W // 2)
         b = _box(W - 1000, y - 150, W, y + 150)
         route.pin(top, "Metal3", b, net)
         pins[net] = ("Metal3", b)
