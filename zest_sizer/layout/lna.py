@@ -103,6 +103,9 @@ M4_SP = 320            # Metal4 vertical-to-vertical space
 M3_SPACE_RULE = 210    # kit M3.b
 RES_GAP = 900          # space between rppd segments (pSD/EXTBlock/SalBlock keep their own rules)
 RF_NETS = ("INP", "INN", "OUTP", "OUTN", "o1p", "o1n", "o2p", "o2n")
+# bias island nets in series with a low resistor: via pairs on their pins, stubs and tracks (the PTAT node qs
+# sits in series with rq, 3 kohm: its 90 ohm of single vias cost 0.14 mA of supply current and 0.24 dB of gain)
+LOWR_NETS = ("qs",)
 TRACK_W_RF, TRACK_W = 300, 300   # the bias island carries no RF net
 FT_W_RF, FT_W = PIN_W, PIN_W
 
@@ -131,8 +134,11 @@ IN_FEED_H = 2400       # stage-1 input feed (Metal3) height
 HC_MIN = 13000         # centre strip height (rsd of the switch network stands in it)
 SEAM_TM1 = 2940        # TopMetal1 pad of the seam stack (three TopVia1 in a row)
 OUT_W = 400            # stage-3 output bar (Metal3) to the right edge
-SW_W = 1200            # low-gain shunt: Metal5 swc/swd lines (cap bottom plate -> switch)
-SW_LINK = 600          # low-gain shunt: rsw head links (Metal2 from the drain strap, Metal4 riser to csw)
+SW_W = 1200            # low-gain shunt: Metal5 swc/swd lines (cap bottom plate -> the centre strip)
+SW_JOG = 1200          # low-gain shunt: Metal5 jogs in the centre strip (to the switch)
+SW_LINK = 600          # low-gain shunt: Metal2 link from the drain strap to rsw
+SW_RISER = 1200        # low-gain shunt: Metal4 riser from rsw to csw
+HEAD_EXT = 800         # Metal1 beyond an rppd head for a two-column via array
 LINK_H = 4000          # Metal5 band from a coupling cap's plate (or its bridge landing) to the gate strap
 
 
@@ -183,6 +189,21 @@ def astack(cell, x: int, y: int, bottom: str, top: str, cols: int = 1, rows: int
 def n_vias(span: int, pitch: int = 410, size: int = 190, enc: int = 50) -> int:
     """How many vias of one row fit in `span` nm (pads enclose the row by `enc` at both ends)."""
     return max(1, (int(span) - 2 * enc - size) // pitch + 1)
+
+
+def head_array(cell, head, top: str, out: int) -> tuple[int, int]:
+    """A via array from an rppd head's Metal1 up to `top`: for a head 0.3 um wide (a horizontal block, `out`
+    = -1/+1 the outward side) the Metal1 is extended HEAD_EXT outward and the array is two columns over the
+    head height; for a horizontal head (`out` 0) one row along it.  Returns the array centre (y, x)."""
+    if out:
+        x0, x1 = (head.left - HEAD_EXT, head.right) if out < 0 else (head.left, head.right + HEAD_EXT)
+        route.rect(cell, "Metal1", x0, head.bottom, x1, head.top)
+        x, y = g5((x0 + x1) / 2), g5((head.bottom + head.top) / 2)
+        astack(cell, x, y, "Metal1", top, 2, n_vias(head.height() - 10))
+    else:
+        x, y = g5((head.left + head.right) / 2), g5((head.bottom + head.top) / 2)
+        astack(cell, x, y, "Metal1", top, n_vias(head.width() - 10), 1)
+    return y, x
 
 
 def _vpad(cell, layer: str, x: int, y: int, h: int = 520) -> None:
@@ -271,10 +292,11 @@ def mos_unit(ly, name: str, dev: L.Mos, nets: dict, rail: str | None, drain_side
             route.rect(cell, "Metal1", s.left, 0, s.right, act.bottom + 10)
     else:
         x_s = g5(max(act.right, sd[-1].right) + 620)
-        route.rect(cell, "Metal1", srcs[0].left, SB0, x_s + 145, SB1)
+        pair = nets["s"] in LOWR_NETS
+        route.rect(cell, "Metal1", srcs[0].left, SB0, x_s + (760 if pair else 145), SB1)
         for s in srcs:
             route.rect(cell, "Metal1", s.left, SB0, s.right, act.bottom + 10)
-        _via(cell, x_s, (SB0 + SB1) // 2, "Metal1", "Metal2")
+        _via(cell, x_s, (SB0 + SB1) // 2, "Metal1", "Metal2", 4 if pair else 1, 1)
     # drains: via on each column at mid height, Metal2 strap
     ym = g5(act.bottom + wf / 2)
     dxs = [g5(b.center().x) for b in drns]
@@ -412,7 +434,10 @@ def res_unit(ly, name: str, dev: L.Res, nets: tuple[str, str], rail: str | None,
             route.rect(cell, "Metal1", x - 145, 0, x + 145, head.top)
         else:
             yv = g5(head.center().y)
-            _via(cell, x, yv, "Metal1", "Metal2")
+            pair = net in LOWR_NETS
+            if pair:
+                route.rect(cell, "Metal1", x - 760, head.bottom, x + 760, head.top)
+            _via(cell, x, yv, "Metal1", "Metal2", 4 if pair else 1, 1)
             route.rect(cell, "Metal2", x - 145, yv - 100, x + 145, h)
             pins.append(Pin(net, x, "top"))
 
@@ -427,7 +452,7 @@ def res_unit(ly, name: str, dev: L.Res, nets: tuple[str, str], rail: str | None,
         xb = g5(x00 - 1400)
         route.rect(cell, "Metal1", xb - 145, hb.bottom, hb.right, hb.top)
     riser(nets[1], xb, hb)
-    x0 = min(x00 - 200, xa - 145, xb - 145) - 300
+    x0 = min(x00 - 200, xa - (760 if nets[0] in LOWR_NETS else 145), xb - 145) - 300
     x1 = max(x_right + 200, xb + 145) + 300
     return Unit(name, cell, g5(x0), g5(x1), h, pins, "res")
 
@@ -775,19 +800,21 @@ class Region:
         from_below = t.inward == -1         # pin on the row below the channel
         stub = "Metal2" if from_below else "Metal4"
         y_start = t.y
+        pair = t.net in LOWR_NETS
         if t.layer != stub:   # change layer inside the unit, 300 nm from its edge
             yt = t.y + 300 * t.inward
-            _via(cell, t.x, yt, "Metal2", "Metal4")
+            _via(cell, t.x, yt, "Metal2", "Metal4", 2 if pair else 1, 1)
             _vpad(cell, "Metal3", t.x, yt + 200 * t.inward)
             _vpad(cell, "Metal2" if t.layer == "Metal4" else "Metal4", t.x, yt)
             y_start = yt
         route.rect(cell, stub, t.x - 145, min(y_start, y_tr) - (100 if y_tr < y_start else 0),
                    t.x + 145, max(y_start, y_tr) + (100 if y_tr > y_start else 0))
         rows_v = 2 if rf else 1
+        cols_v = 2 if pair else 1
         if stub == "Metal2":
-            _via(cell, t.x, y_tr, "Metal2", "Metal3", 1, rows_v)
+            _via(cell, t.x, y_tr, "Metal2", "Metal3", cols_v, rows_v)
         else:
-            _via(cell, t.x, y_tr, "Metal3", "Metal4", 1, rows_v)
+            _via(cell, t.x, y_tr, "Metal3", "Metal4", cols_v, rows_v)
 
     def _draw_row(self, cell, ly, row: Row) -> None:
         db = _db()
@@ -1104,10 +1131,10 @@ def mk_rmos(ly, name: str, dev: L.Mos, thin: bool = False, gate_top: str = "Meta
             for lay in METAL_ORDER[1:METAL_ORDER.index(gate_top) + 1]:
                 route.rect(cell, lay, GATE_VX + 100 - strap_w, by0, GATE_VX + 100, by1)
     two = wf >= 2000                      # three source vias per stripe (else one; two on a switch)
-    pair = thin and not two and wf - 300 - 145 - 855 >= 240
+    pair = thin and not two and wf - 250 - 350 - 855 >= 210        # (drain vias in pairs too, 50 nm inward)
     xsc = 705 if two else (505 if pair else 300)
     xs0, xs1 = (150, 1260) if two else ((155, 855) if pair else (155, 445))
-    xd = g5(wf - 300)
+    xd = g5(wf - (250 if pair else 300))
     if xd - 145 - xs1 < 240:
         raise LayoutError(f"{name}: no room for source and drain straps on a {wf} nm finger")
     xs_m34 = max(xs1, xd - 145 - 1000)       # Metal3/4 source straps kept 1 um from the drain strap
@@ -1118,7 +1145,7 @@ def mk_rmos(ly, name: str, dev: L.Mos, thin: bool = False, gate_top: str = "Meta
     for y in sy:
         _via(cell, xsc, y, "Metal1", "Metal2", 3 if two else (2 if pair else 1), 1)
     for y in dy:
-        _via(cell, xd, y, "Metal1", "Metal2")
+        _via(cell, xd, y, "Metal1", "Metal2", 2 if pair else 1, 1)
     s0, s1 = sy[0] - 105, sy[-1] + 105
     route.rect(cell, "Metal2", xs0, s0, xs1, s1)
     tm = None
@@ -1144,7 +1171,7 @@ def mk_rmos(ly, name: str, dev: L.Mos, thin: bool = False, gate_top: str = "Meta
         route.rect(cell, "Metal2", xd - 145, dy[0] - 105, xd + 145, dy[-1] + 105)
     bb = rb(pc.bbox())
     return RMos(cell, name, wf, length, bar, xs0, xs1, xs_m34, xsc, xd, tuple(sy), tuple(dy),
-                min(bb.left, BAR_X0 - 40 if wide else -520, GATE_VX + 100 - strap_w), max(bb.right, xd + 145),
+                min(bb.left, BAR_X0 - 40 if wide else -520, GATE_VX + 100 - strap_w), max(bb.right, xd + (350 if pair else 145)),
                 dev.w * dev.l * 1e12, tm)
 
 
@@ -1521,13 +1548,11 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
                 trw = Tr(lane0 + 200, mp_bot + 300 - rw.ext.bottom)
             trw.place(cell, rw.cell)
             a, b = trw.box(rw.a), trw.box(rw.b)
-            ya, xa = (a.bottom + a.top) // 2, (a.left + a.right) // 2
-            astack(cell, xa, ya, "Metal1", "Metal2", 1, n_vias(a.height()))      # (a via column on the head)
+            ya, xa = head_array(cell, a, "Metal2", -1 if rw.horizontal else 0)
             route.rect(cell, "Metal2", xd - 145, ya - SW_LINK // 2, xa + 100, ya + SW_LINK // 2)
             if ya + SW_LINK // 2 > d_hi:
                 route.rect(cell, "Metal2", xd - 145, d_hi - 10, xd + 145, ya + SW_LINK // 2)
-            heads[k]["swa"] = ((b.left + b.right) // 2, (b.bottom + b.top) // 2)
-            heads[k]["swa_h"] = b.height()
+            heads[k]["swa"] = head_array(cell, b, "Metal4", 1 if rw.horizontal else 0)[::-1]
             heads[k]["swc_x"] = s.right - COL_GAP - 700
         # vbp head: Metal4 up to the top edge (drawn once the top is known)
         heads[k]["vbp"] = ((rbp_b.left + rbp_b.right) // 2, (rbp_b.bottom + rbp_b.top) // 2)
@@ -1666,10 +1691,9 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         caps[nm] = cap
         xa, ya = heads[k]["swa"]
         ys = cap.m5.bottom - 1300
-        # (the shunt's series wiring: via columns on the rsw head, a wide Metal4 riser, an array stack up)
-        astack(cell, xa, ya, "Metal1", "Metal4", 1, n_vias(heads[k]["swa_h"]))
-        route.rect(cell, "Metal4", xa - SW_LINK // 2, ya - 260, xa + SW_LINK // 2, ys + 305)
-        astack(cell, xa, ys, "Metal4", "TopMetal1", 2, 2, 2, 1)
+        # (the shunt's series wiring: a via array on the rsw head, a wide Metal4 riser, an array stack up)
+        route.rect(cell, "Metal4", xa - SW_RISER // 2, ya - 260, xa + SW_RISER // 2, ys + 510)
+        astack(cell, xa, ys, "Metal4", "TopMetal1", 3, 3, 2, 2)
         xt = max(xa, cap.tm1.left + 1050)
         route.rect(cell, "TopMetal1", min(xa, xt) - 1050, ys - 1050, max(xa, xt) + 1050, ys + 1050)
         route.rect(cell, "TopMetal1", xt - 1050, ys - 1050, xt + 1050, cap.tm1.bottom + 1640)
@@ -1814,13 +1838,13 @@ def draw_centre(ly, devs: dict, half: HalfInfo, hc2: int, x_right: int, faults: 
         astack(cell, xsm, ys, "Metal2", "Metal5", 2, 2)
         # swc: down at xsw to yj, along the strip to the drain; swd likewise below (SW_W wide: in series with
         # the shunt)
-        hw = SW_W // 2
+        hw = SW_JOG // 2
         m5(xsw, yj - hw, hc2, SW_W)
         route.rect(cell, "Metal5", min(xsw, xdm) - hw, yj - hw, max(xsw, xdm) + hw, yj + hw)
-        m5(xdm, yd - 310, yj + hw, SW_W)
+        m5(xdm, yd - 310, yj + hw, SW_JOG)
         m5(xsw, -hc2, -yj + hw, SW_W)
         route.rect(cell, "Metal5", min(xsw, xsm) - hw, -yj - hw, max(xsw, xsm) + hw, -yj + hw)
-        m5(xsm, -yj - hw, ys + 310, SW_W)
+        m5(xsm, -yj - hw, ys + 310, SW_JOG)
         # gate bar -> GLO (Metal3 at y=0)
         gx = X + GATE_X
         route.rect(cell, "Metal1", gx - 170, min(Y + msw.bar.bottom, -400), gx + 170, max(Y + msw.bar.top, 400))
@@ -1914,6 +1938,17 @@ def draw_island(ly, d: L.LnaDesign, devs_list, x0: int, x1: int, ports: dict, fa
     reg.route()
     cell = ly.create_cell(name)
     reg.draw(cell, Faults(spacing_cut=faults.spacing_cut) if faults.spacing_cut else None)
+    # a low-R net whose two pins face the same channel from neighbouring units of one row also gets a direct
+    # Metal2 bar between their risers inside the row (in parallel with its channel route)
+    for net in LOWR_NETS:
+        found = [(ri, i, u, ux, p) for ri, row in enumerate(rows) for i, (u, ux) in enumerate(row.units)
+                 for p in u.pins if p.net == net]
+        if len(found) == 2 and found[0][0] == found[1][0] and abs(found[0][1] - found[1][1]) == 1 and \
+                found[0][4].side == found[1][4].side == "top":
+            row = rows[found[0][0]]
+            xs_ = sorted(ux + (p.x - u.x0) for _, _, u, ux, p in found)
+            y = row.y(row.y_units + min(u.h for _, _, u, _, _ in found) - 500)
+            route.rect(cell, "Metal2", xs_[0] - 145, y - 145, xs_[1] + 145, y + 145)
     ring = ly.create_cell(name + "_rings")
     strips: list = []
     for r in rows:
