@@ -181,6 +181,9 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--closure", type=int, default=0, metavar="N",
                    help="lna: size against its own layout: up to N rounds of size, lay out, check, extract and "
                         "back-annotate, until the extracted view meets every row at the sizing corners")
+    p.add_argument("--method", choices=("pattern", "slp"), default=None,
+                   help="lna search: pattern (coordinate search, default for a single sizing) or slp (maximin "
+                        "linear programming on every row at every sizing corner, default for --closure)")
     p.set_defaults(func=cmd_size)
 
     p = sub.add_parser("signoff", help="prove a sized block over the PVT grid on the schematic or the extracted "

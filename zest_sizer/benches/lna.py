@@ -413,10 +413,12 @@ def cli_size(args) -> int:
                             fix="give a knobs.json written by `zest-sizer size lna`") from None
     budget = float(getattr(args, "budget", None) or 600.0)
     ann = load_parasitics(getattr(args, "parasitics", None))
+    method = getattr(args, "method", None)
     if getattr(args, "closure", 0):
-        d = S.close_on_layout(spec, start=start, iterations=int(args.closure), budget_s=budget, annotation=ann)
+        d = S.close_on_layout(spec, start=start, iterations=int(args.closure), budget_s=budget, annotation=ann,
+                              method=method or "slp")
     else:
-        d = S.size(spec, budget_s=budget, start=start, annotation=ann)
+        d = S.size(spec, budget_s=budget, start=start, annotation=ann, method=method or "pattern")
     print(f"lna: sized in {time.perf_counter() - t0:.0f} s -> {L.BUILD / 'design.json'}, {L.BUILD / 'lna.spice'}, "
           f"{L.BUILD / 'lna.cdl'}")
     return 0

@@ -6,10 +6,14 @@
    best-case gain-bandwidth of the chain at the band edge). A spec beyond them is refused at once,
    naming the row, before any simulation.
 3. ``refine``: a pattern search (sizing/search.py) on the worst-case margins of every LNA row at the
-   sizing corners, with the block's real bias generator in the netlist. The target is a margin
-   per row (``TARGET_MARGIN``) that leaves room for the 81-corner grid and layout parasitics.
+   sizing corners, with the block's real bias generator in the netlist, or (``method='slp'``) the maximin
+   sequential linear programming of sizing/slp.py, which moves every variable at once from finite-
+   difference sensitivities. The target is a margin per row (``TARGET_MARGIN``) that leaves room for the
+   81-corner grid and layout parasitics.
 4. The result must meet every row at the sizing corners (with the low-gain bench too), otherwise
    ``InfeasibleSpec`` names the row that binds; nothing is written as design.json in that case.
+5. ``close_on_layout`` sizes against the block's own layout: size, lay out, check, extract, back-annotate
+   (net capacitances + extracted-minus-model offsets per sizing corner) and size again.
 """
 
 from __future__ import annotations
@@ -38,6 +42,16 @@ SIZING_CORNERS = (
     pdk.Corner("mos_ff", "res_bcs", 1.32, 85.0),    # current
     pdk.Corner("mos_ss", "res_bcs", 1.32, 85.0),    # current
 )
+# Corners the sizing's sensitivities are taken at (the SLP step is then checked at every sizing corner):
+# each sizing corner borrows the sensitivities of the one with its supply.
+FD_CORNERS = (pdk.Corner("mos_ss", "res_wcs", 1.08, 85.0), pdk.TYPICAL, pdk.Corner("mos_ff", "res_bcs", 1.32, 85.0))
+
+
+def fd_corner_of(corner_name: str) -> str:
+    vdd = float(corner_name.split("_")[2].rstrip("V"))
+    return FD_CORNERS[0 if vdd < pdk.VDD_NOM - 1e-6 else 2 if vdd > pdk.VDD_NOM + 1e-6 else 1].name
+
+
 # Margin the search aims for on each row (pre-layout: layout parasitics and the full grid eat some).
 # (The supply current does not move with layout parasitics, so its target margin is small.)
 TARGET_MARGIN = {"lna.gain": 1.0, "lna.ripple": 0.5, "lna.s11": 1.0, "lna.nf": 0.5, "lna.lowgain_drop": 2.0,
@@ -196,17 +210,33 @@ def hand_check(spec: L.LnaSpec) -> dict[str, float]:
 
 # --------------------------------------------------------------------------- refinement
 
-def worst_margins(spec: L.LnaSpec, results) -> dict[str, float]:
-    """Worst margin of every row (and the peaking figure) over the corners; positive = passing."""
+def corner_margins(spec: L.LnaSpec, results) -> dict[str, float]:
+    """Margin of every row (and the peaking figure, both gain modes) at every corner, keyed 'row@corner';
+    positive = passing."""
     lim = spec.limits()
     sense = {"lna.gain": 1, "lna.ripple": -1, "lna.s11": -1, "lna.nf": -1, "lna.lowgain_drop": 1, "lna.idd": -1}
-    worst: dict[str, float] = {}
+    out: dict[str, float] = {}
     for r in results:
         for k, v in r.rows.items():
-            worst[k] = min(worst.get(k, math.inf), sense[k] * (v - lim[k]))
+            out[f"{k}@{r.corner.name}"] = sense[k] * (v - lim[k])
         if "peaking_db" in r.info:
-            worst["peaking"] = min(worst.get("peaking", math.inf), PEAKING_MAX - r.info["peaking_db"])
+            pk = max(r.info["peaking_db"], r.info.get("peaking_lo_db", -math.inf))
+            out[f"peaking@{r.corner.name}"] = PEAKING_MAX - pk
+    return out
+
+
+def worst_of(margins: dict[str, float]) -> dict[str, float]:
+    """Per row: the worst of its 'row@corner' margins."""
+    worst: dict[str, float] = {}
+    for key, v in margins.items():
+        row = key.split("@", 1)[0]
+        worst[row] = min(worst.get(row, math.inf), v)
     return worst
+
+
+def worst_margins(spec: L.LnaSpec, results) -> dict[str, float]:
+    """Worst margin of every row (and the peaking figure) over the corners; positive = passing."""
+    return worst_of(corner_margins(spec, results))
 
 
 FAIL_WEIGHT = 100.0
@@ -236,12 +266,14 @@ def _bounds(start: L.Knobs) -> dict[str, tuple[float, float]]:
 
 
 def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Knobs | None = None,
-         out_dir=None, build_dir=None, log=print, seed: int = 1, annotation=None) -> L.LnaDesign:
+         out_dir=None, build_dir=None, log=print, seed: int = 1, annotation=None,
+         method: str = "pattern") -> L.LnaDesign:
     """Spec -> sized design (design.json + netlists in out_dir, default build/lna). `annotation`
     (benches.lna.BackAnnotation; None = the schematic alone) is carried by the benches only: net
     capacitances to VSS from a layout estimate (L.PARASITIC_BUDGET) or the back-annotated extraction
     (build/lna/parasitics.json), plus the extracted-minus-model offsets of a layout iteration; the design
-    and its netlists never contain them."""
+    and its netlists never contain them. `method`: 'slp' (maximin sequential linear programming over every
+    row at every sizing corner, sizing/slp.py) or 'pattern' (coordinate pattern search, sizing/search.py)."""
     from ..benches import lna as B
     annotation = annotation or B.BackAnnotation()
     parasitics = dict(annotation.caps)
@@ -258,7 +290,7 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     log(f"lna size: bias reference {i0 * 1e6:.1f} uA (typical); start: i1/i2/i3 = "
         f"{k0.i1 * 1e3:.2f}/{k0.i2 * 1e3:.2f}/{k0.i3 * 1e3:.2f} mA per side, Rf1 = {k0.rf1:.0f} ohm")
     cpu = pdk.cores()
-    workers = 2
+    workers = max(2, cpu // 2)          # evaluations in flight (each runs its corners on per_run cores)
     per_run = max(1, cpu // workers)
     count = [0]
     i0_cache = {(k0.kc, k0.kv): i0}
@@ -272,46 +304,60 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
                 i0_cache[key] = B.measure_bias_i0(kc, kv, build_dir=bdir)
             return i0_cache[key]
 
-    seen: dict[tuple, tuple[float, dict]] = {}   # the search starts by evaluating match_first's pick again
+    seen: dict[tuple, dict] = {}   # (point, corner set) -> its corner margins (or {'error': ...})
 
-    def evaluate(x: dict) -> tuple[float, dict]:
-        key = tuple(sorted(x.items()))
+    def evaluate_corners(x: dict, corners=SIZING_CORNERS) -> dict:
+        key = (tuple(sorted(x.items())), tuple(c.name for c in corners))
         with lock:
             if key in seen:
                 return seen[key]
             count[0] += 1
-            tag = f"_z{count[0] % 4}"
-        result = _evaluate(x, tag)
+            tag = f"_z{count[0] % 64}"
+        k = L.Knobs(**x)
+        try:
+            res = annotation.apply(B.run(B.Dut.sizing(L.build(k, bias_i0(k.kc, k.kv)), parasitics), spec,
+                                         corners, build_dir=bdir, tag=tag, workers=per_run, lowgain=True))
+            result = corner_margins(spec, res)
+        except ZestError as exc:
+            result = {"error": exc.message()}
         with lock:
             seen[key] = result
         return result
 
-    def _evaluate(x: dict, tag: str) -> tuple[float, dict]:
-        k = L.Knobs(**x)
-        try:
-            res = annotation.apply(B.run(B.Dut.sizing(L.build(k, bias_i0(k.kc, k.kv)), parasitics), spec,
-                                         SIZING_CORNERS, build_dir=bdir, tag=tag, workers=per_run, lowgain=True))
-        except ZestError as exc:
-            return math.inf, {"error": exc.message()}
-        m = worst_margins(spec, res)
-        return cost(m), m
+    def evaluate(x: dict) -> tuple[float, dict]:
+        m = evaluate_corners(x)
+        if "error" in m:
+            return math.inf, m
+        w = worst_of(m)
+        return cost(w), w
 
     def good_enough(m: dict) -> bool:
         return bool(m) and "error" not in m and all(m[k] >= TARGET_MARGIN[k] for k in m)
 
-    x0 = match_first(asdict(k0), evaluate, workers, log)
-    r = pattern_search(evaluate, x0, _bounds(k0), budget_s=budget_s, seed=seed, workers=workers,
-                       log=lambda s: log("lna size:" + s), good_enough=good_enough)
-    best = L.Knobs(**r.x)
+    if method == "slp":
+        from .slp import maximin_slp
+        ok = lambda m: None if "error" in m else m      # noqa: E731
+        r = maximin_slp(lambda x: ok(evaluate_corners(x)), asdict(k0), _bounds(k0),
+                        lambda name: (TARGET_MARGIN[name.split("@")[0]], SCALE[name.split("@")[0]]),
+                        budget_s=budget_s, workers=workers, log=lambda s: log("lna size:" + s),
+                        evaluate_fd=lambda x: ok(evaluate_corners(x, FD_CORNERS)),
+                        fd_name=lambda name: f"{name.split('@')[0]}@{fd_corner_of(name.split('@')[1])}")
+        best_x, n_eval, secs = r.x, r.evaluations, r.seconds
+    else:
+        x0 = match_first(asdict(k0), evaluate, workers, log)
+        r = pattern_search(evaluate, x0, _bounds(k0), budget_s=budget_s, seed=seed, workers=workers,
+                           log=lambda s: log("lna size:" + s), good_enough=good_enough)
+        best_x, n_eval, secs = r.x, r.evaluations, r.seconds
+    _, m = evaluate(best_x)       # (cached) the search's own margins of the best point
+    best = L.Knobs(**best_x)
     i0 = bias_i0(best.kc, best.kv)
-    log(f"lna size: search done: {r.evaluations} evaluations in {r.seconds:.0f} s; margins at the sizing "
-        f"corners: {_fmt(r.info) if 'error' not in r.info else r.info['error']}")
+    log(f"lna size: search done: {n_eval} evaluations in {secs:.0f} s; margins at the sizing "
+        f"corners: {_fmt(m) if 'error' not in m else m['error']}")
     design = L.build(best, i0)
-    if "error" in r.info:
-        raise ZestError(f"the best LNA point did not simulate: {r.info['error']}", where=spec.path)
-    m = r.info   # the search's own margins of `best` (the same benches at the same corners)
+    if "error" in m:
+        raise ZestError(f"the best LNA point did not simulate: {m['error']}", where=spec.path)
     note = (f"sized by zest-sizer in {time.perf_counter() - t0:.0f} s ({r.evaluations} ngspice evaluations at "
-            f"{len(SIZING_CORNERS)} sizing corners); worst margins there: {_fmt(m)}")
+            f"{len(SIZING_CORNERS)} sizing corners, {method} search); worst margins there: {_fmt(m)}")
     design = replace(design, note=note)
     log(f"lna size: {note}")
     failing = {k: v for k, v in m.items() if v < 0}
@@ -356,7 +402,7 @@ def save_knobs(design: L.LnaDesign, spec: L.LnaSpec, path) -> Path:
 
 
 def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = None, iterations: int = 3,
-                    budget_s: float = 600.0, annotation=None, log=print) -> L.LnaDesign:
+                    budget_s: float = 600.0, annotation=None, log=print, method: str = "slp") -> L.LnaDesign:
     """Size against the block's own layout: size (with the back-annotation so far), lay out, check and
     extract, then measure the new back-annotation (net capacitances, extracted-minus-model offsets at the
     sizing corners) and size again from the last design, until the extracted view meets every row at the
@@ -376,7 +422,7 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
     for it in range(1, iterations + 1):
         log(f"lna closure {it}/{iterations}: sizing against {ann.source} "
             f"({len(ann.caps)} net capacitances, offsets at {len(ann.offsets)} corners)")
-        design = size(spec, budget_s=budget_s, start=k, annotation=ann, log=log)
+        design = size(spec, budget_s=budget_s, start=k, annotation=ann, log=log, method=method)
         lay = lna_flow.layout_extract(design, L.BUILD, log=log)
         if not lay["ok"] or not lay.get("netlist"):
             raise ZestError(f"layout iteration {it} did not pass its checks: {lay['summary']}",
