@@ -214,3 +214,24 @@ def test_second_spec_gives_a_different_design_that_meets_it(tables, tmp_path, de
     res = B.run(d2, spec2, S.SIZING_CORNERS, tag="_lowpower", build_dir=tmp_path)
     rep = check(B.measurements(res), load_spec(LOW_POWER).rows_for("lna"), corners=[c.name for c in S.SIZING_CORNERS])
     assert rep.ok, rep.table()
+
+
+def test_back_annotation_splits_wiring_and_plates():
+    """An extraction's net capacitance = wiring (kept) + the drawn caps' bottom plates (modelled per cap
+    size): at the laid-out design the sizing model carries exactly the extracted total on every net."""
+    d = _paper_design()
+    plate = L.plate_parasitics(d)
+    assert set(plate) >= {"gp1p", "gn2p", "gp2p", "gn3p", "gp3p", "swc2", "swd3"}
+    extracted = {"o1p": 40e-15, "gp2p": plate["gp2p"] + 5e-15, "gn3p": 1e-15}
+    ann = B.BackAnnotation.from_extraction(extracted, d, source="test")
+    assert ann.plates and ann.caps["o1p"] == pytest.approx(40e-15)
+    assert ann.caps["gp2p"] == pytest.approx(5e-15) and ann.caps["gn3p"] == 0.0   # never negative
+    text = ann.dut(d).text
+    def c_on(net, prefix):
+        return sum(float(ln.split()[3].rstrip("f")) * 1e-15 for ln in text.splitlines()
+                   if ln.startswith(prefix) and ln.split()[1] == net)
+    assert c_on("gp2p", "cpx_") + c_on("gp2p", "cpl_") == pytest.approx(extracted["gp2p"], rel=1e-3)
+    # a smaller cap carries a smaller plate
+    small = L.build(replace(d.knobs, ccp2=0.25e-12), d.bias_i0)
+    assert L.plate_parasitics(small)["gp2p"] < 0.6 * plate["gp2p"]
+    assert "cpl_" not in L.render(d, "spice") and "cpl_" not in L.render(d, "cdl")

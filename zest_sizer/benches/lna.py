@@ -65,9 +65,10 @@ class Dut:
         return cls(L.render(design, "spice", fault), "lna", L.PINS)
 
     @classmethod
-    def sizing(cls, design: L.LnaDesign, parasitics: dict[str, float], fault=None) -> "Dut":
-        """The schematic plus estimated layout capacitance per net (the sizing's model, not a sign-off view)."""
-        return cls(L.render(design, "spice", fault, parasitics), "lna", L.PINS, "sizing")
+    def sizing(cls, design: L.LnaDesign, parasitics: dict[str, float], fault=None, plates: bool = False) -> "Dut":
+        """The schematic plus estimated layout capacitance per net and, with `plates`, the cmim bottom-plate
+        model (the sizing's model, not a sign-off view)."""
+        return cls(L.render(design, "spice", fault, parasitics, plates), "lna", L.PINS, "sizing")
 
     @classmethod
     def extracted(cls, path) -> "Dut":
@@ -348,6 +349,18 @@ class BackAnnotation:
     caps: dict[str, float] = field(default_factory=dict)
     offsets: dict[str, dict[str, float]] = field(default_factory=dict)   # corner name -> row/peaking -> dB (or A)
     source: str = "none"
+    plates: bool = False     # caps are wiring only: the model adds each cmim's bottom plate for its own size
+
+    def dut(self, design: L.LnaDesign) -> "Dut":
+        return Dut.sizing(design, self.caps, plates=self.plates)
+
+    @classmethod
+    def from_extraction(cls, net_caps: dict[str, float], laid_out: L.LnaDesign, offsets=None, source: str = ""):
+        """Extracted net capacitances less the bottom plates of the caps that were drawn (the model puts back
+        the plates of whatever cap sizes it is given)."""
+        plate = L.plate_parasitics(laid_out)
+        wiring = {n: max(c - plate.get(n, 0.0), 0.0) for n, c in net_caps.items()}
+        return cls(wiring, dict(offsets or {}), source, True)
 
     def apply(self, results: list[CornerResult]) -> list[CornerResult]:
         """The model's results shifted by the offsets (in place; corners without offsets unchanged)."""
@@ -364,10 +377,10 @@ class BackAnnotation:
 OFFSET_KEYS = ROW_IDS + ("peaking_db",)
 
 
-def measure_offsets(design: L.LnaDesign, extracted: Path | str, caps: dict[str, float], spec: L.LnaSpec, corners,
+def measure_offsets(design: L.LnaDesign, extracted: Path | str, model: "BackAnnotation", spec: L.LnaSpec, corners,
                     build_dir=None, workers: int | None = None) -> dict[str, dict[str, float]]:
-    """Extracted view minus the sizing model (schematic + `caps`) of the same design, per corner and row."""
-    model = run(Dut.sizing(design, caps), spec, corners, build_dir=build_dir, tag="_bam", workers=workers)
+    """Extracted view minus the sizing model (`model` without offsets) of the same design, per corner and row."""
+    model = run(model.dut(design), spec, corners, build_dir=build_dir, tag="_bam", workers=workers)
     ext = run(Dut.extracted(extracted), spec, corners, build_dir=build_dir, tag="_bax", workers=workers)
     out = {}
     for m, e in zip(model, ext):
@@ -390,6 +403,8 @@ def load_parasitics(arg: str | None) -> BackAnnotation:
         doc = json.loads(Path(arg).read_text())
         caps = {str(k): float(v) for k, v in doc["net_capacitance_f"].items()}
         offsets = {str(c): {str(k): float(v) for k, v in o.items()} for c, o in doc.get("offsets", {}).items()}
+        if "laid_out" in doc:      # an extraction: wiring part + the plate model (see BackAnnotation)
+            return BackAnnotation.from_extraction(caps, L.LnaDesign.load(doc["laid_out"]), offsets, str(arg))
         return BackAnnotation(caps, offsets, str(arg))
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
         raise ZestError(f"cannot read net parasitics from {arg} ({exc})",

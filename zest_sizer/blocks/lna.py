@@ -492,10 +492,27 @@ PARASITIC_BUDGET = {"INP": 20e-15, "INN": 20e-15, "o1p": 35e-15, "o1n": 35e-15, 
                     **{f"{g}{k}{s}": 15e-15 for g in ("gn", "gp") for k in (1, 2, 3) for s in "pn" if (g, k) != ("gn", 1)}}
 
 
-def render(d: LnaDesign, view: str = "spice", fault=None, parasitics: dict[str, float] | None = None) -> str:
+# Bottom-plate (Metal5) parasitic of a cmim to the substrate, per metre of plate perimeter: its edge fringe
+# and its feed. Fitted to kpex on this layout generator (gn3p, gp1p, gp2p: the nets that are a bottom plate
+# and a short feed; the area term is below 1 aF/um2). Lets the sizing see what a larger coupling cap costs.
+CMIM_PLATE_PER_PERIMETER = 83e-12     # F/m
+
+
+def plate_parasitics(d: LnaDesign, fault=None) -> dict[str, float]:
+    """Bottom-plate capacitance to VSS of every cmim of the design, summed per net (the second node of a
+    cap is its bottom plate, as the layout draws it)."""
+    out: dict[str, float] = {}
+    for _, kind, nodes, dev in devices(d, fault):
+        if kind == "cap":
+            out[nodes[1]] = out.get(nodes[1], 0.0) + CMIM_PLATE_PER_PERIMETER * 2 * (dev.w + dev.l)
+    return out
+
+
+def render(d: LnaDesign, view: str = "spice", fault=None, parasitics: dict[str, float] | None = None,
+           plates: bool = False) -> str:
     """The subckt: view 'spice' (simulation, kit x-instances) or 'cdl' (LVS). `parasitics` (spice view
-    only) adds an estimated capacitance to VSS on each named net: the sizing's model of the layout, never
-    part of the block's netlist (lna.spice is written without it)."""
+    only) adds an estimated capacitance to VSS on each named net, and `plates` the cmim bottom-plate model:
+    the sizing's model of the layout, never part of the block's netlist (lna.spice is written without it)."""
     from ..spice.runner import render_template
     if view == "cdl":
         from ..layout.lna import well_of
@@ -505,6 +522,9 @@ def render(d: LnaDesign, view: str = "spice", fault=None, parasitics: dict[str, 
         if parasitics:
             lines.append("* sizing model only: estimated layout capacitance per net (not part of the block)")
             lines += [f"cpx_{n} {n} VSS {c * 1e15:.4g}f" for n, c in sorted(parasitics.items()) if c > 0]
+        if plates:
+            lines.append("* sizing model only: cmim bottom-plate parasitics (CMIM_PLATE_PER_PERIMETER)")
+            lines += [f"cpl_{n} {n} VSS {c * 1e15:.4g}f" for n, c in sorted(plate_parasitics(d, fault).items())]
     return render_template("lna_subckt.spice.j2" if view == "spice" else "lna_subckt.cdl.j2",
                            pins=" ".join(PINS), lines=lines)
 

@@ -276,7 +276,6 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     row at every sizing corner, sizing/slp.py) or 'pattern' (coordinate pattern search, sizing/search.py)."""
     from ..benches import lna as B
     annotation = annotation or B.BackAnnotation()
-    parasitics = dict(annotation.caps)
 
     t0 = time.perf_counter()
     spec = spec or L.LnaSpec.from_file()
@@ -315,7 +314,7 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
             tag = f"_z{count[0] % 64}"
         k = L.Knobs(**x)
         try:
-            res = annotation.apply(B.run(B.Dut.sizing(L.build(k, bias_i0(k.kc, k.kv)), parasitics), spec,
+            res = annotation.apply(B.run(annotation.dut(L.build(k, bias_i0(k.kc, k.kv))), spec,
                                          corners, build_dir=bdir, tag=tag, workers=per_run, lowgain=True))
             result = corner_margins(spec, res)
         except ZestError as exc:
@@ -429,9 +428,10 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
                             where=str(L.BUILD / "lna.gds"), fix="see the DRC/LVS reports under build/lna")
         doc = json.loads(Path(lay["parasitics"]).read_text())
         caps = {str(n): float(c) for n, c in doc["net_capacitance_f"].items()}
-        offsets = B.measure_offsets(design, lay["netlist"], caps, spec, SIZING_CORNERS, build_dir=L.BUILD.parent)
-        doc.update(offsets=offsets, offsets_for=str(L.BUILD / "design.json"), offset_corners=[c.name for c in
-                                                                                              SIZING_CORNERS])
+        model = B.BackAnnotation.from_extraction(caps, design, source=lay["parasitics"])
+        offsets = B.measure_offsets(design, lay["netlist"], model, spec, SIZING_CORNERS, build_dir=L.BUILD.parent)
+        laid_out = design.save(L.BUILD / "design_laid_out.json")
+        doc.update(offsets=offsets, laid_out=str(laid_out), offset_corners=[c.name for c in SIZING_CORNERS])
         atomic_write_text(Path(lay["parasitics"]), json.dumps(doc, indent=1) + "\n")
         ext = B.run(B.Dut.extracted(lay["netlist"]), spec, SIZING_CORNERS, build_dir=L.BUILD.parent, tag="_clx")
         m = worst_margins(spec, ext)
@@ -441,7 +441,7 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
         log(f"lna closure {it}/{iterations}: extracted margins at the sizing corners: {_fmt(m)}")
         if all(v >= 0 for v in m.values()):
             return design
-        ann = B.BackAnnotation(caps, offsets, f"{lay['parasitics']} (iteration {it})")
+        ann = B.BackAnnotation.from_extraction(caps, design, offsets, f"{lay['parasitics']} (iteration {it})")
         k = design.knobs
     worst = min(history[-1]["extracted_margins"].items(), key=lambda kv: kv[1] / SCALE[kv[0]])
     raise InfeasibleSpec(f"after {iterations} layout iterations the extracted LNA still misses {worst[0]} by "
