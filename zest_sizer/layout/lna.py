@@ -126,11 +126,13 @@ FINGER_W = 3000        # TopMetal2 supply finger width
 SUP_TM2 = 2400         # TopMetal2 source strap over a stage device (and its finger)
 TM1_SRC_W = 2100       # TopMetal1 source strap (two TopVia1 columns)
 TV1_PAIR_W = 1460      # Metal5 under two TopVia1 columns
+TV2_PITCH = 1960       # TopVia2 pitch (0.9 um vias, 1.06 um apart)
+TV2_COLS = 1           # TopVia2 columns on a source strap (a second one, over the drain side, added 1 fF on o1)
 EDGE_W = 8000          # TopMetal2 edge straps
 BUS_W = 8000           # TopMetal2 VDD buses (top and bottom)
 MARGIN = 1500          # block edge to the edge straps
 IN_STRAP_W = 980       # gate straps along the stage-1 bars (INP: Metal2 + Metal3; gp1: Metal2..Metal5)
-IN_FEED_H = 2400       # stage-1 input feed (Metal3) height
+IN_FEED_H = 6000       # stage-1 input feed (Metal3) height
 HC_MIN = 13000         # centre strip height (rsd of the switch network stands in it)
 SEAM_TM1 = 2940        # TopMetal1 pad of the seam stack (three TopVia1 in a row)
 OUT_W = 400            # stage-3 output bar (Metal3) to the right edge
@@ -1161,11 +1163,12 @@ def mk_rmos(ly, name: str, dev: L.Mos, thin: bool = False, gate_top: str = "Meta
         xc = g5((xs0 + xm5) / 2)
         tm_top = length - 800          # clear of the output bar (TopMetal1) at the seam
         if tm_top - s0 >= 2000:
-            route.rect(cell, "TopMetal1", xc - TM1_SRC_W // 2, s0, xc + TM1_SRC_W // 2, tm_top)
-            route.rect(cell, "TopMetal2", xc - SUP_TM2 // 2, s0, xc + SUP_TM2 // 2, tm_top)
+            x2 = xc + TV2_PITCH * (TV2_COLS - 1)      # (further TopVia2 columns to the right, over the drain side)
+            route.rect(cell, "TopMetal1", xc - TM1_SRC_W // 2, s0, max(x2 + 950, xc + TM1_SRC_W // 2), tm_top)
+            route.rect(cell, "TopMetal2", xc - SUP_TM2 // 2, s0, max(x2 + 950, xc + SUP_TM2 // 2), tm_top)
             ym = g5((s0 + tm_top) / 2)
             _via(cell, xc, ym, "Metal5", "TopMetal1", 2, n_vias(tm_top - s0, 840, 420, 420))
-            _via(cell, xc, ym, "TopMetal1", "TopMetal2", 1, n_vias(tm_top - s0, 1960, 900, 500))
+            _via(cell, (xc + x2) // 2, ym, "TopMetal1", "TopMetal2", TV2_COLS, n_vias(tm_top - s0, TV2_PITCH, 900, 500))
             tm = (xc, s0, tm_top)
     if dy:
         route.rect(cell, "Metal2", xd - 145, dy[0] - 105, xd + 145, dy[-1] + 105)
@@ -1474,21 +1477,26 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         # TopMetal2 fingers: VSS from the inner edge over the band up the NMOS source strap, VDD from the top
         # edge down over the band and the PMOS source strap
         fw = SUP_TM2 // 2
+        xr = max(TV2_PITCH * (TV2_COLS - 1) + 950, fw)     # (the straps' TopMetal2 right of their centre)
+        xr1 = max(TV2_PITCH * (TV2_COLS - 1) + 950, TM1_SRC_W // 2)      # (and their TopMetal1)
         xfn = X + (mn.tm[0] if mn.tm else mn.xsc)
         yfn = mn_bot + mn.tm[2] if mn.tm else ys_n + 1930
-        route.rect(cell, "TopMetal2", xfn - fw, 0, xfn + fw, yfn)
-        route.rect(cell, "TopMetal2", min(xfn - fw, xsc_n - 1930), ys_n - 1930, max(xfn + fw, xsc_n + 1930),
+        xfn1 = xfn + (xr if mn.tm else fw)      # (the VSS finger as wide as the strap it feeds)
+        route.rect(cell, "TopMetal2", xfn - fw, 0, xfn1, yfn)
+        route.rect(cell, "TopMetal2", min(xfn - fw, xsc_n - 1930), ys_n - 1930, max(xfn1, xsc_n + 1930),
                    ys_n + 1930)
-        vss_f.append((xfn - fw, xfn + fw))
-        if mn.tm:      # join the band stack's TopMetal1 to the strap (no TM1 gap between them)
-            route.rect(cell, "TopMetal1", xfn - TM1_SRC_W // 2, ys_n, xfn + TM1_SRC_W // 2, mn_bot + mn.tm[1] + 500)
+        vss_f.append((xfn - fw, xfn1))
+        if mn.tm:      # join the band stack's TopMetal1 and TopMetal2 to the strap (no gap between them)
+            route.rect(cell, "TopMetal1", xfn - TM1_SRC_W // 2, ys_n, xfn + xr1, mn_bot + mn.tm[1] + 500)
+            route.rect(cell, "TopMetal2", xfn - fw, ys_n, xfn + xr, mn_bot + mn.tm[1] + 500)
         xfp = X + s.dxp + (mp.tm[0] if mp.tm else mp.xsc)
         yfp = mp_top - mp.tm[2] if mp.tm else ys_p - 1930
         route.rect(cell, "TopMetal2", min(xfp - fw, xsc_p - 1930), ys_p - 1930, max(xfp + fw, xsc_p + 1930),
                    ys_p + 1930)
         vdd_f.append((xfp - fw, xfp + fw, yfp))
         if mp.tm:
-            route.rect(cell, "TopMetal1", xfp - TM1_SRC_W // 2, mp_top - mp.tm[1] - 500, xfp + TM1_SRC_W // 2, ys_p)
+            route.rect(cell, "TopMetal1", xfp - TM1_SRC_W // 2, mp_top - mp.tm[1] - 500, xfp + xr1, ys_p)
+            route.rect(cell, "TopMetal2", xfp - fw, mp_top - mp.tm[1] - 500, xfp + xr, ys_p)
         heads[k] = dict(rf_a=rf_a, rf_b=rf_b, rbp_a=rbp_a, rbp_b=rbp_b, mn_bot=mn_bot, mp_bot=mp_bot, mp_top=mp_top,
                         rbp_top=rbp_bot + s.rbp.ext.height(), rx0=rx0, rx1=rx1, vss_strip=vss_strip,
                         band_top=band_top)
@@ -1833,9 +1841,9 @@ def draw_centre(ly, devs: dict, half: HalfInfo, hc2: int, x_right: int, faults: 
         ys = Y - 900
         yj = hc2 - 700
         route.rect(cell, "Metal2", xdm - 145, Y + msw.drn_y[0] - 105, xdm + 145, yd + 260)
-        astack(cell, xdm, yd, "Metal2", "Metal5", 2, 2)
+        astack(cell, xdm, yd, "Metal2", "Metal5", 3, 3)
         route.rect(cell, "Metal2", X + msw.xs0, ys - 260, X + msw.xs1, Y + msw.src_y[-1])
-        astack(cell, xsm, ys, "Metal2", "Metal5", 2, 2)
+        astack(cell, xsm, ys, "Metal2", "Metal5", 3, 3)
         # swc: down at xsw to yj, along the strip to the drain; swd likewise below (SW_W wide: in series with
         # the shunt)
         hw = SW_JOG // 2
