@@ -135,7 +135,7 @@ IN_STRAP_W = 980       # gate straps along the stage-1 bars (INP: Metal2 + Metal
 IN_FEED_H = 6000       # stage-1 input feed (Metal3) height
 HC_MIN = 13000         # centre strip height (rsd of the switch network stands in it)
 SEAM_TM1 = 2940        # TopMetal1 pad of the seam stack (three TopVia1 in a row)
-OUT_W = 400            # stage-3 output bar (Metal3) to the right edge
+OUT_W = 1000           # stage-3 output bar (Metal3) to the right edge
 SW_W = 1200            # low-gain shunt: Metal5 swc/swd lines (cap bottom plate -> the centre strip)
 SW_JOG = 1200          # low-gain shunt: Metal5 jogs in the centre strip (to the switch)
 SW_LINK = 600          # low-gain shunt: Metal2 link from the drain strap to rsw
@@ -1622,7 +1622,8 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
     # ---- stage outputs: seam stack -> TopMetal1 bar on the next column's top plates
     for k in (1, 2):
         # the output node o_k: a via array stack on the drain strap at the seam (3 x 3 vias per level, three
-        # TopVia1), its TopMetal1 pad (1.64 um tall: TM1.b to the source straps' TopMetal1) the start of the bar
+        # TopVia1; 4 x 4 gained nothing: its pads add as much C as it takes R), its TopMetal1 pad (1.64 um tall:
+        # TM1.b to the source straps' TopMetal1) the start of the bar
         xd_k, ys = heads[k]["xd"], y_s
         astack(cell, xd_k, ys, "Metal2", "TopMetal1", 3, 3, 3, 1)
         cn, cp = caps[f"ccn{k + 1}p"], caps[f"ccp{k + 1}p"]
@@ -1670,8 +1671,8 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
     _via(cell, xt, yt, "Metal3", "TopMetal1", 2, 2)
     # ---- stage 3 output: seam stack (Metal2 -> Metal3) -> OUTP to the right edge (drawn by the top cell from
     # out_x); the OUT link down to the centre
-    # (a via array stack on the drain strap at the seam, then a Metal3 bar OUT_W tall: its wiring capacitance
-    # costs more than its resistance here, the output drives only the 36 fF detector input)
+    # (a via array stack on the drain strap at the seam, then a Metal3 bar OUT_W tall: Metal3 only, a parallel
+    # Metal4 bar added 4 fF on OUT and cost more than its resistance; the output drives only the 36 fF detector)
     x_os3 = heads[3]["xd"]
     astack(cell, x_os3, y_s, "Metal2", "Metal3", 3, 3)
     route.rect(cell, "Metal3", x_os3 - 555, y_s - OUT_W // 2, x_out_link + 145, y_s + OUT_W // 2)
