@@ -489,7 +489,11 @@ def attribute_losses(spec_path=None, netlist=None, run_dir=None, out=None, worke
         r = run(Dut.extracted(path), spec, [pdk.TYPICAL], build_dir=bdir, tag=tag, workers=1)[0]
         return dict(r.rows)
 
-    res = attribute(netlist, names, ATTRIBUTION_GROUPS, evaluate, bdir / "netlists",
+    groups = dict(ATTRIBUTION_GROUPS)
+    named = set().union(*groups.values())
+    groups["bias and other nets"] = {n for n in set(names.values())
+                                     if n.upper() not in {m.upper() for m in named} | {"SUB!"}}
+    res = attribute(netlist, names, groups, evaluate, bdir / "netlists",
                     workers=workers or max(1, min(6, pdk.cores() - 1)), log=log)
     res["corner"] = pdk.TYPICAL.name
     res["netlist"] = str(netlist)

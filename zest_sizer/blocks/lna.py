@@ -520,8 +520,12 @@ def render(d: LnaDesign, view: str = "spice", fault=None, parasitics: dict[str, 
     else:
         lines = _lines(devices(d, fault), False)
         if parasitics:
+            # nets the schematic has (an extraction also names n-wells and the like: a capacitor alone on a
+            # node of its own would leave it floating at DC)
+            known = {n for _, _, nodes, _ in expand(devices(d, fault)) for n in nodes} | set(PINS)
             lines.append("* sizing model only: estimated layout capacitance per net (not part of the block)")
-            lines += [f"cpx_{n} {n} VSS {c * 1e15:.4g}f" for n, c in sorted(parasitics.items()) if c > 0]
+            lines += [f"cpx_{n} {n} VSS {c * 1e15:.4g}f" for n, c in sorted(parasitics.items())
+                      if c > 0 and n in known]
         if plates:
             lines.append("* sizing model only: cmim bottom-plate parasitics (CMIM_PLATE_PER_PERIMETER)")
             lines += [f"cpl_{n} {n} VSS {c * 1e15:.4g}f" for n, c in sorted(plate_parasitics(d, fault).items())]
