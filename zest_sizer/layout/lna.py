@@ -13,8 +13,10 @@ Floorplan (y up; the n half is the p half mirrored about the horizontal centre l
                                     VSS band (ptap strip, Metal1 rail, TopMetal2 finger down to the VSS bus)
                         each column k holds the coupling caps of stage k: ccn_k below the seam (next to mn_k's
                         gate), ccp_k above it (next to mp_k's gate); their top plates face slice k-1's output.
-    centre       VSS bus (TopMetal2); low-gain switches msw2/msw3 with rsd, cross-coupled cmims cx2/cx3,
-                 the centre-tap links of rl2/rl3, GLO (Metal3, pin at the right edge)
+                        at the inner edge: csw2 in column 3 (under ccn3), csw3 in column 4, rsw_k on top of each
+    centre       VSS bus (TopMetal2, notched under csw2/csw3); low-gain switches msw2/msw3 with rsd, each right
+                 under its csw pair; cross-coupled cmims cx2/cx3, the centre-tap links of rl2/rl3, GLO (Metal3,
+                 pin at the right edge)
     n half       mirror image of the p half
 
 * Stage slices: each stage's NMOS and PMOS are rotated (fingers horizontal) and stacked in one column, with
@@ -24,9 +26,17 @@ Floorplan (y up; the n half is the p half mirrored about the horizontal centre l
   it.  The caps' bottom plates (Metal5) reach the next gate bars directly across the narrow left lane, over a
   Metal5 band LINK_H tall (through a TopMetal2 bridge where the plate is large against the gate area, for the
   antenna rules); each gate bar carries a via column up to Metal5 all along it.  The feedback
-  rppd rf_k sits right under mn_k with its heads at the gate bar and the drain strap; rl_k and the
-  low-gain shunt rsw_k sit in the right lane next to the drain strap, csw_k above.  RF nets are short,
-  minimum width, and do not run in parallel with each other.
+  rppd rf_k sits right under mn_k with its heads at the gate bar and the drain strap; rl_k sits in the
+  right lane next to the drain strap.  RF nets are short, minimum width, and do not run in parallel with
+  each other.
+* Wiring capacitance on the high-impedance RF nodes (o1, o2, OUT, the gates, the low-gain shunt) costs gain at
+  5 GHz: 0.012 dB per fF on o1 and 0.022-0.027 dB per fF on o2, OUT, swa/swc (one side, typical corner).  The
+  low-gain shunt caps csw_k therefore stand at the inner edge right above their switch (swc/swd: a few um of
+  Metal5 from the switch's drain/source stack into the bottom plate), with rsw_k lying on top of the plate
+  between o_k and the top plate (swa); when the switch is off, all of swa/swc loads o_k (csw is 0.8 pF).
+  (They stood at the top of each half with 63 um Metal5 feeds: swc2 19 fF, swa2 11 fF, now 12 and 7.6.)
+  Most of what remains is the devices' own wiring: the PCells' Metal1 stripes (6.5 fF o1-VSS), the cmim
+  plates (a 26 um Metal5 bottom plate is 7.4 fF to the substrate, its TopMetal1 edges 2.8 fF).
 * Routing resistance: every RF and supply path goes through via arrays (kpex counts 9 ohm per Via1..Via4,
   2.2 per TopVia1): a single via stack in series with a gate or an output cost up to 45 ohm and 3 dB of gain.
 * Supplies: every MOS source strap is Metal2..Metal5 (+ TopMetal1/2 with two TopVia1 columns) joined by via
@@ -35,8 +45,8 @@ Floorplan (y up; the n half is the p half mirrored about the horizontal centre l
   join the TopMetal2 bus along the centre line, VDD fingers the TopMetal2 VDD buses at the top and bottom
   of the halves, which the TopMetal2 edge straps join).  A TopMetal1 strap under the left VDD strap carries
   VSS to the bias island.
-* The low-gain switch network and the cross-coupled caps (which join the two halves) sit in the centre,
-  reached by short Metal4/Metal5 links straight down from the nodes they load.  The bias island feeds
+* The low-gain switches and the cross-coupled caps (which join the two halves) sit in the centre, reached by
+  short Metal4/Metal5 links straight down from the nodes they load.  The bias island feeds
   vbp1..3 to the p half straight down and to the n half along the left edge and the bottom.
 * Every device is a kit PCell (nmos, pmos, rppd, cmim, ptap1, ntap1, via_stack); the bias island reuses
   the row/channel router (:class:`Region`) with the unit cells of :func:`mos_unit` / :func:`res_unit`.
@@ -136,12 +146,14 @@ IN_FEED_H = 6000       # stage-1 input feed (Metal3) height
 HC_MIN = 13000         # centre strip height (rsd of the switch network stands in it)
 SEAM_TM1 = 2940        # TopMetal1 pad of the seam stack (three TopVia1 in a row)
 OUT_W = 1000           # stage-3 output bar (Metal3) to the right edge
-SW_W = 1200            # low-gain shunt: Metal5 swc/swd lines (cap bottom plate -> the centre strip)
-SW_JOG = 1200          # low-gain shunt: Metal5 jogs in the centre strip (to the switch)
-SW_LINK = 600          # low-gain shunt: Metal2 link from the drain strap to rsw
-SW_RISER = 1200        # low-gain shunt: Metal4 riser from rsw to csw
+SW_JOG = 1200          # low-gain shunt: Metal5 from the switch's drain/source stack to its csw plate
 HEAD_EXT = 800         # Metal1 beyond an rppd head for a two-column via array
 LINK_H = 4000          # Metal5 band from a coupling cap's plate (or its bridge landing) to the gate strap
+CSW_Y0 = 600           # low-gain shunt cap csw_k: its Metal5 plate this far from the inner edge (centre strip)
+CSW_GAP = 1000         # csw2's plate to ccn3's plate above it (Metal5 to Metal5)
+RSW_DY = 2010          # rsw_k centre above its csw's plate (the head stacks' Metal5 pads clear of the plate)
+BUS_NOTCH = 2000       # VSS bus (TopMetal2) this much lower under the low-gain shunt caps
+OUT_CSW_DX = 1200      # OUT link (Metal4) to csw3's plate
 
 
 def _is_rf(net: str) -> bool:
@@ -1247,6 +1259,17 @@ def put_cap(ly, cell, dev: L.Cap, x: int, y: int) -> Cap:
     return Cap(_box(x, y, x + w, y + l_), _box(x - 600, y - 600, x + w + 600, y + l_ + 600), tm)
 
 
+def _tm1_span(ly, dev: L.Cap) -> tuple[int, int]:
+    """y span of a cmim's TopMetal1 (as put_cap leaves it) above the bottom of its Metal5 plate."""
+    pc = cells.cmim(ly, dev.w, dev.l)
+    tm = _db().Region(pc.begin_shapes_rec(cells.layer(ly, "TopMetal1"))).bbox()
+    t0, t1 = 600 + tm.bottom, 600 + tm.top
+    if t1 - t0 < 1640:
+        c = 600 + cells.to_dbu(dev.l) // 2
+        t0, t1 = c - 820, c + 820
+    return t0, t1
+
+
 def cap_extent(dev: L.Cap) -> tuple[int, int]:
     """Metal5 extent (w, h) of a cmim."""
     return cells.to_dbu(dev.w) + 1200, cells.to_dbu(dev.l) + 1200
@@ -1336,8 +1359,8 @@ def plan_slice(s: Slice) -> None:
     lo = min(mn.x_min, mp.x_min + s.dxp, s.rfx + s.rf.ext.left, s.rbpx + s.rbp.ext.left)
     hi = max(mn.x_max, mp.x_max + s.dxp, s.rfx + s.rf.ext.right, s.rbpx + s.rbp.ext.right, mn.xd + 145 + 300)
     s.in0, s.in1 = g5(lo - RING_GAP), g5(hi + RING_GAP)
-    lane_dev = max([b.ext.width() for b in (s.rl, s.rsw) if b is not None] + [0])
-    s.lane = g5(NW_OVER + LANE_GAP + max(lane_dev, 2400) + (1400 if s.rsw is not None else 0) + COL_GAP)
+    lane_dev = max([b.ext.width() for b in (s.rl,) if b is not None] + [0])     # (rsw sits at its csw)
+    s.lane = g5(NW_OVER + LANE_GAP + max(lane_dev, 2400) + COL_GAP)
     rf_h = s.rf.ext.height()
     s.below = SEAM_N + mn.length + 400 + rf_h + 500 + TAP_L + BAND_EXT
     s.above = SEAM_P + mp.length + 700 + TAP_L + BAND_EXT + 400 + s.rbp.ext.height()
@@ -1362,6 +1385,7 @@ class HalfInfo:
     y_in: int                            # INP pin centre
     y_out: int                           # OUTP pin centre
     out_x: int                           # where the OUTP Metal3 wire starts
+    sw_plates: dict = field(default_factory=dict)   # k -> (x0, x1, y0) of csw_k's Metal5 plate (swc_k)
 
 
 def _need_bridge(plate_m5_um2: float, gate_um2: float) -> bool:
@@ -1404,6 +1428,17 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
 
     # ---- seam height: every slice's lower stack and every ccn column below it, plus the inner room
     y_s = max([s.below + 1000 for s in slices] + [ext[n][1] + CAP_GAP // 2 + 3000 for n in ("ccn2p", "ccn3p")])
+    # the low-gain shunt caps stand at the inner edge (next to their switches in the centre strip): csw2 in
+    # column 3 under ccn3, csw3 in column 4 under the output bar (with rsw3 between)
+    if "csw2p" in ext:
+        h3 = ext["ccn3p"][1]
+        y_s = max(y_s, CSW_Y0 + ext["csw2p"][1] + CSW_GAP + h3 + CAP_GAP // 2)
+        # rsw2's swa2 pad (TopMetal1) TM1.b below the o2 bar's joint to ccn3's top plate (see the stage outputs)
+        t0, t1 = _tm1_span(ly, capdev["ccn3p"])
+        joint_lo = max(t1 - 2620, t0)                  # above ccn3's Metal5 bottom
+        y_s = max(y_s, CSW_Y0 + ext["csw2p"][1] + RSW_DY + 1050 + 1640 - joint_lo + h3 + CAP_GAP // 2)
+    if "csw3p" in ext:
+        y_s = max(y_s, CSW_Y0 + ext["csw3p"][1] + RSW_DY + 1200 + OUT_W // 2 + 500)
     y_s = g5(y_s)
 
     # ---- x positions
@@ -1483,8 +1518,10 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         yfn = mn_bot + mn.tm[2] if mn.tm else ys_n + 1930
         xfn1 = xfn + (xr if mn.tm else fw)      # (the VSS finger as wide as the strap it feeds)
         route.rect(cell, "TopMetal2", xfn - fw, 0, xfn1, yfn)
-        route.rect(cell, "TopMetal2", min(xfn - fw, xsc_n - 1930), ys_n - 1930, max(xfn1, xsc_n + 1930),
-                   ys_n + 1930)
+        yb_n = ys_n - 1930
+        if yb_n < 1640 + 100:          # (near the inner edge: down onto the centre bus, no TM2.b notch)
+            yb_n = 0
+        route.rect(cell, "TopMetal2", min(xfn - fw, xsc_n - 1930), yb_n, max(xfn1, xsc_n + 1930), ys_n + 1930)
         vss_f.append((xfn - fw, xfn1))
         if mn.tm:      # join the band stack's TopMetal1 and TopMetal2 to the strap (no gap between them)
             route.rect(cell, "TopMetal1", xfn - TM1_SRC_W // 2, ys_n, xfn + xr1, mn_bot + mn.tm[1] + 500)
@@ -1548,20 +1585,6 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
             stack(cell, xb, yb_, "Metal1", "Metal4")
             route.rect(cell, "Metal4", xb - 145, 0, xb + 145, yb_ + 260)
             exports[f"ct{k}"] = (xb, "Metal4")
-        if s.rsw is not None:
-            rw = s.rsw
-            if rw.horizontal:
-                trw = Tr(lane0 + 610, mp_bot + 300 - rw.ext.bottom)
-            else:
-                trw = Tr(lane0 + 200, mp_bot + 300 - rw.ext.bottom)
-            trw.place(cell, rw.cell)
-            a, b = trw.box(rw.a), trw.box(rw.b)
-            ya, xa = head_array(cell, a, "Metal2", -1 if rw.horizontal else 0)
-            route.rect(cell, "Metal2", xd - 145, ya - SW_LINK // 2, xa + 100, ya + SW_LINK // 2)
-            if ya + SW_LINK // 2 > d_hi:
-                route.rect(cell, "Metal2", xd - 145, d_hi - 10, xd + 145, ya + SW_LINK // 2)
-            heads[k]["swa"] = head_array(cell, b, "Metal4", 1 if rw.horizontal else 0)[::-1]
-            heads[k]["swc_x"] = s.right - COL_GAP - 700
         # vbp head: Metal4 up to the top edge (drawn once the top is known)
         heads[k]["vbp"] = ((rbp_b.left + rbp_b.right) // 2, (rbp_b.bottom + rbp_b.top) // 2)
         heads[k]["bar_n"] = (mn_bot + mn.bar.bottom, mn_bot + mn.bar.top)
@@ -1582,6 +1605,16 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
             x0 = c1 - w                     # right aligned: the gate side
             y0 = y_s - CAP_GAP // 2 - h if t == "n" else y_s + CAP_GAP // 2
             caps[nm] = put_cap(ly, cell, capdev[nm], x0 + 600, y0 + 600)
+    # the low-gain shunt caps at the inner edge, right above their switches in the centre strip: csw2 left aligned
+    # in column 3 under ccn3, csw3 in column 4 right of the OUT link
+    for k, xc in ((2, colx[3][0]), (3, x_out_link + OUT_CSW_DX)):
+        nm = f"csw{k}p"
+        if nm in capdev:
+            caps[nm] = put_cap(ly, cell, capdev[nm], xc + 600, CSW_Y0 + 600)
+    if "csw2p" in caps and caps["csw2p"].m5.right > colx[3][1]:
+        raise LayoutError(f"csw2 ({ext['csw2p'][0] / 1000:.1f} um) is wider than column 3 "
+                          f"({(colx[3][1] - colx[3][0]) / 1000:.1f} um)", where="LNA layout",
+                          fix="report this design to the layout owner")
     # ---- gate connections: plate Metal5 -> the gate bar's Metal5 strap (directly or over a TopMetal2 bridge),
     # over a band LINK_H tall (one square of Metal5 instead of a 0.29 um line and a single-via stack)
     for k in (1, 2, 3):
@@ -1620,6 +1653,7 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
                 route.rect(cell, "TopMetal2", xb1 - 1000, gy - 1000, xb2 + 1000, gy + 1000)
                 route.rect(cell, "Metal5", xb2 - 310, min(y0, gy - 730), gx + 100, max(y1, gy + 730))
     # ---- stage outputs: seam stack -> TopMetal1 bar on the next column's top plates
+    bars = {}
     for k in (1, 2):
         # the output node o_k: a via array stack on the drain strap at the seam (3 x 3 vias per level, three
         # TopVia1; 4 x 4 gained nothing: its pads add as much C as it takes R), its TopMetal1 pad (1.64 um tall:
@@ -1630,6 +1664,7 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         bx0 = min(cn.tm1.left, cp.tm1.left)
         bar_lo, bar_hi = cn.tm1.top - 2000, cp.tm1.bottom + 2000
         cut = fault_open == f"o{k}p"
+        bars[k] = dict(x0=bx0, lo=bar_lo, joints=[])
         xp0, xp1 = xd_k - SEAM_TM1 // 2, xd_k + SEAM_TM1 // 2
         if cut:   # the stack keeps its pad, the bar starts one TM1 space away: the caps lose o_k
             route.rect(cell, "TopMetal1", xp0, ys - 820, xp1, ys + 820)
@@ -1642,13 +1677,21 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
                 yy = c.tm1.top - 1800 if c is cn else c.tm1.bottom + 1800
                 yy = max(c.tm1.bottom + 820, yy) if c is cn else min(c.tm1.top - 820, yy)
                 route.rect(cell, "TopMetal1", bx0, yy - 820, c.tm1.left + 1000, yy + 820)
+                bars[k]["joints"].append((yy - 820, yy + 820))
     # the o1/o2 links to the centre: o1 from ccn2's bottom right corner, o2 from slice 2's seam stack
     # (Metal4 straight down through the right lane) and from ccn3's bottom right corner
     for k in (2, 3):
         c = caps[f"ccn{k}p"]
         xl = c.tm1.right - 820
+        if k == 3 and "csw2p" in caps:      # (its TopMetal1 pad TM1.b clear of csw2's top plate below)
+            xl = max(xl, caps["csw2p"].tm1.right + 1640 + 820)
+            if xl + 1000 > slices[2].left:
+                raise LayoutError("no room for the o2 link between csw2 and slice 3", where="LNA layout",
+                                  fix="report this design to the layout owner")
         yl = c.m5.bottom - 900
         route.rect(cell, "TopMetal1", xl - 820, yl - 820, xl + 820, c.tm1.bottom + 1640)
+        if xl - 820 > c.tm1.right - 1640:      # (moved right of the plate: a tab over to it)
+            route.rect(cell, "TopMetal1", c.tm1.right - 1640, c.tm1.bottom, xl + 820, c.tm1.bottom + 1640)
         stack(cell, xl, yl, "Metal4", "TopMetal1")
         route.rect(cell, "Metal4", xl - 145, 0, xl + 145, yl + 260)
         exports[f"o{k - 1}_r"] = (xl, "Metal4")
@@ -1672,51 +1715,63 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
     # ---- stage 3 output: seam stack (Metal2 -> Metal3) -> OUTP to the right edge (drawn by the top cell from
     # out_x); the OUT link down to the centre
     # (a via array stack on the drain strap at the seam, then a Metal3 bar OUT_W tall: Metal3 only, a parallel
-    # Metal4 bar added 4 fF on OUT and cost more than its resistance; the output drives only the 36 fF detector)
+    # Metal4 bar added 4 fF on OUT and cost more than its resistance; the output drives only the 36 fF detector.
+    # Running the pin branch over csw3's top plate on TopMetal2 instead saved 1.7 fF of Metal3 but its two via
+    # stacks and the bar's edges put as much back)
     x_os3 = heads[3]["xd"]
     astack(cell, x_os3, y_s, "Metal2", "Metal3", 3, 3)
     route.rect(cell, "Metal3", x_os3 - 555, y_s - OUT_W // 2, x_out_link + 145, y_s + OUT_W // 2)
     astack(cell, x_out_link, y_s, "Metal3", "Metal4", 1, 3)
     route.rect(cell, "Metal4", x_out_link - 145, 0, x_out_link + 145, y_s + 260)
     exports["out"] = (x_out_link, "Metal4")
-    # ---- csw (above): top plate from rsw's head b, bottom plate down to the centre (Metal5)
+    # ---- low-gain shunt: rsw_k lies just above its csw plate (horizontal: head a left, head b right).  Head b: a via
+    # array stack up to TopMetal1 onto the top plate (swa_k).  Head a: stage 2, a stack up into the o2 TopMetal1 bar
+    # (extended down to it, TM1.b clear of the top plate); stage 3, a stack up to the OUT link (Metal4).  The bottom
+    # plate (swc_k) faces the centre strip, where the switch stands right under it (draw_centre).
     top_occ = [(s.left, s.right, heads[s.k]["rbp_top"]) for s in slices]
     for nm, c in caps.items():
         top_occ.append((c.m5.left, c.m5.right, c.m5.top))
+    sw_plates = {}
     for k in (2, 3):
         nm = f"csw{k}p"
-        if nm not in capdev:
+        if nm not in caps:
             continue
-        s = slices[k - 1]
-        w, h = ext[nm]
-        fx1 = vdd_f[k - 1][1]
-        cx0 = fx1 + 2000
+        cap, rw = caps[nm], slices[k - 1].rsw
+        if rw is None or not rw.horizontal:
+            raise LayoutError(f"rsw{k}: a serpentine low-gain shunt resistor is not drawn", where="LNA layout",
+                              fix="report this design to the layout owner")
+        yr = cap.m5.top + RSW_DY
         if k == 2:
-            # slice 3's VDD finger must stay clear of this cap: move it to the right end of its band
-            pass
-        ytop = max(t for (a0, a1, t) in top_occ if a1 > cx0 - 1000 and a0 < cx0 + w + 1000) + 1500
-        cap = put_cap(ly, cell, capdev[nm], cx0 + 600, ytop + 600)
-        top_occ.append((cap.m5.left, cap.m5.right, cap.m5.top))
-        caps[nm] = cap
-        xa, ya = heads[k]["swa"]
-        ys = cap.m5.bottom - 1300
-        # (the shunt's series wiring: a via array on the rsw head, a wide Metal4 riser, an array stack up)
-        route.rect(cell, "Metal4", xa - SW_RISER // 2, ya - 260, xa + SW_RISER // 2, ys + 510)
-        astack(cell, xa, ys, "Metal4", "TopMetal1", 3, 3, 2, 2)
-        xt = max(xa, cap.tm1.left + 1050)
-        route.rect(cell, "TopMetal1", min(xa, xt) - 1050, ys - 1050, max(xa, xt) + 1050, ys + 1050)
-        route.rect(cell, "TopMetal1", xt - 1050, ys - 1050, xt + 1050, cap.tm1.bottom + 1640)
-        # swc: Metal5 from the bottom plate straight down
-        xs_ = heads[k]["swc_x"] if k == 2 else x_out_link + 2500      # (a lane no column cap stands in)
-        hw = SW_W // 2                      # (wide: it is in series with the shunt, 60 um long)
-        route.rect(cell, "Metal5", xs_ - hw, 0, xs_ + hw, cap.m5.bottom + 300)
-        if not (cap.m5.left + 300 <= xs_ <= cap.m5.right - 300):      # tab along the plate's bottom edge
-            xe = cap.m5.left + 300 if xs_ < cap.m5.left else cap.m5.right - 300
-            route.rect(cell, "Metal5", min(xs_, xe) - hw, cap.m5.bottom - 300, max(xs_, xe) + hw,
-                       cap.m5.bottom + 300)
-        exports[f"swc{k}"] = (xs_, "Metal5")
+            b2 = bars[2]
+            xa_s = b2["x0"] + 820
+            xb_s = max(xa_s + 3400, cap.tm1.left + 820)
+            route.rect(cell, "TopMetal1", b2["x0"], yr - 1050, b2["x0"] + 1640, b2["lo"] + 10)
+            clash = [j for j in b2["joints"] if j[0] < yr + 1050 + 1640]
+            if yr - 1050 - cap.tm1.top < 1640 or clash:
+                raise LayoutError(f"rsw2 does not fit between csw2 and the o2 bar (joints {clash})",
+                                  where="LNA layout", fix="report this design to the layout owner")
+            a_top = "TopMetal1"
+        else:
+            xa_s = x_out_link
+            xb_s = max(xa_s + 1700, cap.tm1.left + 820)
+            a_top = "Metal4"
+        xc = (xa_s + xb_s) // 2
+        trw = Tr(g5(xc - rw.lseg / 2), g5(yr - rw.w / 2))
+        trw.place(cell, rw.cell)
+        a, b = trw.box(rw.a), trw.box(rw.b)
+        ya = (a.bottom + a.top) // 2
+        route.rect(cell, "Metal1", xa_s - 310, a.bottom, a.right, a.top)
+        route.rect(cell, "Metal1", b.left, b.bottom, xb_s + 310, b.top)
+        rows = n_vias(a.height() - 10)
+        if a_top == "TopMetal1":
+            astack(cell, xa_s, ya, "Metal1", "TopMetal1", 2, rows, 1, 2)
+        else:
+            astack(cell, xa_s, ya, "Metal1", "Metal4", 2, rows)
+        astack(cell, xb_s, ya, "Metal1", "TopMetal1", 2, rows, 1, 2)
+        route.rect(cell, "TopMetal1", xb_s - 820, cap.tm1.top - 820, xb_s + 820, ya)
+        sw_plates[k] = (cap.m5.left, cap.m5.right, cap.m5.bottom)
     # ---- top edge, vbp links, VDD fingers
-    height = max(t for (_, _, t) in top_occ) + 1500
+    height = max(t for (_, _, t) in top_occ) + 2500        # (the VDD bus 1.5 um clear of the top plates)
     vbp = {}
     for k in (1, 2, 3):
         xv, yv = heads[k]["vbp"]
@@ -1727,7 +1782,7 @@ def draw_half(ly, d: L.LnaDesign, devs: dict, name: str, fault_open: str | None 
         route.rect(cell, "TopMetal2", f0, yb, f1, height)
     width = max([x_out_link + 6000] + [c.m5.right + 2500 for c in caps.values()])
     return HalfInfo(cell, height, width, exports, vbp, vss_f, [(a, b) for a, b, _ in vdd_f], taps, wells,
-                    y_in, y_s, x_os3)
+                    y_in, y_s, x_os3, sw_plates)
 
 
 # =========================================================================== the centre strip
@@ -1806,17 +1861,18 @@ def draw_centre(ly, devs: dict, half: HalfInfo, hc2: int, x_right: int, faults: 
                 # flush with the plate's near edge: a stub just inside it left a notch under M5.b on small plates
                 sx0, sx1 = (x_end - 145, cap.m5.right) if sgn > 0 else (cap.m5.left, x_end + 145)
                 route.rect(cell, "Metal5", sx0, min(yb, ye) - 145, sx1, max(yb, ye) + 145)
-    # ---- low-gain switches: msw with the rsd pair beside it on a ptap strip + VSS rail, placed in the first
-    # span of the strip (right of the swc link) that no Metal4 link and no cross-cap pair crosses; the swc/swd
-    # links (Metal5) jog to it along the strip edges
+    # ---- low-gain switches: msw with the rsd pair beside it on a ptap strip + VSS rail, right under its csw plates
+    # (the p half's above, the n half's mirror image below), in a span of the strip that no Metal4 link and no
+    # cross-cap pair crosses; drain and source reach the plates straight up and down (Metal5, SW_JOG wide)
     blocked = [(x - 145 - 500, x + 145 + 500) for x in m4_lines]
     blocked += cx_spans
     glo_x0 = None
+    hw = SW_JOG // 2
     for k in (2, 3):
-        key = f"swc{k}"
-        if key not in ex:
+        if k not in half.sw_plates:
             continue
-        xsw = ex[key][0]
+        px0, px1, py0 = half.sw_plates[k]
+        y_pl = hc2 + py0 + 400                        # into the plate
         msw = mk_rmos(ly, f"msw{k}", devs[f"msw{k}"][2], thin=True)
         rbs = {side: rotate_block(ly, mk_res(ly, f"rsd{k}{side}", devs[f"rsd{k}{side}"][2]), f"rsd{k}{side}")
                for side in ("p", "n")}
@@ -1824,15 +1880,15 @@ def draw_centre(ly, devs: dict, half: HalfInfo, hc2: int, x_right: int, faults: 
         left_ext = -msw.x_min + 300                   # from X to the switch's left edge
         right_ext = msw.x_max + 1500 + rw + 700 + 1000 + 300
         X = None
-        cand = g5(xsw + 800 + left_ext)
-        while cand + right_ext < x_right:
+        cand = g5(px0 + max(left_ext, hw + 300 - msw.xsc))
+        while cand + msw.xd + hw <= px1 - 300 and cand + right_ext < x_right:
             if all(cand + right_ext <= b0 or cand - left_ext >= b1 for b0, b1 in blocked):
                 X = cand
                 break
             cand += 200
         if X is None:
-            raise LayoutError(f"no room in the centre strip for the stage-{k} low-gain switch (swc at {xsw}, "
-                              f"needs {left_ext}+{right_ext}, blocked {sorted(blocked)})",
+            raise LayoutError(f"no room in the centre strip under csw{k} for its low-gain switch (plate {px0}.."
+                              f"{px1}, needs {left_ext}+{right_ext}, blocked {sorted(blocked)})",
                               where="LNA layout", fix="report this design to the layout owner")
         blocked.append((X - left_ext, X + right_ext))
         Y = -msw.length // 2
@@ -1845,22 +1901,15 @@ def draw_centre(ly, devs: dict, half: HalfInfo, hc2: int, x_right: int, faults: 
         astack(cell, xdm, yd, "Metal2", "Metal5", 3, 3)
         route.rect(cell, "Metal2", X + msw.xs0, ys - 260, X + msw.xs1, Y + msw.src_y[-1])
         astack(cell, xsm, ys, "Metal2", "Metal5", 3, 3)
-        # swc: down at xsw to yj, along the strip to the drain; swd likewise below (SW_W wide: in series with
-        # the shunt)
-        hw = SW_JOG // 2
-        m5(xsw, yj - hw, hc2, SW_W)
-        route.rect(cell, "Metal5", min(xsw, xdm) - hw, yj - hw, max(xsw, xdm) + hw, yj + hw)
-        m5(xdm, yd - 310, yj + hw, SW_JOG)
-        m5(xsw, -hc2, -yj + hw, SW_W)
-        route.rect(cell, "Metal5", min(xsw, xsm) - hw, -yj - hw, max(xsw, xsm) + hw, -yj + hw)
-        m5(xsm, -yj - hw, ys + 310, SW_JOG)
+        m5(xdm, yd - 310, y_pl, SW_JOG)               # swc: up into csw_k p's bottom plate
+        m5(xsm, -y_pl, ys + 310, SW_JOG)              # swd: down into csw_k n's
         # gate bar -> GLO (Metal3 at y=0)
         gx = X + GATE_X
         route.rect(cell, "Metal1", gx - 170, min(Y + msw.bar.bottom, -400), gx + 170, max(Y + msw.bar.top, 400))
         stack(cell, gx, 0, "Metal1", "Metal3", horizontal=True)
         glo_x0 = gx if glo_x0 is None else min(glo_x0, gx)
         # rsd: p side above y=0 with head b (VSS) next to the rail, n side below (rotated serpentines)
-        # (head a on the swc/swd jog line at +-yj, head b towards the rail)
+        # (head a at +-yj, a Metal5 line over to the drain/source riser; head b towards the rail)
         x0 = X + msw.x_max + 1500
         for side, rb in rbs.items():
             ya_r = (rb.a.bottom + rb.a.top) // 2
@@ -1875,7 +1924,7 @@ def draw_centre(ly, devs: dict, half: HalfInfo, hc2: int, x_right: int, faults: 
             a, b = t.box(rb.a), t.box(rb.b)
             ya, xa = (a.bottom + a.top) // 2, (a.left + a.right) // 2
             stack(cell, xa, ya, "Metal1", "Metal5", horizontal=True)
-            xl = xsw
+            xl = xdm if side == "p" else xsm
             route.rect(cell, "Metal5", min(xl, xa) - 150, ya - 150, max(xl, xa) + 150, ya + 150)
             yb, xb_ = (b.bottom + b.top) // 2, (b.left + b.right) // 2
             route.rect(cell, "Metal1", xb_ - 150, min(yb, 0), xb_ + 150, max(yb, 0))
@@ -2047,13 +2096,24 @@ def build(d: L.LnaDesign, faults: Faults | None = None, name: str = CELL, verbos
     for x in range(g5(xs_l1 + 3500), xs_r0 - 3500, 12000):     # (not over the VSS TopMetal1 straps)
         _supply_via(top, x, vdd_rail_y)
     xb0, xb1 = xs_l1 + 2500, xs_r0 - 2500
-    route.rect(top, "TopMetal2", xb0, -hc2, xb1, hc2)
+    # the VSS bus, BUS_NOTCH narrower on both sides under the low-gain shunt caps (their plates' fringe to the
+    # bus edge cost 1.8 fF of VSS on swa/swc), full height wherever a VSS finger lands
+    bus = db.Region(_box(xb0, -hc2, xb1, hc2))
+    for px0, px1, _ in half.sw_plates.values():
+        n0, n1 = max(px0 - 600, xb0 + 3000), min(px1 + 600, xb1 - 3000)   # (the bus ends: the VSS jogs' vias)
+        for sgn in (1, -1):
+            if n1 - n0 > 2000:
+                bus -= db.Region(_box(n0, sgn * (hc2 - BUS_NOTCH), n1, sgn * (hc2 + 10)))
+    for f0, f1 in half.vss_fingers:
+        bus += db.Region(_box(max(f0, xb0), -hc2, min(f1, xb1), hc2))
+    bus.merge()
+    top.shapes(cells.layer(ly, "TopMetal2")).insert(bus)
     # VSS to the island: TopMetal1 under both VDD edge straps, from the ends of the centre bus to the ends of
     # the island's VSS rail (3 x 3 via arrays)
     vss_rail_y = y_isl + reg.rows[1].y(0) - RAIL_H // 2
     for xs0_, xs1_, xbus in ((xs_l0, xs_l1, xb0 + 1200), (xs_r0, xs_r1, xb1 - 1200)):
         xt = (xs0_ + xs1_) // 2
-        yj = hc2 - 1000          # the jog to the bus end runs along the top of the centre strip
+        yj = hc2 - 1300          # the jog to the bus end runs along the top of the centre strip (TM1.b to csw3)
         route.rect(top, "TopMetal1", xt - 1500, yj - 1000, xt + 1500, vss_rail_y + 1050)
         route.rect(top, "TopMetal1", min(xt, xbus) - 1000, yj - 1000, max(xt, xbus) + 1000, yj + 1000)
         _via(top, xbus, yj, "TopMetal1", "TopMetal2")
