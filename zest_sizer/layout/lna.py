@@ -14,7 +14,7 @@ Floorplan (y up; the n half is the p half mirrored about the horizontal centre l
                         each column k holds the coupling caps of stage k: ccn_k below the seam (next to mn_k's
                         gate), ccp_k above it (next to mp_k's gate); their top plates face slice k-1's output.
                         at the inner edge: csw2 in column 3 (under ccn3), csw3 in column 4, rsw_k on top of each
-    centre       VSS bus (TopMetal2, notched under csw2/csw3); low-gain switches msw2/msw3 with rsd, each right
+    centre       VSS bus (TopMetal2, 4 um narrower between the fingers); low-gain switches msw2/msw3 with rsd, each right
                  under its csw pair; cross-coupled cmims cx2/cx3, the centre-tap links of rl2/rl3, GLO (Metal3,
                  pin at the right edge)
     n half       mirror image of the p half
@@ -152,7 +152,7 @@ LINK_H = 4000          # Metal5 band from a coupling cap's plate (or its bridge 
 CSW_Y0 = 600           # low-gain shunt cap csw_k: its Metal5 plate this far from the inner edge (centre strip)
 CSW_GAP = 1000         # csw2's plate to ccn3's plate above it (Metal5 to Metal5)
 RSW_DY = 2010          # rsw_k centre above its csw's plate (the head stacks' Metal5 pads clear of the plate)
-BUS_NOTCH = 2000       # VSS bus (TopMetal2) this much lower under the low-gain shunt caps
+BUS_NOTCH = 2000       # VSS bus (TopMetal2) this much narrower on each side between the fingers
 OUT_CSW_DX = 1200      # OUT link (Metal4) to csw3's plate
 
 
@@ -2096,15 +2096,13 @@ def build(d: L.LnaDesign, faults: Faults | None = None, name: str = CELL, verbos
     for x in range(g5(xs_l1 + 3500), xs_r0 - 3500, 12000):     # (not over the VSS TopMetal1 straps)
         _supply_via(top, x, vdd_rail_y)
     xb0, xb1 = xs_l1 + 2500, xs_r0 - 2500
-    # the VSS bus, BUS_NOTCH narrower on both sides under the low-gain shunt caps (their plates' fringe to the
-    # bus edge cost 1.8 fF of VSS on swa/swc), full height wherever a VSS finger lands
+    # the VSS bus: BUS_NOTCH narrower on both sides (clear of the csw plates' edges and of the links crossing the
+    # strip) except where a VSS finger lands, under the VSS pin and at the ends (the VSS jogs' vias)
     bus = db.Region(_box(xb0, -hc2, xb1, hc2))
-    for px0, px1, _ in half.sw_plates.values():
-        n0, n1 = max(px0 - 600, xb0 + 3000), min(px1 + 600, xb1 - 3000)   # (the bus ends: the VSS jogs' vias)
-        for sgn in (1, -1):
-            if n1 - n0 > 2000:
-                bus -= db.Region(_box(n0, sgn * (hc2 - BUS_NOTCH), n1, sgn * (hc2 + 10)))
-    for f0, f1 in half.vss_fingers:
+    for sgn in (1, -1):
+        bus -= db.Region(_box(xb0 + 3000, sgn * (hc2 - BUS_NOTCH), xb1 - 3000, sgn * (hc2 + 10)))
+    xp = half.vss_fingers[0][0]
+    for f0, f1 in half.vss_fingers + [(xp, xp + 3000)]:
         bus += db.Region(_box(max(f0, xb0), -hc2, min(f1, xb1), hc2))
     bus.merge()
     top.shapes(cells.layer(ly, "TopMetal2")).insert(bus)
