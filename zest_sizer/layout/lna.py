@@ -14,9 +14,9 @@ Floorplan (y up; the n half is the p half mirrored about the horizontal centre l
                         each column k holds the coupling caps of stage k: ccn_k below the seam (next to mn_k's
                         gate), ccp_k above it (next to mp_k's gate); their top plates face slice k-1's output.
                         at the inner edge: csw2 in column 3 (under ccn3), csw3 in column 4, rsw_k on top of each
-    centre       VSS bus (TopMetal2, 4 um narrower between the fingers); low-gain switches msw2/msw3 with rsd, each right
-                 under its csw pair; cross-coupled cmims cx2/cx3, the centre-tap links of rl2/rl3, GLO (Metal3,
-                 pin at the right edge)
+    centre       VSS bus (TopMetal2, 4 um narrower between the fingers); low-gain switches msw2/msw3 with
+                 rsd, each right under its csw pair; cross-coupled cmims cx2/cx3, the centre-tap links of
+                 rl2/rl3, GLO (Metal3, pin at the right edge)
     n half       mirror image of the p half
 
 * Stage slices: each stage's NMOS and PMOS are rotated (fingers horizontal) and stacked in one column, with
@@ -147,7 +147,6 @@ HC_MIN = 13000         # centre strip height (rsd of the switch network stands i
 SEAM_TM1 = 2940        # TopMetal1 pad of the seam stack (three TopVia1 in a row)
 OUT_W = 1000           # stage-3 output bar (Metal3) to the right edge
 SW_JOG = 1200          # low-gain shunt: Metal5 from the switch's drain/source stack to its csw plate
-HEAD_EXT = 800         # Metal1 beyond an rppd head for a two-column via array
 LINK_H = 4000          # Metal5 band from a coupling cap's plate (or its bridge landing) to the gate strap
 CSW_Y0 = 600           # low-gain shunt cap csw_k: its Metal5 plate this far from the inner edge (centre strip)
 CSW_GAP = 1000         # csw2's plate to ccn3's plate above it (Metal5 to Metal5)
@@ -203,21 +202,6 @@ def astack(cell, x: int, y: int, bottom: str, top: str, cols: int = 1, rows: int
 def n_vias(span: int, pitch: int = 410, size: int = 190, enc: int = 50) -> int:
     """How many vias of one row fit in `span` nm (pads enclose the row by `enc` at both ends)."""
     return max(1, (int(span) - 2 * enc - size) // pitch + 1)
-
-
-def head_array(cell, head, top: str, out: int) -> tuple[int, int]:
-    """A via array from an rppd head's Metal1 up to `top`: for a head 0.3 um wide (a horizontal block, `out`
-    = -1/+1 the outward side) the Metal1 is extended HEAD_EXT outward and the array is two columns over the
-    head height; for a horizontal head (`out` 0) one row along it.  Returns the array centre (y, x)."""
-    if out:
-        x0, x1 = (head.left - HEAD_EXT, head.right) if out < 0 else (head.left, head.right + HEAD_EXT)
-        route.rect(cell, "Metal1", x0, head.bottom, x1, head.top)
-        x, y = g5((x0 + x1) / 2), g5((head.bottom + head.top) / 2)
-        astack(cell, x, y, "Metal1", top, 2, n_vias(head.height() - 10))
-    else:
-        x, y = g5((head.left + head.right) / 2), g5((head.bottom + head.top) / 2)
-        astack(cell, x, y, "Metal1", top, n_vias(head.width() - 10), 1)
-    return y, x
 
 
 def _vpad(cell, layer: str, x: int, y: int, h: int = 520) -> None:
