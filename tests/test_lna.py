@@ -158,8 +158,9 @@ def test_infeasible_spec_from_the_command_line(tables, capsys):
 
 @pytest.fixture(scope="session")
 def ci_results(design, spec):
-    corners = list(dict.fromkeys(B.ci_corners() + list(S.SIZING_CORNERS)))
-    return B.run(design, spec, corners, tran=True, tag="_test")
+    """Typical and the two extreme corners (slow-hot-low, fast-cold-high): the CI gate's short form of the
+    81-point sign-off, which `zest-sizer signoff lna` runs in full."""
+    return B.run(design, spec, B.ci_corners(), tran=True, tag="_test")
 
 
 @pytest.mark.sim
@@ -235,3 +236,52 @@ def test_back_annotation_splits_wiring_and_plates():
     small = L.build(replace(d.knobs, ccp2=0.25e-12), d.bias_i0)
     assert L.plate_parasitics(small)["gp2p"] < 0.6 * plate["gp2p"]
     assert "cpl_" not in L.render(d, "spice") and "cpl_" not in L.render(d, "cdl")
+
+
+def test_layout_closure_loop_keeps_failing_designs_out_of_design_json(tmp_path, monkeypatch):
+    """close_on_layout's loop, with the sizing, layout and benches stubbed: it back-annotates each iteration,
+    stops at the first design whose extracted view meets every row, and never writes design.json for one
+    that does not (InfeasibleSpec names the binding row instead)."""
+    from zest_sizer.layout import lna_flow
+
+    monkeypatch.setattr(L, "BUILD", tmp_path / "lna")
+    d0 = _paper_design()
+    calls = {"size": [], "layout": 0}
+    margins = iter([{"lna.gain": -2.0, "lna.idd": 1e-3}, {"lna.gain": 0.5, "lna.idd": 1e-3}])
+
+    def fake_size(spec, *, start=None, annotation=None, out_dir=None, keep_failing=False, **kw):
+        assert keep_failing
+        calls["size"].append(annotation)
+        return L.build(start or d0.knobs, d0.bias_i0)
+
+    def fake_layout(design, out_dir, **kw):
+        calls["layout"] += 1
+        out_dir.mkdir(parents=True, exist_ok=True)
+        par = out_dir / "parasitics.json"
+        par.write_text(json.dumps({"net_capacitance_f": {"o1p": 30e-15}}))
+        return {"ok": True, "netlist": str(out_dir / "x.spice"), "parasitics": str(par), "area_mm2": 0.05,
+                "summary": "ok"}
+
+    monkeypatch.setattr(S, "size", fake_size)
+    monkeypatch.setattr(lna_flow, "layout_extract", fake_layout)
+    monkeypatch.setattr(B, "measure_offsets", lambda *a, **k: {"tt_typ_1.20V_+27C": {"lna.gain": -1.0}})
+    monkeypatch.setattr(B, "run", lambda *a, **k: [])
+    monkeypatch.setattr(B.Dut, "extracted", classmethod(lambda cls, path: None))
+    monkeypatch.setattr(S, "worst_margins", lambda spec, res: next(margins))
+    monkeypatch.setattr(L, "write_netlists", lambda d, out: None)
+    spec = L.LnaSpec.from_file()
+    d = S.close_on_layout(spec, start=d0.knobs, iterations=3, log=lambda s: None)
+    assert calls["layout"] == 2 and (tmp_path / "lna" / "design.json").is_file()
+    # the second sizing ran against the first layout's back-annotation (its capacitances and offsets)
+    ann = calls["size"][1]
+    assert ann.plates and ann.offsets == {"tt_typ_1.20V_+27C": {"lna.gain": -1.0}} and "o1p" in ann.caps
+    hist = json.loads((tmp_path / "lna" / "closure.json").read_text())
+    assert [h["extracted_margins"]["lna.gain"] for h in hist] == [-2.0, 0.5]
+    assert d.knobs == d0.knobs
+
+    # never passing: InfeasibleSpec names the row, and no design.json is written
+    (tmp_path / "lna" / "design.json").unlink()
+    margins = iter([{"lna.gain": -2.0, "lna.idd": 1e-3}, {"lna.gain": -1.5, "lna.idd": -0.1e-3}])
+    with pytest.raises(InfeasibleSpec, match="lna.gain"):
+        S.close_on_layout(spec, start=d0.knobs, iterations=2, log=lambda s: None)
+    assert not (tmp_path / "lna" / "design.json").exists()

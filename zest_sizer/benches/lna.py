@@ -555,6 +555,27 @@ def attribution_lines(path: Path) -> list[str]:
     return out
 
 
+def closure_lines(path: Path) -> list[str]:
+    """The layout-closure iterations (`zest-sizer size lna --closure N`), if they were run."""
+    import json
+    if not path.is_file():
+        return []
+    hist = json.loads(path.read_text())
+    rows = ("lna.gain", "lna.ripple", "lna.s11", "lna.nf", "lna.lowgain_drop", "lna.idd", "peaking")
+    out = ["", "## Sizing against its own layout (`zest-sizer size lna --closure N`)", "",
+           "Each iteration sizes with the last extraction back-annotated (net capacitances, the cmim bottom-plate "
+           "model, and the extracted-minus-model offset of every row at each sizing corner), lays the design out, "
+           "checks and extracts it. Worst margin of each row over the 8 sizing corners, extracted view (dB; "
+           "idd in mA; positive = passing):", "",
+           "| iteration | area (mm2) | " + " | ".join(r.split(".")[-1] for r in rows) + " |",
+           "|---|---|" + "---|" * len(rows)]
+    for h in hist:
+        m = h["extracted_margins"]
+        cells = [f"{m[r] * (1e3 if r == 'lna.idd' else 1):+.2f}" if r in m else "-" for r in rows]
+        out.append(f"| {h['iteration']} | {h['area_mm2']:.4f} | " + " | ".join(cells) + " |")
+    return out
+
+
 def render_report(design: L.LnaDesign, recs: dict[str, dict]) -> str:
     """The report text (numbers only from the design and the sign-off records)."""
     k = design.knobs
@@ -626,6 +647,7 @@ def render_report(design: L.LnaDesign, recs: dict[str, dict]) -> str:
                 lines.append(f"| {row['id']} | {row['worst']:.3g} {row['unit']} | {e['worst']:.3g} {row['unit']} | "
                              f"{e['worst'] - row['worst']:+.3g} |")
     lines += attribution_lines(L.BUILD / "pex_attribution.json")
+    lines += closure_lines(L.BUILD / "closure.json")
     lines += ["", "## Conventions", "",
               "- Gain: 20 log10 |v(OUTP)-v(OUTN)| / |v(INP)-v(INN)| from the pins, minimum over 3.1-5.0 GHz (39 "
               "points); ripple = max - min of the same curve.",

@@ -267,13 +267,15 @@ def _bounds(start: L.Knobs) -> dict[str, tuple[float, float]]:
 
 def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Knobs | None = None,
          out_dir=None, build_dir=None, log=print, seed: int = 1, annotation=None,
-         method: str = "pattern") -> L.LnaDesign:
+         method: str = "pattern", keep_failing: bool = False) -> L.LnaDesign:
     """Spec -> sized design (design.json + netlists in out_dir, default build/lna). `annotation`
     (benches.lna.BackAnnotation; None = the schematic alone) is carried by the benches only: net
     capacitances to VSS from a layout estimate (L.PARASITIC_BUDGET) or the back-annotated extraction
     (build/lna/parasitics.json), plus the extracted-minus-model offsets of a layout iteration; the design
     and its netlists never contain them. `method`: 'slp' (maximin sequential linear programming over every
-    row at every sizing corner, sizing/slp.py) or 'pattern' (coordinate pattern search, sizing/search.py)."""
+    row at every sizing corner, sizing/slp.py) or 'pattern' (coordinate pattern search, sizing/search.py).
+    `keep_failing`: return a design that misses a row (saved as design_rejected.json only) instead of
+    raising InfeasibleSpec."""
     from ..benches import lna as B
     annotation = annotation or B.BackAnnotation()
 
@@ -363,6 +365,8 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     if failing:
         k = min(failing, key=lambda x: failing[x] / SCALE[x])
         design.save(out / "design_rejected.json")
+        if keep_failing:        # (the layout closure lays it out all the same, to learn its parasitics)
+            return design
         raise InfeasibleSpec(f"no sizing of this LNA meets {k} at the sizing corners (short by "
                              f"{-failing[k] * (1e3 if k == 'lna.idd' else 1):.3g}"
                              f"{' mA' if k == 'lna.idd' else ' dB'}; all margins: {_fmt(m)})",
@@ -405,9 +409,10 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
     """Size against the block's own layout: size (with the back-annotation so far), lay out, check and
     extract, then measure the new back-annotation (net capacitances, extracted-minus-model offsets at the
     sizing corners) and size again from the last design, until the extracted view meets every row at the
-    sizing corners or `iterations` are spent. Writes build/lna/parasitics.json (the last back-annotation),
-    build/lna/closure.json (each iteration's extracted margins) and design.json (the last sized design).
-    Raises InfeasibleSpec when no iteration's extracted view meets the rows."""
+    sizing corners or `iterations` are spent. Each iteration works in build/lna/closure/it<k>/ (its sized
+    design, layout, extraction and parasitics.json with the offsets); build/lna/closure.json records every
+    iteration's extracted margins. Only a design whose extracted view meets every row is written to
+    build/lna/design.json (with its netlists); otherwise InfeasibleSpec names the row that binds."""
     import json
     from ..benches import lna as B
     from ..fileio import atomic_write_text
@@ -417,35 +422,44 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
     ann = annotation or B.BackAnnotation()
     history = []
     k = start
-    design = None
+    best = None
     for it in range(1, iterations + 1):
+        work = L.BUILD / "closure" / f"it{it}"
         log(f"lna closure {it}/{iterations}: sizing against {ann.source} "
             f"({len(ann.caps)} net capacitances, offsets at {len(ann.offsets)} corners)")
-        design = size(spec, budget_s=budget_s, start=k, annotation=ann, log=log, method=method)
-        lay = lna_flow.layout_extract(design, L.BUILD, log=log)
+        design = size(spec, budget_s=budget_s, start=k, annotation=ann, log=log, method=method, out_dir=work,
+                      build_dir=L.BUILD.parent, keep_failing=True)
+        lay = lna_flow.layout_extract(design, work, log=log)
         if not lay["ok"] or not lay.get("netlist"):
             raise ZestError(f"layout iteration {it} did not pass its checks: {lay['summary']}",
-                            where=str(L.BUILD / "lna.gds"), fix="see the DRC/LVS reports under build/lna")
+                            where=str(work / "lna.gds"), fix=f"see the DRC/LVS reports under {work}")
         doc = json.loads(Path(lay["parasitics"]).read_text())
         caps = {str(n): float(c) for n, c in doc["net_capacitance_f"].items()}
         model = B.BackAnnotation.from_extraction(caps, design, source=lay["parasitics"])
         offsets = B.measure_offsets(design, lay["netlist"], model, spec, SIZING_CORNERS, build_dir=L.BUILD.parent)
-        laid_out = design.save(L.BUILD / "design_laid_out.json")
+        laid_out = design.save(work / "design_laid_out.json")
         doc.update(offsets=offsets, laid_out=str(laid_out), offset_corners=[c.name for c in SIZING_CORNERS])
         atomic_write_text(Path(lay["parasitics"]), json.dumps(doc, indent=1) + "\n")
         ext = B.run(B.Dut.extracted(lay["netlist"]), spec, SIZING_CORNERS, build_dir=L.BUILD.parent, tag="_clx")
         m = worst_margins(spec, ext)
         history.append({"iteration": it, "area_mm2": lay["area_mm2"], "extracted_margins": m,
-                        "knobs": asdict(design.knobs)})
+                        "knobs": asdict(design.knobs), "work": str(work)})
         atomic_write_text(L.BUILD / "closure.json", json.dumps(history, indent=1) + "\n")
         log(f"lna closure {it}/{iterations}: extracted margins at the sizing corners: {_fmt(m)}")
+        score = min(v / SCALE[r] for r, v in m.items())
+        if best is None or score > best[0]:
+            best = (score, design, m)
         if all(v >= 0 for v in m.values()):
+            design.save(L.BUILD / "design.json")
+            save_knobs(design, spec, L.BUILD / "knobs.json")
+            L.write_netlists(design, L.BUILD)
             return design
         ann = B.BackAnnotation.from_extraction(caps, design, offsets, f"{lay['parasitics']} (iteration {it})")
         k = design.knobs
-    worst = min(history[-1]["extracted_margins"].items(), key=lambda kv: kv[1] / SCALE[kv[0]])
+    _, _, m = best
+    worst = min(m.items(), key=lambda kv: kv[1] / SCALE[kv[0]])
     raise InfeasibleSpec(f"after {iterations} layout iterations the extracted LNA still misses {worst[0]} by "
                          f"{-worst[1] * (1e3 if worst[0] == 'lna.idd' else 1):.3g}"
-                         f"{' mA' if worst[0] == 'lna.idd' else ' dB'} at the sizing corners "
-                         f"(margins: {_fmt(history[-1]['extracted_margins'])})",
-                         where=spec.path, fix="see build/lna/closure.json; relax the row or raise lna.idd")
+                         f"{' mA' if worst[0] == 'lna.idd' else ' dB'} at the sizing corners at best "
+                         f"(margins: {_fmt(m)})", where=spec.path,
+                         fix="see build/lna/closure.json and docs/lna.md; the row, lna.idd or the topology must change")
