@@ -6,7 +6,7 @@ VENV    ?= .venv
 PYTHON3 ?= $(shell for p in "$$(pyenv root 2>/dev/null)/versions/3.12.1/bin/python" python3.12 python3.13 /usr/bin/python3; do \
              command -v $$p >/dev/null 2>&1 && $$p -c 'import sys; sys.exit(sys.version_info < (3, 12))' 2>/dev/null && { echo $$p; break; }; done)
 PY      := $(VENV)/bin/python
-ZS      := $(VENV)/bin/zest-sizer
+ZS      := $(VENV)/bin/zest-sizer --build $(BUILD)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
@@ -38,7 +38,7 @@ spec: tools
 	$(ZS) spec --spec $(SPEC)
 
 review: gmid
-	$(ZS) review --spec $(SPEC)
+	$(ZS) review --spec $(SPEC) --out docs/spec-review.md
 
 test: tools
 	$(PY) -m pytest -q -ra --durations=15
@@ -57,7 +57,7 @@ envdet: gmid
 signoff-envdet: envdet
 	$(ZS) signoff envdet --view schematic --spec $(SPEC)
 	$(ZS) signoff envdet --view extracted --spec $(SPEC)
-	$(ZS) report envdet --spec $(SPEC)
+	$(ZS) report envdet --spec $(SPEC) --out docs/envdet.md
 
 # LNA: size from the committed warm start (tests/cases/lna_default_knobs.json; `make lna LNA_START=`
 # sizes from the gm/ID hand start instead), prove it on the 81-point grid on the schematic, then layout,
@@ -70,7 +70,7 @@ lna: gmid
 signoff-lna: lna
 	$(ZS) signoff lna --view schematic --spec $(SPEC)
 	$(ZS) signoff lna --view extracted --attribute --spec $(SPEC)
-	$(ZS) report lna --spec $(SPEC)
+	$(ZS) report lna --spec $(SPEC) --out docs/lna.md
 
 bench-lna: gmid
 	$(PY) scripts/bench_lna.py --layout
@@ -80,12 +80,12 @@ signoff: signoff-lna signoff-envdet
 # Hand-over views: xschem .sym/.sch (netlisted and held against the CDL), Verilog-A models fitted to the
 # transistor benches and checked; datasheets from the sign-off records (run `make signoff` first for fresh ones)
 views: tools
-	$(ZS) views lna --spec $(SPEC)
-	$(ZS) views envdet --spec $(SPEC)
+	$(ZS) views lna --spec $(SPEC) --out views/lna
+	$(ZS) views envdet --spec $(SPEC) --out views/envdet
 
 datasheet: signoff views
-	$(ZS) datasheet lna
-	$(ZS) datasheet envdet
+	$(ZS) datasheet lna --out docs/datasheet
+	$(ZS) datasheet envdet --out docs/datasheet
 
 clean:
 	rm -rf $(BUILD)

@@ -68,3 +68,54 @@ def test_linkbudget_prints_table():
     out = zs("linkbudget")
     assert out.returncode == 0
     assert "Free-space path loss" in out.stdout and "64.49" in out.stdout
+
+
+# ------------------------------------------------------------------ --build: nothing written elsewhere
+
+def _tree(root: Path, skip: set[str]) -> dict[str, tuple[int, int]]:
+    """Every file under root (path -> (size, mtime_ns)), without the folders in `skip`."""
+    out = {}
+    for dirpath, dirnames, filenames in os.walk(root):
+        dirnames[:] = [d for d in dirnames if d not in skip]
+        for f in filenames:
+            p = Path(dirpath) / f
+            st = p.stat()
+            out[str(p.relative_to(root))] = (st.st_size, st.st_mtime_ns)
+    return out
+
+
+# Python's own byte-code caches and the test runner's cache are not files of a run; .git and .venv are not
+# the project's tree
+NOT_RUN_OUTPUT = {".git", ".venv", "__pycache__", ".pytest_cache"}
+
+
+@pytest.mark.sim
+def test_block_commands_write_only_under_build(tmp_path):
+    """`zest-sizer --build T ...` for the LNA's sign-off (schematic, CI corners), its report and datasheet: every
+    file lands under T, and nothing in the checkout (its build/ folder included) is created or touched."""
+    from zest_sizer.benches import lna as B
+    from zest_sizer.blocks import lna as L
+
+    build = tmp_path / "elsewhere"
+    knobs = L.Knobs(**json.loads((CASES / "lna_default_knobs.json").read_text())["knobs"])
+    design = L.build(knobs, B.measure_bias_i0(knobs.kc, knobs.kv, build_dir=tmp_path / "bias"))
+    design.save(build / "lna" / "design.json")
+    before = _tree(REPO, NOT_RUN_OUTPUT)
+    cwd = tmp_path / "cwd"
+    cwd.mkdir()
+    env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+    env.pop("ZEST_BUILD", None)
+    for args in (("signoff", "lna", "--view", "schematic", "--corners", "ci"), ("report", "lna"),
+                 ("datasheet", "lna")):
+        r = subprocess.run([sys.executable, "-m", "zest_sizer.cli", "--build", str(build), *args],
+                           capture_output=True, text=True, env=env, cwd=cwd, timeout=1800)
+        assert r.returncode in (0, 1) and "Traceback" not in r.stderr, (args, r.stdout[-2000:], r.stderr[-2000:])
+    after = _tree(REPO, NOT_RUN_OUTPUT)
+    changed = sorted(p for p in after if before.get(p) != after[p])
+    assert changed == [], f"written outside --build: {changed[:20]}"
+    assert _tree(cwd, set()) == {}, "written into the working folder"
+    for made in ("lna/signoff.json", "lna/signoff_schematic.json", "lna/lna.md", "lna/lna_gain_schematic.png",
+                 "datasheet/lna.md", "runs"):
+        assert (build / made).exists(), made
+    rec = json.loads((build / "lna" / "signoff.json").read_text())
+    assert rec["view"] == "schematic" and rec["corners"] == 3

@@ -67,7 +67,7 @@ def design():
     """The sized design (`zest-sizer size envdet`), cached in build/envdet while its sources are unchanged."""
     from zest_sizer.blocks import envdet as E
 
-    path = E.BUILD / "design.json"
+    path = E.build_folder() / "design.json"
     if _fresh(path):
         return E.EnvDetDesign.load(path)
     return E.size(log=lambda *a: None)
@@ -421,7 +421,7 @@ def test_extracted_view_meets_rows_at_ci_corners(laid, spec):
     from zest_sizer.blocks import envdet as E
     from zest_sizer.layout import envdet as L
 
-    rec = E.BUILD / "envdet_signoff_layout.json"
+    rec = E.build_folder() / "envdet_signoff_layout.json"
     facts = json.loads(rec.read_text()) if rec.is_file() else {}
     netlist = None
     if (facts.get("pex", {}).get("ok") and Path(facts.get("gds", "")).is_file()

@@ -244,7 +244,7 @@ def test_layout_closure_loop_keeps_failing_designs_out_of_design_json(tmp_path, 
     that does not (InfeasibleSpec names the binding row instead)."""
     from zest_sizer.layout import lna_flow
 
-    monkeypatch.setattr(L, "BUILD", tmp_path / "lna")
+    monkeypatch.setenv("ZEST_BUILD", str(tmp_path))
     d0 = _paper_design()
     calls = {"size": [], "layout": 0}
     margins = iter([{"lna.gain": -2.0, "lna.idd": 1e-3}, {"lna.gain": 0.5, "lna.idd": 1e-3}])

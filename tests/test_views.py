@@ -345,7 +345,8 @@ def test_datasheet_check_catches_a_changed_number(records):
 
 def test_datasheet_command_from_the_measured_records(tmp_path):
     """`zest-sizer datasheet lna` from build/lna's records (when this machine has them)."""
-    bdir = ROOT / "build" / "lna"
+    from zest_sizer.paths import block_dir
+    bdir = block_dir("lna")
     if not (bdir / "signoff_schematic.json").is_file():
         pytest.skip("no LNA sign-off record in build/lna (run `zest-sizer signoff lna` first)")
     md = D.write("lna", build_dir=bdir, out_dir=tmp_path)

@@ -258,7 +258,7 @@ def load_measurements(path) -> tuple[dict[str, dict[str, float | None]], list[st
     return data, expected
 
 
-def check_main(measurements_json, spec_path, block: str, view: str, out_dir="build") -> int:
+def check_main(measurements_json, spec_path, block: str, view: str, out_dir=None) -> int:
     """Check a block's measurements against the spec, print the table, write <out_dir>/<block>/signoff.json.
 
     Measurements JSON (values SI floats - A, V, s, Hz, m2, ... - dB and degC as they are; null = failed):
@@ -276,7 +276,8 @@ def check_main(measurements_json, spec_path, block: str, view: str, out_dir="bui
         report = check(data, rows, corners=expected)
         print(report.table())
         count = len(expected) if expected is not None else len(data)
-        path = write_signoff(report, block, view, count, Path(out_dir) / block / "signoff.json")
+        from .paths import build_root
+        path = write_signoff(report, block, view, count, Path(out_dir or build_root()) / block / "signoff.json")
         print(f"wrote {path}")
     except ZestError as exc:
         print(f"error: {exc.message()}", file=sys.stderr)

@@ -11,9 +11,9 @@ from pathlib import Path
 
 from .errors import ZestError
 
-REPO = Path(__file__).resolve().parent.parent
+from .paths import REPO, build_root, set_build_root
+
 DEFAULT_SPEC = REPO / "specs" / "uwb_rx.toml"
-DEFAULT_BUILD = REPO / "build"
 
 
 def _progress(text: str) -> None:
@@ -78,7 +78,8 @@ def cmd_check(args) -> int:
 def cmd_review(args) -> int:
     from .review.report import write_review
 
-    out = write_review(Path(args.spec), Path(args.out), build_dir=Path(args.build))
+    out = write_review(Path(args.spec), Path(args.out) if args.out else args.build / "spec-review.md",
+                       build_dir=Path(args.build))
     print(f"wrote {out}")
     return 0
 
@@ -129,7 +130,9 @@ def build_parser() -> argparse.ArgumentParser:
                     "check holds measured figures against the spec table.",
         epilog="Environment: PDK_ROOT (folder holding ihp-sg13g2); PDK is forced to ihp-sg13g2.",
     )
-    parser.add_argument("--build", default=str(DEFAULT_BUILD), help="build folder (default: %(default)s)")
+    parser.add_argument("--build", default=None,
+                        help="build folder: every file a command makes goes under it (default: $ZEST_BUILD, else "
+                             f"{REPO / 'build'}); the checkout is written only where --out says so")
     sub = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
     p = sub.add_parser("gmid", help="sweep the kit models into gm/ID tables (build/gmid) and plot them",
@@ -163,7 +166,8 @@ def build_parser() -> argparse.ArgumentParser:
                        description="Hand analysis from the gm/ID tables: what three shunt-feedback stages "
                                    "reach at 1.2 V and 9 mA, and the detector's gain and time constant.")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
-    p.add_argument("--out", default=str(REPO / "docs" / "spec-review.md"), help="output (default: %(default)s)")
+    p.add_argument("--out", default=None, help="output file (default: <build>/spec-review.md; the committed copy "
+                                               "is docs/spec-review.md, which `make review` writes)")
     p.set_defaults(func=cmd_review)
 
     p = sub.add_parser("size", help="size a block from the spec (gm/ID start, ngspice refinement); writes "
@@ -202,8 +206,12 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.set_defaults(func=cmd_signoff)
 
-    p = sub.add_parser("report", help="write docs/BLOCK.md from the sign-off records, with plots under build/BLOCK")
+    p = sub.add_parser("report", help="write the block report (<build>/BLOCK/BLOCK.md, or --out) from the sign-off "
+                                      "records, with plots under <build>/BLOCK")
     p.add_argument("block", help="block to report (lna, envdet)")
+    p.add_argument("--out", default=None, metavar="FILE",
+                   help="report file (default: <build>/BLOCK/BLOCK.md; the committed copy is docs/BLOCK.md, which "
+                        "`make signoff` writes)")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.set_defaults(func=cmd_report)
 
@@ -213,6 +221,9 @@ def build_parser() -> argparse.ArgumentParser:
                                    "lna_model.json) and build/views/BLOCK/ (netlists, OSDI, model_check.json, plot).")
     p.add_argument("block", help="block (lna, envdet)")
     p.add_argument("--no-model", action="store_true", help="xschem views only")
+    p.add_argument("--out", default=None, metavar="DIR",
+                   help="folder of the small views (default: <build>/views/BLOCK; the committed copies are in "
+                        "views/BLOCK, which `make views` writes)")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.set_defaults(func=cmd_views)
 
@@ -220,13 +231,16 @@ def build_parser() -> argparse.ArgumentParser:
                        description="Reads build/BLOCK/signoff_schematic.json and signoff_extracted.json (and the "
                                    "model check of `zest-sizer views BLOCK` when present); nothing is typed in.")
     p.add_argument("block", help="block (lna, envdet)")
+    p.add_argument("--out", default=None, metavar="DIR",
+                   help="folder of BLOCK.md and its PNGs (default: <build>/datasheet; the committed copies are in "
+                        "docs/datasheet, which `make datasheet` writes)")
     p.set_defaults(func=cmd_datasheet)
     return parser
 
 
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
-    args.build = Path(args.build)
+    args.build = set_build_root(args.build or build_root())
     try:
         return args.func(args)
     except ZestError as err:

@@ -33,7 +33,8 @@ from scipy.optimize import brentq
 
 from . import pdk
 from .errors import ZestError
-from .spice.runner import DEFAULT_BUILD_DIR, TEMPLATE_DIR, Deck, Runner
+from .paths import build_root
+from .spice.runner import TEMPLATE_DIR, Deck, Runner
 
 FORMAT = 2
 DEVICES = (pdk.NMOS, pdk.PMOS)
@@ -93,7 +94,7 @@ def device_name(device: str) -> str:
 
 
 def table_dir(build_dir: Path | str | None = None) -> Path:
-    return (Path(build_dir) if build_dir is not None else DEFAULT_BUILD_DIR) / "gmid"
+    return (Path(build_dir) if build_dir is not None else build_root()) / "gmid"
 
 
 def table_path(corner: pdk.Corner | str, build_dir: Path | str | None = None) -> Path:

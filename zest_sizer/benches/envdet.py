@@ -61,9 +61,11 @@ _runners: dict = {}
 
 
 def runner(build_dir=None) -> Runner:
-    key = str(build_dir or "")
+    from ..paths import build_root
+
+    key = str(Path(build_dir) if build_dir else build_root())
     if key not in _runners:
-        r = Runner(build_dir) if build_dir else Runner()
+        r = Runner(key)
         # benches run many single-threaded ngspice processes side by side
         r.env = dict(r.env, OMP_NUM_THREADS="1")
         _runners[key] = r
@@ -101,12 +103,12 @@ def schematic_view(d: E.EnvDetDesign) -> View:
     return View("schematic", d.subckt(), "xdut inp inn outp outn vdd vss envdet")
 
 
-def extracted_view(netlist: Path | str = E.BUILD / "envdet_pex.spice", cell: str = "envdet") -> View:
+def extracted_view(netlist: Path | str | None = None, cell: str = "envdet") -> View:
     """The KLayout-PEX netlist.  Its ports are the block pins (the layout ties the substrate to VSS with
     plain taps); a netlist that also has a sub! port gets it tied to the bench's VSS."""
     import re
 
-    p = Path(netlist)
+    p = Path(netlist) if netlist else E.build_folder() / "envdet_pex.spice"
     if not p.is_file():
         from ..errors import ZestError
 
@@ -503,7 +505,7 @@ def signoff(view: str = "schematic", corners=None, design: E.EnvDetDesign | None
     from ..spec import load_spec
 
     d = design or E.EnvDetDesign.load()
-    v = schematic_view(d) if view == "schematic" else extracted_view(extracted or E.BUILD / "envdet_pex.spice")
+    v = schematic_view(d) if view == "schematic" else extracted_view(extracted or E.build_folder() / "envdet_pex.spice")
     spec = E.EnvDetSpec.from_file(spec_path)
     corners = list(corners or pdk.pvt_grid())
     t0 = time.perf_counter()
@@ -519,7 +521,7 @@ def signoff(view: str = "schematic", corners=None, design: E.EnvDetDesign | None
     if not with_mc:
         rows = [r for r in rows if r.id != "envdet.offset_sigma"]
     rep = check(meas, rows)
-    out = Path(out_dir or E.BUILD)
+    out = Path(out_dir or E.build_folder())
     layout = layout or {}
     extra = {"design": str(out / "design.json"), "runtime_s": round(time.perf_counter() - t0, 1),
              "burst": [{k: val for k, val in r.items() if k not in ("t", "vd")} for r in res],
@@ -673,7 +675,8 @@ def cli_signoff(args) -> int:
 
 
 def cli_report(args) -> int:
-    doc = report(spec_path=args.spec, build_dir=Path(args.build), out_dir=Path(args.build) / "envdet")
+    doc = report(spec_path=args.spec, build_dir=Path(args.build), out_dir=Path(args.build) / "envdet",
+                 doc=getattr(args, "out", None))
     print(f"wrote {doc}")
     return 0
 
@@ -691,10 +694,12 @@ def _row_lines(rec: dict) -> list[str]:
 
 
 def report(design: E.EnvDetDesign | None = None, spec_path=E.SPEC_DEFAULT, build_dir=None, out_dir=None,
-           doc=E.ROOT / "docs" / "envdet.md", log=print) -> Path:
-    """docs/envdet.md from build/envdet/signoff_{schematic,extracted}.json plus fresh waveform, noise and
-    detection runs; plots under build/envdet."""
-    out = Path(out_dir or E.BUILD)
+           doc=None, log=print) -> Path:
+    """The report (default <build>/envdet/envdet.md; docs/envdet.md is the committed copy) from
+    build/envdet/signoff_{schematic,extracted}.json plus fresh waveform, noise and detection runs; plots under
+    build/envdet."""
+    out = Path(out_dir or E.build_folder())
+    doc = Path(doc) if doc else out / "envdet.md"
     d = design or E.EnvDetDesign.load(out / "design.json")
     spec = E.EnvDetSpec.from_file(spec_path)
     recs = {}

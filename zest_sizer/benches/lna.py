@@ -35,7 +35,8 @@ import numpy as np
 from .. import pdk
 from ..blocks import lna as L
 from ..errors import ZestError
-from ..spice.runner import DEFAULT_BUILD_DIR, Deck, Runner
+from ..paths import build_root
+from ..spice.runner import Deck, Runner
 
 K_B = 1.380649e-23
 # The envelope detector's input, per side: its netlist's input admittance at 3-5 GHz (35.7 fF in parallel
@@ -129,7 +130,7 @@ def measure_bias_i0(kc: float, kv: float = 0.0, corner: pdk.Corner = pdk.TYPICAL
     deck = Deck.from_template("lna_bias.cir.j2", name=f"lna_bias_kc{kc:.4g}_kv{kv:.4g}".replace(".", "p"),
                               lines=L._lines(devs, cdl=False), nmos=pdk.NMOS, wo=L._um(mo.w), lo=L._um(mo.l),
                               ngo=mo.ng)
-    res = Runner(Path(build_dir) if build_dir else DEFAULT_BUILD_DIR).run(deck, corner)
+    res = Runner(Path(build_dir) if build_dir else build_root()).run(deck, corner)
     return -float(np.real(res.trace("vcopy#branch", "op1"))[0])  # ngspice: branch current into +
 
 
@@ -190,7 +191,7 @@ def run(dut: Dut | L.LnaDesign, spec: L.LnaSpec, corners, *, fault=None, tran: b
     if isinstance(dut, L.LnaDesign):
         dut = Dut.schematic(dut, fault)
     corners = list(corners)
-    runner = Runner(Path(build_dir) if build_dir else DEFAULT_BUILD_DIR)
+    runner = Runner(Path(build_dir) if build_dir else build_root())
     dk = decks(dut, spec, tag)
     hi = runner.run_many(dk["ac"], corners, workers, progress, params={"glo": 0})
     lo_deck = Deck(dk["ac"].name + "_lo", dk["ac"].text)
@@ -247,12 +248,12 @@ def signoff(view: str = "schematic", spec_path=None, corners=None, design_path=N
     t0 = time.perf_counter()
     spec = load_spec(spec_path or L.default_spec_path())
     lspec = L.LnaSpec.from_file(spec.path)
-    dpath = Path(design_path) if design_path else L.BUILD / "design.json"
+    dpath = Path(design_path) if design_path else L.build_folder() / "design.json"
     design = L.LnaDesign.load(dpath)
     if view == "schematic":
         dut = Dut.schematic(design)
     elif view == "extracted":
-        dut = Dut.extracted(extracted or L.BUILD / "lna_pex_reduced.spice")
+        dut = Dut.extracted(extracted or L.build_folder() / "lna_pex_reduced.spice")
     else:
         raise ZestError(f"unknown view '{view}'", fix="use --view schematic or --view extracted")
     if corners == "ci":
@@ -278,10 +279,10 @@ def signoff(view: str = "schematic", spec_path=None, corners=None, design_path=N
         drc, lvs, area = layout_checks.get("drc"), layout_checks.get("lvs"), layout_checks.get("area_mm2")
     extra["typical"] = typical_rows(results)
     extra["measurements"] = measurements(results)   # every row at every corner (datasheet min/max)
-    path = Path(out_path) if out_path else L.BUILD / "signoff.json"
+    path = Path(out_path) if out_path else L.build_folder() / "signoff.json"
     write_signoff(rep, "lna", view, len(corners), path, drc=drc, lvs=lvs, area_mm2=area, extra=extra)
     if out_path is None:  # keep each view's record for the report's schematic-versus-extracted table
-        write_signoff(rep, "lna", view, len(corners), L.BUILD / f"signoff_{view}.json", drc=drc, lvs=lvs,
+        write_signoff(rep, "lna", view, len(corners), L.build_folder() / f"signoff_{view}.json", drc=drc, lvs=lvs,
                       area_mm2=area, extra=extra)
     if log:
         log(f"lna signoff ({view}): {len(corners)} corners in {wall:.1f} s wall, {ng:.1f} s ngspice CPU; "
@@ -298,7 +299,7 @@ def plot_results(results: list[CornerResult], rep, view: str, plot_dir=None) -> 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    plot_dir = Path(plot_dir) if plot_dir else L.BUILD
+    plot_dir = Path(plot_dir) if plot_dir else L.build_folder()
     plot_dir.mkdir(parents=True, exist_ok=True)
     by_name = {r.corner.name: r for r in results}
     typ = by_name.get(pdk.TYPICAL.name, results[0])
@@ -434,8 +435,8 @@ def cli_size(args) -> int:
                               method=method or "slp")
     else:
         d = S.size(spec, budget_s=budget, start=start, annotation=ann, method=method or "pattern")
-    print(f"lna: sized in {time.perf_counter() - t0:.0f} s -> {L.BUILD / 'design.json'}, {L.BUILD / 'lna.spice'}, "
-          f"{L.BUILD / 'lna.cdl'}")
+    print(f"lna: sized in {time.perf_counter() - t0:.0f} s -> {L.build_folder() / 'design.json'}, {L.build_folder() / 'lna.spice'}, "
+          f"{L.build_folder() / 'lna.cdl'}")
     return 0
 
 
@@ -454,7 +455,7 @@ def cli_signoff(args) -> int:
     if args.view == "extracted" and getattr(args, "attribute", False):
         attribute_losses(spec_path=args.spec)
     print(rep.table())
-    report_main(args.spec)
+    print(f"wrote {report_main(args.spec)}")
     stab = stability(results)
     return 0 if rep.ok and stab["ok"] else 1
 
@@ -481,9 +482,9 @@ def attribute_losses(spec_path=None, netlist=None, run_dir=None, out=None, worke
     from ..signoff.pex_split import layout_to_schematic_nets
 
     spec = L.LnaSpec.from_file(spec_path)
-    netlist = Path(netlist) if netlist else L.BUILD / "lna_pex_reduced.spice"
-    names = layout_to_schematic_nets(Path(run_dir) if run_dir else L.BUILD / "pex_run")
-    bdir = L.BUILD / "attribution"
+    netlist = Path(netlist) if netlist else L.build_folder() / "lna_pex_reduced.spice"
+    names = layout_to_schematic_nets(Path(run_dir) if run_dir else L.build_folder() / "pex_run")
+    bdir = L.build_folder() / "attribution"
 
     def evaluate(path: Path, tag: str) -> dict[str, float]:
         r = run(Dut.extracted(path), spec, [pdk.TYPICAL], build_dir=bdir, tag=tag, workers=1)[0]
@@ -497,7 +498,7 @@ def attribute_losses(spec_path=None, netlist=None, run_dir=None, out=None, worke
                     workers=workers or max(1, min(6, pdk.cores() - 1)), log=log)
     res["corner"] = pdk.TYPICAL.name
     res["netlist"] = str(netlist)
-    path = Path(out) if out else L.BUILD / "pex_attribution.json"
+    path = Path(out) if out else L.build_folder() / "pex_attribution.json"
     atomic_write_text(path, json.dumps(res, indent=1) + "\n")
     if log:
         log(f"lna: wrote {path}")
@@ -505,21 +506,22 @@ def attribute_losses(spec_path=None, netlist=None, run_dir=None, out=None, worke
 
 
 def cli_report(args) -> int:
-    print(f"wrote {report_main(args.spec)}")
+    print(f"wrote {report_main(args.spec, getattr(args, 'out', None))}")
     return 0
 
 
 def report_main(spec_path=None, doc_path=None) -> Path:
-    """docs/lna.md from design.json and the sign-off records (schematic and, when present, extracted)."""
+    """The report (default <build>/lna/lna.md; docs/lna.md is the committed copy) from design.json and the
+    sign-off records (schematic and, when present, extracted)."""
     import json
 
     design = L.LnaDesign.load()
     recs = {}
     for view in ("schematic", "extracted"):
-        p = L.BUILD / f"signoff_{view}.json"
+        p = L.build_folder() / f"signoff_{view}.json"
         if p.is_file():
             recs[view] = json.loads(p.read_text())
-    doc = Path(doc_path) if doc_path else L.ROOT / "docs" / "lna.md"
+    doc = Path(doc_path) if doc_path else L.build_folder() / "lna.md"
     from ..fileio import atomic_write_text
     atomic_write_text(doc, render_report(design, recs))
     return doc
@@ -646,8 +648,8 @@ def render_report(design: L.LnaDesign, recs: dict[str, dict]) -> str:
             if e and row["worst"] is not None and e["worst"] is not None:
                 lines.append(f"| {row['id']} | {row['worst']:.3g} {row['unit']} | {e['worst']:.3g} {row['unit']} | "
                              f"{e['worst'] - row['worst']:+.3g} |")
-    lines += attribution_lines(L.BUILD / "pex_attribution.json")
-    lines += closure_lines(L.BUILD / "closure.json")
+    lines += attribution_lines(L.build_folder() / "pex_attribution.json")
+    lines += closure_lines(L.build_folder() / "closure.json")
     lines += ["", "## Conventions", "",
               "- Gain: 20 log10 |v(OUTP)-v(OUTN)| / |v(INP)-v(INN)| from the pins, minimum over 3.1-5.0 GHz (39 "
               "points); ripple = max - min of the same curve.",

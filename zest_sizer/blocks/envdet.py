@@ -48,11 +48,16 @@ from pathlib import Path
 
 from .. import pdk
 from ..errors import InfeasibleSpec, ZestError
+from ..paths import block_dir, build_root
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "envdet"
 SPEC_DEFAULT = ROOT / "specs" / "uwb_rx.toml"
 PINS = ("INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
+
+
+def build_folder() -> Path:
+    """<build>/envdet (zest_sizer.paths: the --build folder of this run)."""
+    return block_dir("envdet")
 
 
 def _f(desc: str, **kw):
@@ -77,7 +82,7 @@ _CAL: dict | None = None
 def calibrate(build_dir: Path | None = None, force: bool = False) -> dict:
     """Fit RSQ (ohm/sq) and REND (ohm*m) of rppd from one ngspice op of two lengths."""
     global _CAL
-    path = BUILD / "res_cal.json"
+    path = build_folder() / "res_cal.json"
     if _CAL is not None and not force:
         return _CAL
     if path.is_file() and not force:
@@ -93,7 +98,7 @@ def calibrate(build_dir: Path | None = None, force: bool = False) -> dict:
         lines += [f"v{kind}1 a{i} 0 1", f"x{kind}1 a{i} 0 0 {kind} w={w} l={l1} b=0 m=1",
                   f"v{kind}2 b{i} 0 1", f"x{kind}2 b{i} 0 0 {kind} w={w} l={l2} b=0 m=1"]
     lines += [".op", ".end", ""]
-    res = Runner(build_dir or BUILD.parent).run(Deck("envdet_rescal", "\n".join(lines)))
+    res = Runner(build_dir or build_root()).run(Deck("envdet_rescal", "\n".join(lines)))
     cal = {"w": w, "l1": l1, "l2": l2}
     for kind in RES_TYPES:
         r1 = 1.0 / abs(float(res.trace(f"i(v{kind}1)")[0]))
@@ -382,8 +387,8 @@ class EnvDetDesign:
         return path
 
     @classmethod
-    def load(cls, path: Path | str = BUILD / "design.json") -> "EnvDetDesign":
-        p = Path(path)
+    def load(cls, path: Path | str | None = None) -> "EnvDetDesign":
+        p = Path(path) if path else build_folder() / "design.json"
         if not p.is_file():
             raise ZestError(f"no sized design at {p}", fix="run `zest-sizer size envdet` first")
         return cls.from_dict(json.loads(p.read_text()))
@@ -531,7 +536,7 @@ def _u(x: float) -> str:
 def write_netlists(d: EnvDetDesign, out_dir: Path | str | None = None, taps: tuple[int, int] = (1, 1)
                    ) -> tuple[Path, Path, Path]:
     """Write design.json, envdet.spice (simulation, x-instances) and envdet.cdl (LVS, with taps)."""
-    out = Path(out_dir or BUILD)
+    out = Path(out_dir or build_folder())
     out.mkdir(parents=True, exist_ok=True)
     js = d.save(out / "design.json")
     sp = out / "envdet.spice"

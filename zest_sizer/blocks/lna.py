@@ -40,9 +40,16 @@ from pathlib import Path
 
 from .. import pdk
 from ..errors import InfeasibleSpec, ZestError
+from ..paths import block_dir
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "lna"
+
+
+def build_folder() -> Path:
+    """<build>/lna (zest_sizer.paths: the --build folder of this run)."""
+    return block_dir("lna")
+
+
 PINS = ("INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "GLO")
 
 
@@ -298,14 +305,14 @@ class LnaDesign:
 
     def save(self, path=None) -> Path:
         from ..fileio import atomic_write_text
-        path = Path(path or BUILD / "design.json")
+        path = Path(path or build_folder() / "design.json")
         path.parent.mkdir(parents=True, exist_ok=True)
         atomic_write_text(path, json.dumps(self.to_dict(), indent=2) + "\n")
         return path
 
     @classmethod
     def load(cls, path=None) -> "LnaDesign":
-        path = Path(path or BUILD / "design.json")
+        path = Path(path or build_folder() / "design.json")
         if not path.is_file():
             raise ZestError(f"no sized LNA at {path}", fix="run `zest-sizer size lna` first")
         return cls.from_dict(json.loads(path.read_text()))
@@ -535,7 +542,7 @@ def render(d: LnaDesign, view: str = "spice", fault=None, parasitics: dict[str, 
 
 def write_netlists(d: LnaDesign, out_dir=None) -> tuple[Path, Path]:
     from ..fileio import atomic_write_text
-    out = Path(out_dir or BUILD)
+    out = Path(out_dir or build_folder())
     out.mkdir(parents=True, exist_ok=True)
     sp, cdl = out / "lna.spice", out / "lna.cdl"
     atomic_write_text(sp, render(d, "spice"))

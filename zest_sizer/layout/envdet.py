@@ -576,10 +576,10 @@ def cdl_for(d: E.EnvDetDesign) -> str:
     return d.subckt(cdl=True, taps=(0, 0))
 
 
-def write(d: E.EnvDetDesign, out_dir: Path | str = E.BUILD, faults: Faults | None = None, name: str = CELL,
+def write(d: E.EnvDetDesign, out_dir: Path | str | None = None, faults: Faults | None = None, name: str = CELL,
           with_cdl: bool = True) -> dict:
     """Write <out_dir>/<name>.gds, <name>.cdl (nominal schematic; with_cdl) and <name>_layout.json."""
-    out = Path(out_dir)
+    out = Path(out_dir) if out_dir else E.build_folder()
     out.mkdir(parents=True, exist_ok=True)
     ly, top, info = build(d, faults, name)
     gds = cells.write_gds(ly, out / f"{name}.gds", top)
@@ -623,7 +623,7 @@ def build_with_klayout(design_json: Path | str, out_dir: Path | str, faults: Fau
     env = pdk.tool_env()
     env.update({"ZEST_DESIGN": str(Path(design_json).resolve()), "ZEST_OUT": str(out_dir.resolve()),
                 "ZEST_FAULTS": json.dumps((faults or Faults()).__dict__), "ZEST_CELL": name,
-                "PYTHONNOUSERSITE": "1"})
+                "PYTHONNOUSERSITE": "1", "PYTHONDONTWRITEBYTECODE": "1"})
     proc = subprocess.run([klayout, "-zz", "-r", str(script)], env=env, capture_output=True, text=True,
                           errors="replace", timeout=timeout, cwd=out_dir)
     (out_dir / f"{name}_klayout.log").write_text(proc.stdout + "\n" + proc.stderr)
@@ -641,7 +641,7 @@ def build_with_klayout(design_json: Path | str, out_dir: Path | str, faults: Fau
 
 # --------------------------------------------------------------------------- sign-off chain
 
-def signoff_layout(d: E.EnvDetDesign | None = None, out_dir: Path | str = E.BUILD, faults: Faults | None = None,
+def signoff_layout(d: E.EnvDetDesign | None = None, out_dir: Path | str | None = None, faults: Faults | None = None,
                    name: str = CELL, extract: bool = True, lef: bool = True, png: bool = True,
                    in_process: bool = False, log=print, drc: bool = True, lvs: bool = True) -> dict:
     """Layout (under `klayout -zz` unless in_process), full-deck DRC, LVS with the finger check, and (extract)
@@ -652,7 +652,7 @@ def signoff_layout(d: E.EnvDetDesign | None = None, out_dir: Path | str = E.BUIL
     from ..signoff.drc import run_drc
     from ..signoff.lvs import run_lvs
 
-    out = Path(out_dir)
+    out = Path(out_dir) if out_dir else E.build_folder()
     out.mkdir(parents=True, exist_ok=True)
     d = d or E.EnvDetDesign.load()
     design_json = d.save(out / f"{name}_design.json")

@@ -81,7 +81,6 @@ from . import cells, route
 
 CELL = "lna"
 PINS = L.PINS
-OUT_DIR = L.BUILD
 
 
 class LayoutError(ZestError):
@@ -2210,13 +2209,13 @@ class LnaFiles:
         return self.layout.area_mm2
 
 
-def write(d: L.LnaDesign, out_dir: Path | str = OUT_DIR, fault: Faults | dict | None = None, name: str = CELL,
+def write(d: L.LnaDesign, out_dir: Path | str | None = None, fault: Faults | dict | None = None, name: str = CELL,
           png: bool = True, verbose: bool = True) -> LnaFiles:
     """Write <out_dir>/<name>.gds, the LVS netlist <name>_lvs.cdl (always the nominal schematic)
     and a PNG picture.  `fault` plants one layout fault (see Faults)."""
     if isinstance(fault, dict):
         fault = Faults(devices=fault)
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir) if out_dir else L.build_folder()
     if verbose:
         print(f"lna layout -> {out_dir / (name + '.gds')} ({(fault or Faults()).tag()})", flush=True)
     lay = build(d, fault, name, verbose)
@@ -2242,15 +2241,15 @@ class LnaSignoff:
         return self.drc.clean and self.lvs.ok
 
 
-def signoff_layout(d: L.LnaDesign, out_dir: Path | str = OUT_DIR, fault: Faults | dict | None = None,
+def signoff_layout(d: L.LnaDesign, out_dir: Path | str | None = None, fault: Faults | dict | None = None,
                    name: str = CELL, drc: bool = True, lvs: bool = True) -> LnaSignoff:
     """Write the layout, then run the kit's full DRC and LVS (deep) side by side."""
     from concurrent.futures import ThreadPoolExecutor
 
     from ..signoff.drc import run_drc
     from ..signoff.lvs import run_lvs
+    out_dir = Path(out_dir) if out_dir else L.build_folder()
     f = write(d, out_dir, fault, name)
-    out_dir = Path(out_dir)
     with ThreadPoolExecutor(2) as pool:
         jd = pool.submit(run_drc, f.gds, name, out_dir / "drc", threads=1) if drc else None
         jl = pool.submit(run_lvs, f.gds, f.cdl, name, out_dir / "lvs") if lvs else None
@@ -2278,7 +2277,7 @@ def main(argv=None) -> int:
 
     ap = argparse.ArgumentParser(prog="python -m zest_sizer.layout.lna", description=main.__doc__)
     ap.add_argument("--design", default=None, help="design.json (default build/lna/design.json)")
-    ap.add_argument("--out", default=str(OUT_DIR), help="output folder (default build/lna)")
+    ap.add_argument("--out", default=None, help="output folder (default <build>/lna)")
     ap.add_argument("--layout-only", action="store_true", help="write GDS and PNG only")
     a = ap.parse_args(argv)
     try:
@@ -2289,7 +2288,7 @@ def main(argv=None) -> int:
             return 0
         t0 = time.perf_counter()
         r = signoff_layout(d, a.out)
-        lef = write_lef(r.files.gds, Path(a.out) / f"{CELL}.lef")
+        lef = write_lef(r.files.gds, r.files.gds.parent / f"{CELL}.lef")
         print(f"  LEF {lef.lef}: {'ok' if lef.ok else '; '.join(lef.problems)}")
         print(f"lna layout sign-off: {'PASS' if r.ok and lef.ok else 'FAIL'} "
               f"({r.files.area_mm2:.4f} mm2, {time.perf_counter() - t0:.0f} s)")

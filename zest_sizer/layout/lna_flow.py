@@ -42,7 +42,7 @@ def layout_extract(design: L.LnaDesign, out_dir=None, *, fault=None, extract: bo
     from ..signoff.pex_split import run_pex_split
     from . import lna as layout
 
-    out = Path(out_dir) if out_dir else L.BUILD
+    out = Path(out_dir) if out_dir else L.build_folder()
     out.mkdir(parents=True, exist_ok=True)
     times = {}
     t = time.perf_counter()

@@ -18,7 +18,8 @@ import jinja2
 from .. import linkbudget, pdk
 from ..gmid import GmIdTable
 from ..spec import load_spec
-from ..spice.runner import DEFAULT_BUILD_DIR, TEMPLATE_DIR
+from ..paths import build_root
+from ..spice.runner import TEMPLATE_DIR
 from ..fileio import atomic_write_text
 from ..units import format_eng
 from . import detector, lna_design
@@ -110,7 +111,7 @@ def _lna_corners(point: lna_design.LnaPoint, tables: dict[str, GmIdTable]) -> li
 
 def analysis(spec_path: Path, build_dir: Path | None = None) -> dict:
     """Every number the review quotes."""
-    build_dir = Path(build_dir) if build_dir else DEFAULT_BUILD_DIR
+    build_dir = Path(build_dir) if build_dir else build_root()
     spec = load_spec(spec_path)
     tables = {tag: GmIdTable.load(tag, build_dir=build_dir) for tag in TABLE_CORNER_TAGS}
     typ = tables["tt_+27C"]

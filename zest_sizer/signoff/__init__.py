@@ -13,9 +13,8 @@ from pathlib import Path
 
 from .. import pdk
 from ..errors import PdkError, ZestError
+from ..paths import build_root
 
-REPO_ROOT = Path(__file__).resolve().parents[2]
-DEFAULT_RUN_ROOT = REPO_ROOT / "build" / "signoff"
 _MARKER = ".zest_run"
 
 
@@ -39,7 +38,7 @@ def python_for_kit_scripts() -> str:
 def fresh_run_dir(run_dir: Path | str | None, cell: str, step: str) -> Path:
     """An empty run folder. A folder we made before (it holds our marker) is wiped; a foreign
     non-empty folder is refused, so a run never reads or appends to another run's output."""
-    path = (Path(run_dir) if run_dir is not None else DEFAULT_RUN_ROOT / cell / step).resolve()
+    path = (Path(run_dir) if run_dir is not None else build_root() / "signoff" / cell / step).resolve()
     if path.exists():
         if (path / _MARKER).is_file():
             shutil.rmtree(path)

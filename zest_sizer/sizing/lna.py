@@ -23,7 +23,7 @@ import time
 from dataclasses import asdict, replace
 from pathlib import Path
 
-from .. import pdk
+from .. import paths, pdk
 from ..blocks import lna as L
 from ..errors import InfeasibleSpec, ZestError
 from .search import pattern_search
@@ -281,7 +281,7 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
 
     t0 = time.perf_counter()
     spec = spec or L.LnaSpec.from_file()
-    out = Path(out_dir) if out_dir else L.BUILD
+    out = Path(out_dir) if out_dir else L.build_folder()
     bdir = Path(build_dir) if build_dir else out.parent
     bounds_hand = hand_check(spec)
     log(f"lna size: hand bounds: NF >= {bounds_hand['nf_floor_db']:.2f} dB, gain at {spec.band_hi / 1e9:.3g} GHz "
@@ -424,11 +424,11 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
     k = start
     best = None
     for it in range(1, iterations + 1):
-        work = L.BUILD / "closure" / f"it{it}"
+        work = L.build_folder() / "closure" / f"it{it}"
         log(f"lna closure {it}/{iterations}: sizing against {ann.source} "
             f"({len(ann.caps)} net capacitances, offsets at {len(ann.offsets)} corners)")
         design = size(spec, budget_s=budget_s, start=k, annotation=ann, log=log, method=method, out_dir=work,
-                      build_dir=L.BUILD.parent, keep_failing=True)
+                      build_dir=paths.build_root(), keep_failing=True)
         lay = lna_flow.layout_extract(design, work, log=log)
         if not lay["ok"] or not lay.get("netlist"):
             raise ZestError(f"layout iteration {it} did not pass its checks: {lay['summary']}",
@@ -436,23 +436,23 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
         doc = json.loads(Path(lay["parasitics"]).read_text())
         caps = {str(n): float(c) for n, c in doc["net_capacitance_f"].items()}
         model = B.BackAnnotation.from_extraction(caps, design, source=lay["parasitics"])
-        offsets = B.measure_offsets(design, lay["netlist"], model, spec, SIZING_CORNERS, build_dir=L.BUILD.parent)
+        offsets = B.measure_offsets(design, lay["netlist"], model, spec, SIZING_CORNERS, build_dir=paths.build_root())
         laid_out = design.save(work / "design_laid_out.json")
         doc.update(offsets=offsets, laid_out=str(laid_out), offset_corners=[c.name for c in SIZING_CORNERS])
         atomic_write_text(Path(lay["parasitics"]), json.dumps(doc, indent=1) + "\n")
-        ext = B.run(B.Dut.extracted(lay["netlist"]), spec, SIZING_CORNERS, build_dir=L.BUILD.parent, tag="_clx")
+        ext = B.run(B.Dut.extracted(lay["netlist"]), spec, SIZING_CORNERS, build_dir=paths.build_root(), tag="_clx")
         m = worst_margins(spec, ext)
         history.append({"iteration": it, "area_mm2": lay["area_mm2"], "extracted_margins": m,
                         "knobs": asdict(design.knobs), "work": str(work)})
-        atomic_write_text(L.BUILD / "closure.json", json.dumps(history, indent=1) + "\n")
+        atomic_write_text(L.build_folder() / "closure.json", json.dumps(history, indent=1) + "\n")
         log(f"lna closure {it}/{iterations}: extracted margins at the sizing corners: {_fmt(m)}")
         score = min(v / SCALE[r] for r, v in m.items())
         if best is None or score > best[0]:
             best = (score, design, m)
         if all(v >= 0 for v in m.values()):
-            design.save(L.BUILD / "design.json")
-            save_knobs(design, spec, L.BUILD / "knobs.json")
-            L.write_netlists(design, L.BUILD)
+            design.save(L.build_folder() / "design.json")
+            save_knobs(design, spec, L.build_folder() / "knobs.json")
+            L.write_netlists(design, L.build_folder())
             return design
         ann = B.BackAnnotation.from_extraction(caps, design, offsets, f"{lay['parasitics']} (iteration {it})")
         k = design.knobs

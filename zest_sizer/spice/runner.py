@@ -43,9 +43,8 @@ import numpy as np
 
 from .. import pdk
 from ..errors import SimulationError, ZestError
+from ..paths import build_root
 
-REPO_ROOT = Path(__file__).resolve().parents[2]
-DEFAULT_BUILD_DIR = REPO_ROOT / "build"
 TEMPLATE_DIR = Path(__file__).resolve().parents[1] / "templates"
 
 # Dot-analyses moved into the .control block, with the plot-name prefix ngspice gives them.
@@ -273,7 +272,7 @@ class Runner:
 
     def __init__(self, build_dir: Path | str | None = None, timeout: float = 600.0):
         self.ngspice = pdk.require_tool("ngspice")
-        self.build_dir = Path(build_dir) if build_dir is not None else DEFAULT_BUILD_DIR
+        self.build_dir = Path(build_dir) if build_dir is not None else build_root()
         self.timeout = timeout
         self.env = pdk.tool_env()
 
@@ -397,7 +396,7 @@ _default: dict[Path, Runner] = {}
 
 
 def _runner(build_dir) -> Runner:
-    key = Path(build_dir) if build_dir is not None else DEFAULT_BUILD_DIR
+    key = Path(build_dir) if build_dir is not None else build_root()
     if key not in _default:
         _default[key] = Runner(key)
     return _default[key]

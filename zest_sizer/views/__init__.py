@@ -13,4 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 VIEWS_DIR = ROOT / "views"
-BUILD_VIEWS = ROOT / "build" / "views"
+def build_views() -> Path:
+    """<build>/views: netlists, OSDI, fits and model checks of `zest-sizer views` (see zest_sizer.paths)."""
+    from ..paths import build_root
+    return build_root() / "views"

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import json
 
-from . import BUILD_VIEWS
+from . import build_views
 
 # the model check's limits (issue 7)
 GAIN_TOL_DB, S11_TOL_DB, NF_TOL_DB = 1.0, 2.0, 1.0
@@ -19,8 +19,9 @@ def views(args) -> int:
     from ..fileio import atomic_write_text
     from . import xschem as X
 
-    paths = X.write_views(args.block)
-    diffs, ref, got = X.check_block(args.block)
+    out = getattr(args, "out", None)
+    paths = X.write_views(args.block, out_dir=out)
+    diffs, ref, got = X.check_block(args.block, sch=paths["sch"], design_path=paths["design"])
     print(f"{args.block}: wrote {paths['sym']}, {paths['sch']}; xschem netlist vs CDL: {len(got.devices)} devices, "
           + ("equal" if not diffs else f"{len(diffs)} differences:\n  " + "\n  ".join(diffs[:20])))
     rc = 1 if diffs else 0
@@ -30,9 +31,9 @@ def views(args) -> int:
 
         design = L.LnaDesign.load()
         spec = L.LnaSpec.from_file(args.spec)
-        built = V.build(design, spec)
+        built = V.build(design, spec, out_dir=out)
         c = V.compare(design, spec, built["osdi"])
-        png = V.plot_compare(c, BUILD_VIEWS / "lna" / "model_vs_transistor.png")
+        png = V.plot_compare(c, build_views() / "lna" / "model_vs_transistor.png")
         rec = {k: v for k, v in c.items() if k != "curves"}
         rec["ok"] = model_check_ok(c)
         t, m = c["rows_transistor"], c["rows_model"]
@@ -43,7 +44,7 @@ def views(args) -> int:
                         ["supply current (mA)", t["lna.idd"] * 1e3, m["lna.idd"] * 1e3, "-"],
                         ["largest gain difference over 3.1-5.0 GHz (dB)", None, c["gain_err_db"], f"{GAIN_TOL_DB:g} dB"],
                         ["largest S11 difference over 3.1-5.0 GHz (dB)", None, c["s11_err_db"], f"{S11_TOL_DB:g} dB"]]
-        atomic_write_text(BUILD_VIEWS / "lna" / "model_check.json", json.dumps(rec, indent=2) + "\n")
+        atomic_write_text(build_views() / "lna" / "model_check.json", json.dumps(rec, indent=2) + "\n")
         p = built["params"]
         print(f"lna model: {built['va']} (gain {p['hi']['np']} poles / {p['hi']['nz']} zeros, low gain "
               f"{p['lo']['np']} / {p['lo']['nz']}), OSDI {built['osdi']}")
@@ -57,9 +58,9 @@ def views(args) -> int:
 
         design = E.EnvDetDesign.load()
         spec = E.EnvDetSpec.from_file(args.spec)
-        built = M.build(design, spec)
+        built = M.build(design, spec, out_dir=out)
         c = M.compare(design, spec, built["osdi"], transistor=built["transistor"])
-        png = M.plot_compare(c, BUILD_VIEWS / "envdet" / "model_vs_transistor.png")
+        png = M.plot_compare(c, build_views() / "envdet" / "model_vs_transistor.png")
         rec = {k: v for k, v in c.items() if k not in ("waves", "transistor")}
         rec["ok"] = envdet_check_ok(c)
         rec["table"] = [["burst envelope (mV)", c["vout_transistor"] * 1e3, c["vout_model"] * 1e3,
@@ -68,7 +69,7 @@ def views(args) -> int:
                          f"{100 * RISE_TOL:g} %"],
                         ["supply current (mA)", c["idd_transistor"] * 1e3, c["idd_model"] * 1e3, "-"],
                         ["static offset (mV)", c["offset_transistor"] * 1e3, c["offset_model"] * 1e3, "-"]]
-        atomic_write_text(BUILD_VIEWS / "envdet" / "model_check.json", json.dumps(rec, indent=2) + "\n")
+        atomic_write_text(build_views() / "envdet" / "model_check.json", json.dumps(rec, indent=2) + "\n")
         p = built["params"]
         print(f"envdet model: {built['va']} ({p['n_poles']} poles of {p['tau'] * 1e12:.0f} ps, {p['n_hp']} high-pass "
               f"sections of {p['tau_hp'] * 1e9:.3g} ns, kconv {p['kconv']:.4g} /V), OSDI {built['osdi']}")
@@ -86,6 +87,6 @@ def envdet_check_ok(c: dict) -> bool:
 def datasheet(args) -> int:
     from . import datasheet as D
 
-    md = D.write(args.block)
+    md = D.write(args.block, out_dir=getattr(args, "out", None))
     print(f"wrote {md}")
     return 0

@@ -18,7 +18,8 @@ import subprocess
 from pathlib import Path
 
 from ..errors import ZestError
-from . import BUILD_VIEWS, ROOT, VIEWS_DIR
+from ..paths import block_dir
+from . import ROOT, VIEWS_DIR, build_views
 
 DOCS = ROOT / "docs" / "datasheet"
 PIN_TEXT = {
@@ -136,7 +137,7 @@ def _small_png(src: Path, dst: Path, width_in: float = 6.0, dpi: int = 90) -> Pa
 
 
 def load_records(block: str, build_dir=None) -> dict[str, tuple[Path, dict]]:
-    bdir = Path(build_dir) if build_dir else ROOT / "build" / block
+    bdir = Path(build_dir) if build_dir else block_dir(block)
     recs = {}
     for view in ("schematic", "extracted"):
         p = bdir / f"signoff_{view}.json"
@@ -246,9 +247,10 @@ def write(block: str, build_dir=None, out_dir=None, model: dict | None = None) -
     from ..fileio import atomic_write_text
 
     recs = load_records(block, build_dir)
-    out = Path(out_dir) if out_dir else DOCS
+    from ..paths import build_root
+    out = Path(out_dir) if out_dir else build_root() / "datasheet"
     img_dir = out / block
-    bdir = Path(build_dir) if build_dir else ROOT / "build" / block
+    bdir = Path(build_dir) if build_dir else block_dir(block)
     images = {}
     if (VIEWS_DIR / block / f"{block}.sym").is_file():
         images["symbol"] = ""
@@ -264,11 +266,11 @@ def write(block: str, build_dir=None, out_dir=None, model: dict | None = None) -
         p = _small_png(bdir / name, img_dir / name)
         if p:
             images[cap] = f"{block}/{name}"
-    chk = BUILD_VIEWS / block / "model_check.json"
+    chk = build_views() / block / "model_check.json"
     if model is None and chk.is_file():
         model = json.loads(chk.read_text())
     if model:
-        p = _small_png(BUILD_VIEWS / block / "model_vs_transistor.png", img_dir / "model_vs_transistor.png", 8.0)
+        p = _small_png(build_views() / block / "model_vs_transistor.png", img_dir / "model_vs_transistor.png", 8.0)
         if p:
             images["model"] = f"{block}/{p.name}"
     now = _dt.datetime.now(_dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")

@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import pdk
-from . import BUILD_VIEWS, VIEWS_DIR
+from . import build_views
 
 ROUT = 1.0
 DEBUG = False
@@ -49,7 +49,7 @@ def burst_wave(view, spec, corner, build_dir, tag: str) -> dict:
 
 def measure_transistor(design, spec, corner: pdk.Corner = pdk.TYPICAL, build_dir=None) -> dict:
     BE = _bench()
-    bdir = Path(build_dir) if build_dir else BUILD_VIEWS / "envdet" / "fit"
+    bdir = Path(build_dir) if build_dir else build_views() / "envdet" / "fit"
     view = BE.schematic_view(design)
     out = {"corner": corner.name, "burst": burst_wave(view, spec, corner, bdir, "_vafit")}
     out["zin"] = BE.input_admittance(view, spec, [corner], bdir, "_vafit")[0]
@@ -159,7 +159,8 @@ def model_view(osdi: Path):
 
 
 def _sigma_note() -> str:
-    p = Path(VIEWS_DIR).parent / "build" / "envdet" / "signoff_schematic.json"
+    from ..paths import block_dir
+    p = block_dir("envdet") / "signoff_schematic.json"
     try:
         rec = json.loads(p.read_text())
         return ", ".join(f"{c} {v:.3g} mV" for c, v in rec["mc_sigma_mV"].items()) + " (schematic sign-off record)"
@@ -173,11 +174,10 @@ def build(design=None, spec=None, out_dir=None, build_dir=None, corner: pdk.Corn
 
     design = design or E.EnvDetDesign.load()
     spec = spec or E.EnvDetSpec.from_file()
-    bdir = Path(build_dir) if build_dir else BUILD_VIEWS / "envdet"
+    bdir = Path(build_dir) if build_dir else build_views() / "envdet"
     data = measure_transistor(design, spec, corner, bdir / "fit")
     p = fit(data)
-    res = write_model("envdet", p, render_va(p, _sigma_note()), Path(out_dir) if out_dir else VIEWS_DIR / "envdet",
-                      bdir)
+    res = write_model("envdet", p, render_va(p, _sigma_note()), Path(out_dir) if out_dir else bdir, bdir)
     return {**res, "transistor": {"wave": data["burst"], "op": data["op"]}}
 
 
@@ -185,7 +185,7 @@ def compare(design, spec, osdi: Path, corner: pdk.Corner = pdk.TYPICAL, build_di
     """The burst and op benches on the transistor schematic and on the model at `corner`. `transistor`: the
     transistor's results of an earlier compare() at the same corner (its "transistor" entry), to reuse."""
     BE = _bench()
-    bdir = Path(build_dir) if build_dir else BUILD_VIEWS / "envdet" / "check"
+    bdir = Path(build_dir) if build_dir else build_views() / "envdet" / "check"
     if transistor is None:
         transistor = {"wave": burst_wave(BE.schematic_view(design), spec, corner, bdir, "_vachk_tr"),
                       "op": BE.op(BE.schematic_view(design), [corner], bdir, tag="_vachk_tr")[0]}

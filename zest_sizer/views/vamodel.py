@@ -30,7 +30,7 @@ import numpy as np
 
 from .. import pdk
 from ..errors import ZestError
-from . import BUILD_VIEWS, VIEWS_DIR
+from . import build_views
 
 F0 = 5e9                 # normalising frequency of the state-space realisation
 GAIN_FIT_DB = 0.1        # required in-band fit error of the rational gain model
@@ -114,7 +114,7 @@ def measure_transistor(design, spec, corner: pdk.Corner = pdk.TYPICAL, build_dir
     from ..benches import lna as B
     from ..spice.runner import Deck
 
-    build_dir = Path(build_dir) if build_dir else BUILD_VIEWS / "lna" / "fit"
+    build_dir = Path(build_dir) if build_dir else build_views() / "lna" / "fit"
     dk = B.decks(B.Dut.schematic(design), spec, "_vafit")
     r = _runner(build_dir)
     out = {"corner": corner.name, "z0": spec.z_diff, "t0": spec.t0}
@@ -251,14 +251,15 @@ def write_model(block: str, params: dict, va_text: str, out: Path, bdir: Path) -
 
 
 def build(design=None, spec=None, out_dir=None, build_dir=None, corner: pdk.Corner = pdk.TYPICAL) -> dict:
-    """Measure, fit, write views/lna/lna_model.va and lna_model.json, compile to build/views/lna/lna_model.osdi."""
+    """Measure, fit, write <out_dir>/lna_model.va and lna_model.json (default <build>/views/lna; the committed copies
+    are views/lna), compile to <build>/views/lna/lna_model.osdi."""
     from ..blocks import lna as L
 
     design = design or L.LnaDesign.load()
     spec = spec or L.LnaSpec.from_file()
-    bdir = Path(build_dir) if build_dir else BUILD_VIEWS / "lna"
+    bdir = Path(build_dir) if build_dir else build_views() / "lna"
     p = fit(measure_transistor(design, spec, corner, bdir / "fit"))
-    return write_model("lna", p, render_va(p), Path(out_dir) if out_dir else VIEWS_DIR / "lna", bdir)
+    return write_model("lna", p, render_va(p), Path(out_dir) if out_dir else bdir, bdir)
 
 
 # --------------------------------------------------------------------------- model versus transistor
@@ -268,7 +269,7 @@ def compare(design, spec, osdi: Path, corner: pdk.Corner = pdk.TYPICAL, build_di
     tran=True also runs the step/kick transient bench on the model (its settle figure)."""
     from ..benches import lna as B
 
-    bdir = Path(build_dir) if build_dir else BUILD_VIEWS / "lna" / "check"
+    bdir = Path(build_dir) if build_dir else build_views() / "lna" / "check"
     tr = B.run(design, spec, [corner], build_dir=bdir, tag="_vachk_tr", workers=1, progress=None)[0]
     md = B.run(model_dut(osdi), spec, [corner], build_dir=bdir, tag="_vachk_va", workers=1, progress=None,
                tran=tran)[0]

@@ -21,6 +21,7 @@ from pathlib import Path
 
 from .. import pdk
 from ..errors import ZestError
+from ..paths import block_dir
 
 XSCHEM_VERSION_LINE = "v {xschem version=3.4.7 file_version=1.2}"
 SYMBOLS = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
@@ -211,14 +212,15 @@ def symbol_text(info: BlockInfo) -> str:
 
 
 def write_views(block: str, out_dir=None, design_path=None, elems: list[Elem] | None = None) -> dict[str, Path]:
-    """views/<block>/<block>.sym and .sch (and the design.json they were drawn from)."""
-    from . import VIEWS_DIR
+    """<out_dir>/<block>.sym and .sch (and the design.json they were drawn from); out_dir defaults to
+    <build>/views/<block> (the committed copies are views/<block>)."""
+    from . import build_views
     from ..fileio import atomic_write_text
 
     info = block_info(block)
-    out = Path(out_dir) if out_dir else VIEWS_DIR / block
+    out = Path(out_dir) if out_dir else build_views() / block
     out.mkdir(parents=True, exist_ok=True)
-    src = Path(design_path) if design_path else pdk_build(block) / "design.json"
+    src = Path(design_path) if design_path else block_dir(block) / "design.json"
     if elems is None:
         elems, _ = block_elements(block, src)
     paths = {"sym": out / f"{block}.sym", "sch": out / f"{block}.sch"}
@@ -229,11 +231,6 @@ def write_views(block: str, out_dir=None, design_path=None, elems: list[Elem] | 
         shutil.copyfile(src, dst)
     paths["design"] = dst
     return paths
-
-
-def pdk_build(block: str) -> Path:
-    from . import ROOT
-    return ROOT / "build" / block
 
 
 # --------------------------------------------------------------------------- netlisting and comparison
@@ -376,11 +373,11 @@ def compare(ref: Netlist, got: Netlist) -> list[str]:
 def check_block(block: str, sch: Path | None = None, cdl_text: str | None = None, work=None,
                 design_path=None) -> tuple[list[str], Netlist, Netlist]:
     """Netlist views/<block>/<block>.sch and compare it with the block's CDL. Returns (diffs, ref, got)."""
-    from . import BUILD_VIEWS, VIEWS_DIR
+    from . import VIEWS_DIR, build_views
     sch = Path(sch) if sch else VIEWS_DIR / block / f"{block}.sch"
     if cdl_text is None:
         _, cdl_text = block_elements(block, design_path or VIEWS_DIR / block / "design.json")
-    out = netlist(sch, Path(work) if work else BUILD_VIEWS / block / "xschem", lvs=True)
+    out = netlist(sch, Path(work) if work else build_views() / block / "xschem", lvs=True)
     ref = parse_netlist(cdl_text, strip_type_letter=True)
     got = parse_netlist(out.read_text(), strip_type_letter=False)
     return compare(ref, got), ref, got
