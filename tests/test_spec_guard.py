@@ -111,3 +111,65 @@ def test_unreadable_baseline(tmp_path):
     (tmp_path / "b.json").write_text("{not json")
     with pytest.raises(SpecError, match="unreadable review baseline"):
         load_baseline(tmp_path / "b.json")
+
+
+# ------------------------------------------------------------------ the table against the brief itself
+
+def _brief():
+    from conftest import case_dir
+
+    return json.loads((case_dir("c-spec-brief") / "brief_table.json").read_text())
+
+
+def test_uwb_rx_table_is_the_briefs():
+    """specs/uwb_rx.toml against the brief's own table (shared case c-spec-brief), not against a copy that lives
+    in this repository: every row, its brief figure and sense, its limit (the brief's, but for the first
+    milestone's one revision), the conditions and the sign-off corner set."""
+    from zest_sizer.spec import brief_violations
+
+    problems = brief_violations(_load(SPEC), _brief())
+    assert problems == [], "the spec table differs from the brief:\n" + "\n".join(problems)
+
+
+def _mutated(tmp_path, old: str, new: str, count: int = 1):
+    text = SPEC.read_text()
+    assert text.count(old) >= count, old
+    p = tmp_path / "uwb_rx.toml"
+    p.write_text(text.replace(old, new, count))
+    return _load(p)
+
+
+@pytest.mark.parametrize("old, new, count, expect", [
+    # the issue's case: lna.nf relaxed to 6.5 dB in the limit and in 'brief' both (a re-frozen baseline
+    # cannot hide it)
+    ('brief = "6 dB"\nlimit = "6 dB"', 'brief = "6.5 dB"\nlimit = "6.5 dB"', 1, "lna.nf: brief figure"),
+    ('brief = "6 dB"\nlimit = "6 dB"', 'brief = "6 dB"\nlimit = "6.5 dB"\nreason = "relaxed"', 1, "lna.nf: limit"),
+    ('limit = "20 dB"', 'limit = "19 dB"', 1, "lna.gain: limit"),          # the revised row revised again
+    ('limit = "1.5 mA"', 'limit = "1.6 mA"\nreason = "a second revision"', 1, "envdet.idd: limit"),
+    ('vdd = ["1.08 V", "1.2 V", "1.32 V"]', 'vdd = ["1.1 V", "1.2 V", "1.3 V"]', 1, "corners.vdd"),
+    ('temp = ["-40 degC", "27 degC", "85 degC"]', 'temp = ["0 degC", "27 degC", "85 degC"]', 1, "corners.temp"),
+    ('mos = ["mos_ff", "mos_tt", "mos_ss"]', 'mos = ["mos_tt"]', 1, "corners.mos"),
+    ('f_nf = "4 GHz"', 'f_nf = "4.5 GHz"', 1, "conditions.f_nf"),
+    ('sense = "<="\nunit = "mV"', 'sense = ">="\nunit = "mV"', 1, "envdet.offset_sigma: sense"),
+])
+def test_brief_check_fails_on_a_changed_table(tmp_path, old, new, count, expect):
+    from zest_sizer.spec import brief_violations
+
+    problems = brief_violations(_mutated(tmp_path, old, new, count), _brief())
+    assert any(p.startswith(expect) for p in problems), problems
+
+
+def test_brief_check_fails_on_a_dropped_row_and_a_changed_brief(tmp_path):
+    from zest_sizer.spec import brief_violations
+
+    text = SPEC.read_text()
+    start = text.index('[[row]]\nid = "frontend.area"')
+    p = tmp_path / "uwb_rx.toml"
+    p.write_text(text[:start])
+    assert any(x.startswith("frontend.area: missing") for x in brief_violations(_load(p), _brief()))
+    # the brief itself changed (a stricter NF): the unchanged spec no longer is the brief's
+    b = _brief()
+    next(r for r in b["rows"] if r["quantity"] == "LNA NF at 4 GHz")["brief"] = 5.5
+    assert any(x.startswith("lna.nf: brief figure") for x in brief_violations(_load(SPEC), b))
+    b["rows"].append({"quantity": "detector output swing", "sense": ">=", "brief": 1, "unit": "V"})
+    assert "brief row 'detector output swing' has no spec row (BRIEF_ROWS)" in brief_violations(_load(SPEC), b)

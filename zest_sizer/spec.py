@@ -629,3 +629,103 @@ def guard_violations(spec: Spec, baseline: dict) -> list[str]:
             problems.append(f"{rid}: limit changed from {format_eng(float(base['limit']), row.unit)} to "
                             f"{row.fmt(row.limit)} without a revision dated after {reviewed} with a reason")
     return problems
+
+
+# --------------------------------------------------------------------------- the brief itself
+
+# The brief's quantities (issue 1's specification paragraph and use cases, as transcribed in the shared case
+# c-spec-brief/brief_table.json) and the spec row that carries each.  A brief quantity missing here, or a
+# spec row no quantity names, is a violation: every row of the brief stays, and nothing else is checked.
+BRIEF_ROWS = {
+    "LNA gain, minimum over 3.1-5.0 GHz": "lna.gain",
+    "LNA gain ripple in band": "lna.ripple",
+    "LNA S11, maximum over band": "lna.s11",
+    "LNA NF at 4 GHz": "lna.nf",
+    "LNA low-gain mode gain reduction": "lna.lowgain_drop",
+    "LNA supply current": "lna.idd",
+    "detector supply current": "envdet.idd",
+    "LNA plus detector area": "frontend.area",
+    "detector envelope output for a 10 mVpp differential 4 GHz burst of 2 ns": "envdet.vout",
+    "detector envelope rise time": "envdet.rise",
+    "detector output offset sigma, 30-run fixed-seed mismatch Monte Carlo": "envdet.offset_sigma",
+}
+# The one revision the brief allows: the first milestone's hand analysis, on the review day.  The set is
+# closed (the milestone is over): a row added to it later is a second revision, which the brief forbids.
+FIRST_MILESTONE = _dt.date(2026, 12, 16)
+FIRST_MILESTONE_REVISIONS = {"lna.gain": 20.0}     # row id -> revised limit, in the row's unit
+
+
+def brief_violations(spec: Spec, brief: dict, rows_of: dict[str, str] | None = None,
+                     revised: dict[str, float] | None = None) -> list[str]:
+    """The spec file held against the brief's own table (`brief`: the JSON of c-spec-brief/brief_table.json).
+
+    Every brief row is present (by `rows_of`, quantity -> row id) with the brief's sense and figure as its
+    `brief`; its checked limit equals that figure unless the row is one of `revised` (the first milestone's
+    revision: limit as given, a written reason, the spec reviewed on FIRST_MILESTONE); no row carries a later
+    revision; the conditions (supply, band, NF frequency, source impedance) and the sign-off corner set are
+    the brief's.  Empty list = the table is the brief's."""
+    rows_of = BRIEF_ROWS if rows_of is None else rows_of
+    revised = FIRST_MILESTONE_REVISIONS if revised is None else revised
+    rows = {r.id: r for r in spec.rows}
+    problems: list[str] = []
+    seen = set()
+    for b in brief.get("rows", []):
+        q = b["quantity"]
+        rid = rows_of.get(q)
+        if rid is None:
+            problems.append(f"brief row '{q}' has no spec row (BRIEF_ROWS)")
+            continue
+        seen.add(rid)
+        row = rows.get(rid)
+        if row is None:
+            problems.append(f"{rid}: missing (brief row '{q}')")
+            continue
+        try:
+            figure = parse_quantity(f"{b['brief']} {b['unit']}", expect=row.unit).value
+        except UnitError as exc:
+            problems.append(f"{rid}: the brief's unit {b['unit']} does not fit the row's {row.unit} ({exc.what})")
+            continue
+        if row.sense != b["sense"]:
+            problems.append(f"{rid}: sense {row.sense}, the brief's is {b['sense']}")
+        if not math.isclose(row.brief, figure, rel_tol=1e-9, abs_tol=1e-30):
+            problems.append(f"{rid}: brief figure {row.fmt(row.brief)}, the brief says {b['brief']} {b['unit']}")
+        if row.revisions:
+            problems.append(f"{rid}: revised after the review ({', '.join(str(r.date) for r in row.revisions)}); "
+                            "the brief allows only the first milestone's revision")
+        if rid in revised:
+            want = parse_quantity(f"{revised[rid]} {row.unit}", expect=row.unit).value
+            if not math.isclose(row.limit, want, rel_tol=1e-9, abs_tol=1e-30):
+                problems.append(f"{rid}: limit {row.fmt(row.limit)}, the first milestone revised it to "
+                                f"{row.fmt(want)}")
+            if not (row.reason or "").strip():
+                problems.append(f"{rid}: the first milestone's revision carries no reason")
+            if spec.meta.reviewed != FIRST_MILESTONE:
+                problems.append(f"{rid}: revised limit, but the spec's review date is {spec.meta.reviewed}, not the "
+                                f"first milestone's {FIRST_MILESTONE}")
+        elif not math.isclose(row.limit, figure, rel_tol=1e-9, abs_tol=1e-30):
+            problems.append(f"{rid}: limit {row.fmt(row.limit)} differs from the brief's {b['brief']} {b['unit']} "
+                            "without the first milestone's revision")
+        paper = b.get("paper_printed_beside")
+        if paper is not None and (row.paper_value is None or not math.isclose(
+                row.paper_value, parse_quantity(f"{paper} {b['unit']}").value, rel_tol=1e-9)):
+            problems.append(f"{rid}: paper figure {row.paper!r}, the brief prints {paper} {b['unit']} beside it")
+    for rid in rows:
+        if rid not in seen:
+            problems.append(f"{rid}: not a row of the brief")
+    c = spec.conditions
+    for label, have, want in (("supply", c.supply, brief.get("supply_V")),
+                              ("band_lo", c.band_lo, (brief.get("band_GHz") or [None, None])[0]),
+                              ("band_hi", c.band_hi, (brief.get("band_GHz") or [None, None])[1]),
+                              ("f_nf", c.f_nf, brief.get("nf_frequency_GHz")),
+                              ("z_diff", c.z_diff, brief.get("source_impedance_differential_ohm"))):
+        scale = 1e9 if label in ("band_lo", "band_hi", "f_nf") else 1.0
+        if want is None or have is None or not math.isclose(have, want * scale, rel_tol=1e-9):
+            problems.append(f"conditions.{label}: {have}, the brief's is {want}")
+    bc = brief.get("corners", {})
+    cs = spec.corners
+    for label, have, want, norm in (("mos", cs.mos, bc.get("mos"), str), ("res", cs.res, bc.get("res"), str),
+                                    ("vdd", cs.vdd, bc.get("vdd_V"), lambda x: round(float(x), 9)),
+                                    ("temp", cs.temp, bc.get("temp_C"), lambda x: round(float(x), 9))):
+        if want is None or sorted(map(norm, have)) != sorted(map(norm, want)):
+            problems.append(f"corners.{label}: {list(have)}, the brief's set is {want}")
+    return problems
