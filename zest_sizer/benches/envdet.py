@@ -103,9 +103,11 @@ def schematic_view(d: E.EnvDetDesign) -> View:
     return View("schematic", d.subckt(), "xdut inp inn outp outn vdd vss envdet")
 
 
-def extracted_view(netlist: Path | str | None = None, cell: str = "envdet") -> View:
-    """The KLayout-PEX netlist.  Its ports are the block pins (the layout ties the substrate to VSS with
-    plain taps); a netlist that also has a sub! port gets it tied to the bench's VSS."""
+def extracted_view(netlist: Path | str | None = None, cell: str = "envdet", name: str = "extracted") -> View:
+    """The KLayout-PEX netlist (default <build>/envdet/envdet_pex.spice), or any netlist file holding the subckt
+    `cell` with the block pins (name it, e.g. 'netlist' for a known-answer input of the benches).  Its ports are
+    the block pins (the layout ties the substrate to VSS with plain taps); a netlist that also has a sub! port
+    gets it tied to the bench's VSS."""
     import re
 
     p = Path(netlist) if netlist else E.build_folder() / "envdet_pex.spice"
@@ -121,7 +123,15 @@ def extracted_view(netlist: Path | str | None = None, cell: str = "envdet") -> V
         raise ZestError(f"{p} has no subckt {cell}")
     ports = m.group(1).split()
     conn = {"INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn", "VDD": "vdd", "VSS": "vss", "SUB!": "vss"}
-    return View("extracted", f".include {p.resolve()}", f"xdut {' '.join(conn[q.upper()] for q in ports)} {cell}")
+    unknown = [q for q in ports if q.upper() not in conn]
+    missing = [q for q in E.PINS if q not in {x.upper() for x in ports}]
+    if unknown or missing:
+        from ..errors import ZestError
+
+        raise ZestError(f"subckt {cell} does not have the detector's pins: unknown ports {', '.join(unknown) or '-'}, "
+                        f"missing {', '.join(missing) or '-'}", where=str(p),
+                        fix=f"its ports must be {' '.join(E.PINS)} (plus sub! of an extraction)")
+    return View(name, f".include {p.resolve()}", f"xdut {' '.join(conn[q.upper()] for q in ports)} {cell}")
 
 
 def as_view(x) -> View:

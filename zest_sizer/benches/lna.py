@@ -74,21 +74,32 @@ class Dut:
     @classmethod
     def extracted(cls, path) -> "Dut":
         """The extracted netlist (kpex, ports = block pins + the substrate)."""
-        import re
         path = Path(path)
         if not path.is_file():
             raise ZestError(f"no extracted LNA netlist at {path}", fix="run `zest-sizer signoff lna --view extracted`"
                             " (it lays out, checks and extracts the LNA first)")
+        return cls.from_netlist(path, "extracted")
+
+    @classmethod
+    def from_netlist(cls, path, view: str = "netlist") -> "Dut":
+        """Any netlist file whose first .subckt has the block pins (in any order) and optionally the substrate:
+        an extraction, or a known-answer test input for the benches themselves."""
+        import re
+        path = Path(path)
+        if not path.is_file():
+            raise ZestError(f"no netlist at {path}", fix="give the path of a file holding the LNA's .subckt")
         text = path.read_text()
         m = re.search(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)$", text, re.I | re.M)
         if not m:
-            raise ZestError(f"{path} holds no .subckt", fix="re-run the extraction")
+            raise ZestError(f"{path} holds no .subckt", fix="give a netlist with the LNA's .subckt")
         ports = tuple(m.group(2).split())
         unknown = [p for p in ports if p.upper() not in BENCH_NODE]
-        if unknown:
-            raise ZestError(f"extracted LNA has ports the bench does not know: {', '.join(unknown)}", where=str(path),
-                            fix="the extracted subckt must have the block pins plus the substrate only")
-        return cls(text, m.group(1), ports, "extracted")
+        missing = [p for p in L.PINS if p not in {q.upper() for q in ports}]
+        if unknown or missing:
+            raise ZestError(f"subckt {m.group(1)} does not have the LNA's pins: unknown ports "
+                            f"{', '.join(unknown) or '-'}, missing {', '.join(missing) or '-'}", where=str(path),
+                            fix=f"its ports must be {' '.join(L.PINS)} (plus the substrate sub! of an extraction)")
+        return cls(text, m.group(1), ports, view)
 
     def instance(self) -> str:
         return f"xdut {' '.join(BENCH_NODE[p.upper()] for p in self.ports)} {self.name}"
@@ -136,7 +147,7 @@ def measure_bias_i0(kc: float, kv: float = 0.0, corner: pdk.Corner = pdk.TYPICAL
 
 def decks(dut: Dut, spec: L.LnaSpec, tag: str = "") -> dict[str, Deck]:
     ctx = _context(dut, spec)
-    v = {"schematic": "", "sizing": "_sz"}.get(dut.view, "_pex")
+    v = {"schematic": "", "sizing": "_sz", "netlist": "_net"}.get(dut.view, "_pex")
     return {k: Deck.from_template(f"lna_{k}.cir.j2", name=f"lna_{k}{v}{tag}", **ctx)
             for k in ("ac", "noise", "sp", "tran", "op")}
 

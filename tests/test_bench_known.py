@@ -1,0 +1,150 @@
+"""The product's own LNA and detector benches on known-answer inputs, at the three CI corners.
+
+Every other bench test compares one of our views with another through the same benches, so an error the
+benches share (the band maximum taken for the minimum, a swapped edge or sense, a factor of 2 in noise, load or
+amplitude) cannot show there.  Here the device under test is a small netlist of ideal elements whose every
+figure was worked out by hand:
+
+* ``c-bench-known`` (the independent check's case, read from ../shared/cases; copy in tests/fixtures):
+  ``known_lna.spice`` with ``expected.json`` and ``known_envdet.spice`` with ``expected_envdet.json``;
+* ``tests/cases/known_lna_load.spice`` (ours): outputs through 1 kohm, so the in-band gain depends on the
+  detector-input model the LNA benches hang on the outputs; its answers are computed below from the
+  circuit and the load the spec's definition names (36 fF || 100 kohm per side).
+
+Tolerances: 0.05 dB for dB figures, 3 % for mV, ns and mA.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import case_dir
+from zest_sizer import pdk
+from zest_sizer.checker import check
+from zest_sizer.spec import load_spec
+
+pytestmark = pytest.mark.sim
+
+ROOT = Path(__file__).resolve().parents[1]
+DB_TOL = 0.05
+REL_TOL = 0.03
+
+
+def _value(doc: dict, prefix: str) -> float:
+    """The entry of an expected-answer document whose key starts with `prefix` (the keys carry their
+    definitions after the figure's name)."""
+    keys = [k for k in doc if k.startswith(prefix)]
+    assert len(keys) == 1, (prefix, list(doc))
+    return float(doc[keys[0]])
+
+
+def _corner_of(key: str) -> pdk.Corner:
+    """The CI corner an expected.json section is for ('..._-40C_1.32V': by temperature and supply)."""
+    m = re.search(r"_(-?\d+)C_([\d.]+)V$", key)
+    assert m, key
+    temp, vdd = float(m.group(1)), float(m.group(2))
+    hit = [c for c in _ci() if c.temp == temp and abs(c.vdd - vdd) < 1e-9]
+    assert len(hit) == 1, (key, [c.name for c in _ci()])
+    return hit[0]
+
+
+def _ci():
+    from zest_sizer.benches import lna as B
+
+    return B.ci_corners()
+
+
+@pytest.fixture(scope="module")
+def lna_spec():
+    from zest_sizer.blocks import lna as L
+
+    return L.LnaSpec.from_file()
+
+
+@pytest.fixture(scope="module")
+def known_lna(lna_spec, tmp_path_factory):
+    from zest_sizer.benches import lna as B
+
+    dut = B.Dut.from_netlist(case_dir("c-bench-known") / "known_lna.spice")
+    res = B.run(dut, lna_spec, _ci(), build_dir=tmp_path_factory.mktemp("known_lna"), tag="_known", workers=3)
+    return {r.corner.name: r for r in res}
+
+
+def test_lna_benches_give_the_known_answers(known_lna):
+    """Gain is the band minimum (at 5.0 GHz), ripple max - min, the low-gain drop at 4 GHz, S11 the band
+    maximum, NF with the source at 290 K and the circuit at the corner temperature, idd = VDD / 1.2 kohm."""
+    expected = json.loads((case_dir("c-bench-known") / "expected.json").read_text())
+    assert len(expected) == 3
+    for key, exp in expected.items():
+        c = _corner_of(key)
+        r = known_lna[c.name]
+        got = dict(r.rows)
+        assert got["lna.gain"] == pytest.approx(_value(exp, "lna.gain_dB"), abs=DB_TOL), (c.name, got)
+        assert got["lna.gain"] + got["lna.ripple"] == pytest.approx(_value(exp, "band max gain_dB"), abs=DB_TOL)
+        assert got["lna.ripple"] == pytest.approx(_value(exp, "lna.ripple_dB"), abs=DB_TOL)
+        assert r.info["gain_4ghz"] == pytest.approx(_value(exp, "gain at 4 GHz_dB"), abs=DB_TOL)
+        assert got["lna.lowgain_drop"] == pytest.approx(_value(exp, "lna.lowgain_drop_dB"), abs=DB_TOL)
+        assert got["lna.s11"] == pytest.approx(_value(exp, "lna.s11_dB"), abs=DB_TOL)
+        assert got["lna.nf"] == pytest.approx(_value(exp, "lna.nf_dB"), abs=DB_TOL), (c.name, got["lna.nf"])
+        assert got["lna.idd"] == pytest.approx(_value(exp, "lna.idd_mA") * 1e-3, rel=REL_TOL)
+        assert got["lna.idd"] == pytest.approx(c.vdd / 1.2e3, rel=REL_TOL)
+
+
+def test_checker_on_the_known_lna_fails_exactly_s11(known_lna):
+    """The spec check on those figures: S11 -9.54 dB must fail the -10 dB row, every other row pass (a swapped
+    sense in the checker or a sign slip in S11 shows here)."""
+    rows = load_spec(ROOT / "specs" / "uwb_rx.toml").rows_for("lna")
+    rep = check({n: r.rows for n, r in known_lna.items()}, rows, corners=list(known_lna))
+    assert [r.id for r in rep.failed] == ["lna.s11"], rep.table()
+    assert rep.result("lna.s11").margin == pytest.approx(-(10 - 9.5424), abs=DB_TOL)
+
+
+def test_lna_bench_load_is_the_detector_input_model(lna_spec, tmp_path):
+    """The outputs driven through 1 kohm into the bench's detector-input model (36 fF || 100 kohm per side, the
+    definition of lna.gain): the gain curve in band is 20 |Z / (1 kohm + Z)|, Z = 100 kohm || 1/(j w 36 fF)."""
+    from zest_sizer.benches import lna as B
+
+    dut = B.Dut.from_netlist(ROOT / "tests" / "cases" / "known_lna_load.spice")
+    res = B.run(dut, lna_spec, [pdk.TYPICAL], build_dir=tmp_path, tag="_known_load", workers=1)[0]
+
+    def gain_db(f):
+        w = 2 * math.pi * np.asarray(f)
+        z = 1 / (1 / 100e3 + 1j * w * 36e-15)
+        return 20 * np.log10(20 * np.abs(z / (1e3 + z)))
+
+    g_lo, g_hi, g4 = gain_db([lna_spec.band_lo, lna_spec.band_hi, lna_spec.f_nf])
+    assert res.rows["lna.gain"] == pytest.approx(g_hi, abs=DB_TOL)          # 22.4 dB at 5 GHz
+    assert res.rows["lna.ripple"] == pytest.approx(g_lo - g_hi, abs=DB_TOL)  # 1.8 dB
+    assert res.info["gain_4ghz"] == pytest.approx(g4, abs=DB_TOL)
+    assert res.rows["lna.lowgain_drop"] == pytest.approx(20.0, abs=DB_TOL)
+    assert res.rows["lna.idd"] == pytest.approx(1.2 / 2.4e3, rel=REL_TOL)
+
+
+def test_detector_benches_give_the_known_answers(tmp_path):
+    """Envelope (peak of v(OUTP)-v(OUTN) above its pre-burst value), its 10-90 % rise, the static output and
+    idd from the detector's burst bench, with 10 mVpp differential at the pins, at every CI corner."""
+    from zest_sizer.benches import envdet as B
+    from zest_sizer.blocks import envdet as E
+
+    case = case_dir("c-bench-known")
+    exp = json.loads((case / "expected_envdet.json").read_text())
+    spec = E.EnvDetSpec.from_file()
+    view = B.extracted_view(case / "known_envdet.spice", name="netlist")
+    res = B.burst(view, spec, B.ci_corners(), build_dir=tmp_path, tag="_known")
+    vdd_nom = float(re.search(r"at ([\d.]+) V", next(k for k in exp if k.startswith("envdet.idd"))).group(1))
+    for c, r in zip(B.ci_corners(), res):
+        assert r["vin_pp_meas"] == pytest.approx(spec.vin_pp, rel=REL_TOL), r
+        assert r["vout"] == pytest.approx(_value(exp, "envdet.vout_mV") * 1e-3, rel=REL_TOL), (c.name, r)
+        assert r["rise"] == pytest.approx(_value(exp, "envdet.rise_ns") * 1e-9, rel=REL_TOL), (c.name, r)
+        assert r["t_peak"] == pytest.approx(_value(exp, "t_peak_ns") * 1e-9, rel=REL_TOL), (c.name, r)
+        assert r["vdiff_static"] == pytest.approx(_value(exp, "static v(OUTP)-v(OUTN)_mV") * 1e-3, abs=0.1e-3)
+        assert r["idd"] == pytest.approx(_value(exp, "envdet.idd_mA") * 1e-3 * c.vdd / vdd_nom, rel=REL_TOL)
+    rows = [r for r in load_spec(ROOT / "specs" / "uwb_rx.toml").rows_for("envdet") if r.id != "envdet.offset_sigma"]
+    rep = check(B.measurements(res), rows, corners=[c.name for c in B.ci_corners()])
+    assert rep.ok, rep.table()
