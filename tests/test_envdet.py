@@ -17,7 +17,7 @@ import pytest
 
 from zest_sizer import pdk
 from zest_sizer.checker import check
-from zest_sizer.errors import InfeasibleSpec
+from zest_sizer.errors import SizingNotFound
 from zest_sizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -191,8 +191,8 @@ def test_second_spec_changes_the_design_or_is_refused(design, tmp_path):
     small = E.EnvDetSpec.from_file(SMALL_INPUT)
     try:
         d2 = E.size(small, out_dir=tmp_path, start=design.knobs, log=lambda *a: None)
-    except InfeasibleSpec as exc:
-        assert "envdet.vout" in str(exc) and "1.25 mV peak per side" in str(exc)
+    except SizingNotFound as exc:
+        assert "envdet.vout" in str(exc) and "1.25 mV peak per side" in str(exc) and "range" in str(exc)
         assert not (tmp_path / "design.json").exists()
         return
     assert d2.to_dict() != design.to_dict()

@@ -15,7 +15,7 @@ from zest_sizer import gmid, pdk
 from zest_sizer.benches import lna as B
 from zest_sizer.blocks import lna as L
 from zest_sizer.checker import check
-from zest_sizer.errors import InfeasibleSpec, ZestError
+from zest_sizer.errors import InfeasibleSpec, SizingNotFound, ZestError
 from zest_sizer.sizing import lna as S
 from zest_sizer.spec import load_spec
 
@@ -147,6 +147,24 @@ def test_default_spec_passes_the_hand_bounds(tables, spec):
     assert b["gain_ceiling_db"] > spec.gain_min and b["nf_floor_db"] < spec.nf_max
 
 
+def test_search_that_ends_short_is_not_called_infeasible(tables, spec, monkeypatch, tmp_path):
+    """A search that runs out of budget with its best point 0.4 dB short of lna.nf says so (budget, evaluations,
+    every margin of the best point) and does not call the spec infeasible; no design.json is written.  The
+    benches are stubbed: every point measures the same, NF 6.4 dB against the 6 dB row."""
+    rows = {"lna.gain": 22.0, "lna.ripple": 1.0, "lna.s11": -12.0, "lna.nf": 6.4, "lna.lowgain_drop": 15.0,
+            "lna.idd": 7e-3}
+    monkeypatch.setattr(B, "measure_bias_i0", lambda *a, **k: 60e-6)
+    monkeypatch.setattr(B, "run", lambda dut, sp, corners, **kw: [
+        B.CornerResult(c, dict(rows), {"peaking_db": -2.0, "peaking_lo_db": -2.0}) for c in corners])
+    with pytest.raises(SizingNotFound) as exc:
+        S.size(spec, budget_s=0.0, out_dir=tmp_path, build_dir=tmp_path, log=lambda s: None)
+    msg = exc.value.message()
+    assert not isinstance(exc.value, InfeasibleSpec)
+    assert "was found within the budget" in msg and "its time budget (0 s)" in msg, msg
+    assert "misses lna.nf by 0.4 dB" in msg and "nf=-0.40" in msg and "not a bound on the spec" in msg, msg
+    assert not (tmp_path / "design.json").exists() and (tmp_path / "design_rejected.json").is_file()
+
+
 def test_infeasible_spec_from_the_command_line(tables, capsys):
     from zest_sizer.cli import main
     assert main(["size", "lna", "--spec", str(INFEASIBLE)]) == 2
@@ -241,7 +259,7 @@ def test_back_annotation_splits_wiring_and_plates():
 def test_layout_closure_loop_keeps_failing_designs_out_of_design_json(tmp_path, monkeypatch):
     """close_on_layout's loop, with the sizing, layout and benches stubbed: it back-annotates each iteration,
     stops at the first design whose extracted view meets every row, and never writes design.json for one
-    that does not (InfeasibleSpec names the binding row instead)."""
+    that does not (SizingNotFound names the binding row instead)."""
     from zest_sizer.layout import lna_flow
 
     monkeypatch.setenv("ZEST_BUILD", str(tmp_path))
@@ -279,9 +297,9 @@ def test_layout_closure_loop_keeps_failing_designs_out_of_design_json(tmp_path, 
     assert [h["extracted_margins"]["lna.gain"] for h in hist] == [-2.0, 0.5]
     assert d.knobs == d0.knobs
 
-    # never passing: InfeasibleSpec names the row, and no design.json is written
+    # never passing: SizingNotFound names the row, and no design.json is written
     (tmp_path / "lna" / "design.json").unlink()
     margins = iter([{"lna.gain": -2.0, "lna.idd": 1e-3}, {"lna.gain": -1.5, "lna.idd": -0.1e-3}])
-    with pytest.raises(InfeasibleSpec, match="lna.gain"):
+    with pytest.raises(SizingNotFound, match="lna.gain"):
         S.close_on_layout(spec, start=d0.knobs, iterations=2, log=lambda s: None)
     assert not (tmp_path / "lna" / "design.json").exists()

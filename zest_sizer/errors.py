@@ -36,4 +36,11 @@ class SimulationError(ZestError):
 
 
 class InfeasibleSpec(ZestError):
-    """The spec cannot be met by the block's topology in this process."""
+    """The spec cannot be met by the block's topology in this process: raised only on a bound that proves it
+    (the hand bounds), never on where a search happened to end."""
+
+
+class SizingNotFound(ZestError):
+    """A search that is limited (by its time budget, its range, or a local optimum) ended without a point that
+    meets every row.  Not a proof that no such sizing exists: the message says where it stopped and by how
+    much its best point misses."""

@@ -1,7 +1,7 @@
 # zest-sizer test case: the envelope detector rows of specs/uwb_rx.toml with a smaller input,
 # 5 mVpp differential (2.5 mV peak differential: 1.25 mV peak per side) giving >= 20 mV out. Used by
 # tests/test_envdet.py: the sizer must change the design and meet it, or refuse it clearly
-# (InfeasibleSpec naming envdet.vout).
+# (SizingNotFound naming envdet.vout).
 
 [meta]
 name = "envdet_5mvpp"

@@ -47,7 +47,7 @@ from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 from .. import pdk
-from ..errors import InfeasibleSpec, ZestError
+from ..errors import SizingNotFound, ZestError
 from ..paths import block_dir, build_root
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -655,7 +655,8 @@ def size(spec: EnvDetSpec | None = None, out_dir: Path | str | None = None, buil
     3. The burst bench runs at the sizing corners; the NMOS-stage load (the gain knob) grows until the
        weakest envelope is VOUT_MARGIN x the limit, bounded by the load headroom; at the bound a gain
        stage is added (up to MAX_GAIN_STAGES).  idd (81-corner op) and rise are checked each time.
-       If the envelope cannot be reached, InfeasibleSpec names the row; nothing is written.
+       If the envelope cannot be reached within that range, SizingNotFound names the row, the figure reached
+       and the range searched (not a bound on the spec); nothing is written.
     """
     from ..benches import envdet as B
 
@@ -684,11 +685,13 @@ def size(spec: EnvDetSpec | None = None, out_dir: Path | str | None = None, buil
         log(f"envdet: iter {it}: {kk.n_gain}+1 stages, r_la={kk.r_la / 1e3:.2f}k: weakest vout "
             f"{worst * 1e3:.2f} mV at {wr['corner']}, rise {rise * 1e9:.2f} ns, idd {idd * 1e3:.3f} mA")
         if idd > spec.idd_max:
-            raise InfeasibleSpec(f"envdet.idd: {idd * 1e3:.3f} mA > {spec.idd_max * 1e3:.3f} mA",
-                                 where="envdet sizing", fix="lower the squarer or stage currents")
+            raise SizingNotFound(f"envdet.idd: the sized design draws {idd * 1e3:.3f} mA > {spec.idd_max * 1e3:.3f} mA "
+                                 "at the sizing corners (this sizer keeps the currents of its start point)",
+                                 where="envdet sizing", fix="start from knobs with lower squarer or stage currents")
         if rise > spec.rise_max:
-            raise InfeasibleSpec(f"envdet.rise: {rise * 1e9:.2f} ns > {spec.rise_max * 1e9:.2f} ns",
-                                 where="envdet sizing")
+            raise SizingNotFound(f"envdet.rise: the sized design rises in {rise * 1e9:.2f} ns > "
+                                 f"{spec.rise_max * 1e9:.2f} ns at the sizing corners", where="envdet sizing",
+                                 fix="start from knobs with a shorter output time constant (r_out, c_out)")
         if worst >= target:
             break
         r_max = HEADROOM_LOAD / kk.i_a
@@ -699,21 +702,23 @@ def size(spec: EnvDetSpec | None = None, out_dir: Path | str | None = None, buil
         elif kk.n_gain < MAX_GAIN_STAGES - 1:
             kk = replace(kk, n_gain=kk.n_gain + 1, r_la=start.r_la if start else Knobs().r_la)
         else:
-            raise InfeasibleSpec(
+            raise SizingNotFound(
                 f"envdet.vout: {worst * 1e3:.2f} mV < {target * 1e3:.1f} mV ({VOUT_MARGIN:g} x the "
                 f"{spec.vout_min * 1e3:g} mV limit) at {wr['corner']} with {kk.n_gain}+1 stages at the largest "
-                f"load the headroom allows; input {spec.vin_pp * 1e3:g} mVpp ({spec.a_side * 1e3:.2f} mV peak per side)",
+                f"load the headroom allows, the end of this sizer's range ({MAX_GAIN_STAGES} stages); input "
+                f"{spec.vin_pp * 1e3:g} mVpp ({spec.a_side * 1e3:.2f} mV peak per side)",
                 where="envdet sizing", fix="a larger input, a lower envelope limit, or more squarer gain")
         d = from_knobs(kk, table)
         d = B.refine_rs(d, build_dir=build_dir, log=log)
     else:
-        raise InfeasibleSpec(f"envdet.vout: sizing did not converge (weakest {worst * 1e3:.2f} mV)",
-                             where="envdet sizing")
+        raise SizingNotFound(f"envdet.vout: the sizing loop ended after 12 steps short of its target (weakest "
+                             f"{worst * 1e3:.2f} mV against {target * 1e3:.1f} mV)", where="envdet sizing")
     idd = max(B.idd_grid(d, build_dir=build_dir))
     log(f"envdet: idd over the 81-corner grid: max {idd * 1e3:.3f} mA")
     if idd > spec.idd_max:
-        raise InfeasibleSpec(f"envdet.idd: {idd * 1e3:.3f} mA > {spec.idd_max * 1e3:.3f} mA on the grid",
-                             where="envdet sizing", fix="lower the squarer or stage currents")
+        raise SizingNotFound(f"envdet.idd: the sized design draws {idd * 1e3:.3f} mA > {spec.idd_max * 1e3:.3f} mA "
+                             "on the 81-corner grid", where="envdet sizing",
+                             fix="start from knobs with lower squarer or stage currents")
     d.note = (f"sized by zest-sizer for {Path(spec.source).name} ({spec.vin_pp * 1e3:g} mVpp): weakest sizing-"
               f"corner envelope {worst * 1e3:.2f} mV, rise {rise * 1e9:.2f} ns, grid idd max {idd * 1e3:.3f} mA")
     if write:

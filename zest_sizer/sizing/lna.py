@@ -11,7 +11,9 @@
    difference sensitivities. The target is a margin per row (``TARGET_MARGIN``) that leaves room for the
    81-corner grid and layout parasitics.
 4. The result must meet every row at the sizing corners (with the low-gain bench too), otherwise
-   ``InfeasibleSpec`` names the row that binds; nothing is written as design.json in that case.
+   ``SizingNotFound`` says where the search stopped (its budget, or a local optimum) and by how much its best
+   point misses each row; nothing is written as design.json in that case.  Only the hand bounds of step 2
+   call a spec infeasible (``InfeasibleSpec``): a search that ends short proves nothing about the spec.
 5. ``close_on_layout`` sizes against the block's own layout: size, lay out, check, extract, back-annotate
    (net capacitances + extracted-minus-model offsets per sizing corner) and size again.
 """
@@ -25,7 +27,7 @@ from pathlib import Path
 
 from .. import paths, pdk
 from ..blocks import lna as L
-from ..errors import InfeasibleSpec, ZestError
+from ..errors import InfeasibleSpec, SizingNotFound, ZestError
 from .search import pattern_search
 
 K_B = 1.380649e-23
@@ -275,7 +277,7 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     and its netlists never contain them. `method`: 'slp' (maximin sequential linear programming over every
     row at every sizing corner, sizing/slp.py) or 'pattern' (coordinate pattern search, sizing/search.py).
     `keep_failing`: return a design that misses a row (saved as design_rejected.json only) instead of
-    raising InfeasibleSpec."""
+    raising SizingNotFound."""
     from ..benches import lna as B
     annotation = annotation or B.BackAnnotation()
 
@@ -367,10 +369,15 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
         design.save(out / "design_rejected.json")
         if keep_failing:        # (the layout closure lays it out all the same, to learn its parasitics)
             return design
-        raise InfeasibleSpec(f"no sizing of this LNA meets {k} at the sizing corners (short by "
+        stop = (f"its time budget ({budget_s:.0f} s)" if secs >= budget_s else
+                "a local optimum (no step of any variable improved it)")
+        raise SizingNotFound(f"no sizing meeting every row was found within the budget: the {method} search stopped "
+                             f"at {stop} after {n_eval} evaluations in {secs:.0f} s; its best point misses {k} by "
                              f"{-failing[k] * (1e3 if k == 'lna.idd' else 1):.3g}"
-                             f"{' mA' if k == 'lna.idd' else ' dB'}; all margins: {_fmt(m)})",
-                             where=spec.path, fix=f"relax {k} or a row it trades against (lna.idd, lna.gain)")
+                             f"{' mA' if k == 'lna.idd' else ' dB'} at the sizing corners (all margins: {_fmt(m)}); "
+                             "this is where the search ended, not a bound on the spec",
+                             where=spec.path, fix="give it more time (--budget S), or start from an earlier sizing "
+                             "(--start KNOBS_JSON, e.g. tests/cases/lna_default_knobs.json)")
     design.save(out / "design.json")
     save_knobs(design, spec, out / "knobs.json")
     L.write_netlists(design, out)
@@ -412,7 +419,7 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
     sizing corners or `iterations` are spent. Each iteration works in build/lna/closure/it<k>/ (its sized
     design, layout, extraction and parasitics.json with the offsets); build/lna/closure.json records every
     iteration's extracted margins. Only a design whose extracted view meets every row is written to
-    build/lna/design.json (with its netlists); otherwise InfeasibleSpec names the row that binds."""
+    build/lna/design.json (with its netlists); otherwise SizingNotFound names the row that binds."""
     import json
     from ..benches import lna as B
     from ..fileio import atomic_write_text
@@ -458,7 +465,7 @@ def close_on_layout(spec: L.LnaSpec | None = None, *, start: L.Knobs | None = No
         k = design.knobs
     _, _, m = best
     worst = min(m.items(), key=lambda kv: kv[1] / SCALE[kv[0]])
-    raise InfeasibleSpec(f"after {iterations} layout iterations the extracted LNA still misses {worst[0]} by "
+    raise SizingNotFound(f"after {iterations} layout iterations the extracted LNA still misses {worst[0]} by "
                          f"{-worst[1] * (1e3 if worst[0] == 'lna.idd' else 1):.3g}"
                          f"{' mA' if worst[0] == 'lna.idd' else ' dB'} at the sizing corners at best "
                          f"(margins: {_fmt(m)})", where=spec.path,
