@@ -59,11 +59,13 @@ signoff-envdet: envdet
 	$(ZS) signoff envdet --view extracted --spec $(SPEC)
 	$(ZS) report envdet --spec $(SPEC) --out docs/envdet.md
 
-# LNA: size from the committed warm start (tests/cases/lna_default_knobs.json; `make lna LNA_START=`
-# sizes from the gm/ID hand start instead), prove it on the 81-point grid on the schematic, then layout,
-# full-deck DRC, LVS, KLayout-PEX, LEF and the same benches on the extracted netlist; docs/lna.md.
+# LNA: the committed sizing result (tests/cases/lna_default_knobs.json, the knobs `zest-sizer size lna` found)
+# checked at the sizing corners and written as it is (budget 0: no search, so the design - and every figure
+# measured on it - is the same on any machine); `make lna LNA_START=` sizes from the gm/ID hand start instead
+# (a search of hours: see the README).  Then the 81-point grid on the schematic, layout, full-deck DRC, LVS,
+# KLayout-PEX, LEF and the same benches on the extracted netlist; docs/lna.md.
 LNA_START  ?= tests/cases/lna_default_knobs.json
-LNA_BUDGET ?= 600
+LNA_BUDGET ?= $(if $(LNA_START),0,10800)
 lna: gmid
 	$(ZS) size lna --spec $(SPEC) --budget $(LNA_BUDGET) $(if $(LNA_START),--start $(LNA_START))
 

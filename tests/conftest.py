@@ -27,3 +27,55 @@ def case_dir(name: str) -> Path:
     if not local.is_dir():
         pytest.fail(f"checker case {name} is neither in {SHARED_CASES} nor in {FIXTURES}")
     return local
+
+
+# ------------------------------------------------------------------ the CI sign-off gate
+
+# Every view CI must judge on a full run (`make test`): each block's schematic and extracted views at the CI
+# corners, and the front end's drawn layout.  A full CI run that judged fewer fails (a skipped gate is no gate).
+GATE_VIEWS = ("lna/schematic", "lna/extracted", "envdet/schematic", "envdet/extracted", "frontend/layout")
+_GATE_LINES: list[str] = []
+_GATE_JUDGED: set[str] = set()
+
+
+def gate(block: str, view: str, measurements: dict, rows, *, docs=(), layout: dict | None = None, extra=None):
+    """Hold one view's CI measurements ({corner: {row id: SI}}) against the spec rows and the list of rows not
+    yet met (specs/unmet.json), print that list in the CI log, and compare the figures with the committed
+    documents `docs` (paths of datasheets or reports holding the CI section).  `layout`: drc / lvs / area_mm2
+    of the view's layout.  Fails on any problem; returns the record built from the measurements."""
+    from zest_sizer import unmet
+    from zest_sizer.checker import check, signoff_dict
+    from zest_sizer.views.datasheet import ci_mismatches
+
+    rows = list(rows)
+    key = f"{block}/{view}"
+    rec = signoff_dict(check(measurements, rows, corners=list(measurements)), block,
+                       view if view in ("schematic", "extracted") else "extracted", len(measurements),
+                       drc=(layout or {}).get("drc"), lvs=(layout or {}).get("lvs"),
+                       area_mm2=(layout or {}).get("area_mm2"), extra={"measurements": measurements, **(extra or {})})
+    rec_view = {key: measurements}
+    r = unmet.reconcile([e for e in unmet.load() if e.view == key], rec_view, rows)
+    _GATE_LINES.extend([f"### {key}", *r.lines, ""])
+    _GATE_JUDGED.add(key)
+    problems = list(r.problems)
+    for doc in docs:
+        text = Path(doc).read_text() if Path(doc).is_file() else ""
+        problems += [f"{Path(doc).relative_to(REPO)}: {m}" for m in ci_mismatches(text, {view: rec})]
+    assert problems == [], "\n".join(problems)
+    return rec
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    if _GATE_LINES:
+        terminalreporter.section("CI sign-off gate: rows not yet met")
+        for line in _GATE_LINES:
+            terminalreporter.write_line(line)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    full = not session.config.getoption("keyword") and not session.config.getoption("markexpr")
+    missing = [v for v in GATE_VIEWS if v not in _GATE_JUDGED]
+    if os.environ.get("CI") and full and exitstatus == 0 and missing:
+        session.config.pluginmanager.get_plugin("terminalreporter").write_line(
+            f"CI sign-off gate: these views were not judged this run: {', '.join(missing)}", red=True)
+        session.exitstatus = 1

@@ -183,12 +183,18 @@ def ci_results(design, spec):
 
 @pytest.mark.sim
 def test_default_design_meets_every_row(ci_results):
+    """The CI gate on the schematic view: every row at the CI corners held against the spec table and the list
+    of rows not yet met (none on this view), and the committed datasheet and report show these figures."""
+    from conftest import gate
+
     table = load_spec(L.default_spec_path()).rows_for("lna")
     rep = check(B.measurements(ci_results), table, corners=[r.corner.name for r in ci_results])
     print(rep.table())
     assert rep.ok, rep.table()
     for res in rep.results:
         assert res.margin > 0, (res.id, res.margin)
+    gate("lna", "schematic", B.measurements(ci_results), table,
+         docs=[ROOT / "docs" / "datasheet" / "lna.md", ROOT / "docs" / "lna.md"])
 
 
 @pytest.mark.sim
@@ -233,6 +239,20 @@ def test_second_spec_gives_a_different_design_that_meets_it(tables, tmp_path, de
     res = B.run(d2, spec2, S.SIZING_CORNERS, tag="_lowpower", build_dir=tmp_path)
     rep = check(B.measurements(res), load_spec(LOW_POWER).rows_for("lna"), corners=[c.name for c in S.SIZING_CORNERS])
     assert rep.ok, rep.table()
+
+
+@pytest.mark.sim
+def test_zero_budget_reproduces_the_committed_sizing(tables, spec, design, tmp_path):
+    """`make lna` (size --start tests/cases/lna_default_knobs.json --budget 0): no search, the committed sizing
+    result checked at the 8 sizing corners and written as it is - the very design every test, the views and the
+    datasheets describe (views/lna/design.json)."""
+    d = S.size(spec, budget_s=0, start=_knobs(DEFAULT_KNOBS), out_dir=tmp_path / "lna", build_dir=tmp_path,
+               log=lambda s: None)
+    assert d.knobs == design.knobs and d.bias_i0 == pytest.approx(design.bias_i0, rel=1e-9)
+    strip = lambda x: {k: v for k, v in x.items() if k != "note"}       # noqa: E731
+    saved = json.loads((tmp_path / "lna" / "design.json").read_text())
+    assert strip(saved) == strip(json.loads((ROOT / "views" / "lna" / "design.json").read_text()))
+    assert "1 ngspice evaluations" in d.note and "no search" in d.note
 
 
 def test_back_annotation_splits_wiring_and_plates():

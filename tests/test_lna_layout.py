@@ -204,13 +204,24 @@ def pex(files, work):
     return run_pex_split(f.gds, L.PINS, "lna", work / "nominal", schematic=f.cdl, run_dir=work / "nominal" / "pex")
 
 
-def test_extraction_keeps_every_device_and_pin(design, pex, work):
+@pytest.fixture(scope="session")
+def reduced(pex, work) -> Path:
+    """The extracted netlist reduced for simulation, as `zest-sizer signoff lna --view extracted` simulates it."""
+    from zest_sizer.signoff.reduce import reduce_netlist
+
+    assert pex.ok, pex.problems
+    path = work / "nominal" / "lna_pex_reduced.spice"
+    red = reduce_netlist(pex.netlist, path)
+    assert red.resistors_out < red.resistors_in
+    return path
+
+
+def test_extraction_keeps_every_device_and_pin(design, pex, reduced, work):
     """KLayout-PEX of the nominal layout: its devices match the LVS netlist finger by finger, the subckt
     has the block pins plus the substrate, every signal net got capacitance, and the reduced netlist the
     benches simulate keeps the same devices and pins."""
     from zest_sizer.blocks import lna as L
     from zest_sizer.layout.lna_flow import write_parasitics
-    from zest_sizer.signoff.reduce import reduce_netlist
 
     assert pex.ok, pex.problems
     assert [p.upper() for p in pex.ports] == [*L.PINS, "SUB!"]
@@ -219,11 +230,9 @@ def test_extraction_keeps_every_device_and_pin(design, pex, work):
     caps = json.loads(write_parasitics(pex, work / "nominal" / "parasitics.json").read_text())["net_capacitance_f"]
     for net in ("INP", "INN", "OUTP", "OUTN", "o1p", "o1n", "o2p", "o2n"):
         assert 1e-15 < caps[net] < 200e-15, (net, caps.get(net))
-    red = reduce_netlist(pex.netlist, work / "nominal" / "reduced.spice")
-    assert red.resistors_out < red.resistors_in
     dev = lambda text: sorted(ln.split()[-1] if "=" not in ln.split()[-1] else  # noqa: E731
                               [w for w in ln.split() if "=" not in w][-1] for ln in text.splitlines() if ln[:1] == "X")
-    assert dev(pex.netlist.read_text()) == dev((work / "nominal" / "reduced.spice").read_text())
+    assert dev(pex.netlist.read_text()) == dev(reduced.read_text())
 
 
 @pytest.mark.sim
@@ -246,3 +255,25 @@ def test_extracted_devices_simulate_like_the_schematic(design, pex, work):
     for row in ("lna.gain", "lna.ripple", "lna.s11", "lna.nf", "lna.lowgain_drop"):
         assert ext[row] == pytest.approx(sch[row], abs=0.05), (row, sch[row], ext[row])
     assert ext["lna.idd"] == pytest.approx(sch["lna.idd"], rel=2e-3)
+
+
+@pytest.mark.sim
+def test_extracted_view_at_ci_corners(reduced, runs, files, work):
+    """The CI gate on the extracted view: the benches on this very layout's reduced KLayout-PEX netlist at the CI
+    corners, every row held against the spec table and the list of rows not yet met (specs/unmet.json, printed
+    in the CI log), and the committed datasheet and report show these figures, the area and the DRC/LVS
+    verdicts."""
+    from conftest import gate
+    from zest_sizer.benches import lna as B
+    from zest_sizer.blocks import lna as L
+    from zest_sizer.spec import load_spec
+
+    root = Path(__file__).resolve().parents[1]
+    spec = L.LnaSpec.from_file()
+    res = B.run(B.Dut.extracted(reduced), spec, B.ci_corners(), tran=True, build_dir=work / "bench", tag="_gate")
+    drc, lvs = runs["drc_nominal"], runs["lvs_nominal"]
+    layout = {"drc": {"violations": drc.violations, "deck": drc.deck}, "lvs": {"match": lvs.ok},
+              "area_mm2": round(files["nominal"].area_mm2, 5)}
+    gate("lna", "extracted", B.measurements(res), load_spec(root / "specs" / "uwb_rx.toml").rows_for("lna"),
+         docs=[root / "docs" / "datasheet" / "lna.md", root / "docs" / "lna.md"], layout=layout,
+         extra={"stability": B.stability(res)})

@@ -175,7 +175,8 @@ def build_parser() -> argparse.ArgumentParser:
     p.add_argument("block", help="block to size (lna, envdet)")
     p.add_argument("--spec", default=str(DEFAULT_SPEC), help="spec file (default: %(default)s)")
     p.add_argument("--budget", type=float, default=None, metavar="S",
-                   help="time budget of the ngspice refinement, seconds (lna; default 600)")
+                   help="time budget of the ngspice refinement, seconds (lna; default 600; 0: no search, the start "
+                        "point is checked at the sizing corners and written as it is if it meets every row)")
     p.add_argument("--start", default=None, metavar="KNOBS_JSON",
                    help="warm start from a knobs.json of an earlier sizing (lna)")
     p.add_argument("--parasitics", default=None, metavar="none|budget|JSON",

@@ -165,6 +165,8 @@ def pvt_grid(mos=MOS_SIGNOFF, res=RES_CORNERS, vdd=VDD_SET, temp=TEMP_SET) -> li
 # The two extremes CI checks beside typical.
 SLOW_HOT = Corner("mos_ss", "res_wcs", 1.08, 85.0)
 FAST_COLD = Corner("mos_ff", "res_bcs", 1.32, -40.0)
+# The short form of the sign-off that CI runs on every landing: typical and the two extremes.
+CI_CORNERS = (TYPICAL, SLOW_HOT, FAST_COLD)
 
 
 def _section_params(lib_file: str, section: str | None) -> dict[str, float]:

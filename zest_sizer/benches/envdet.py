@@ -54,7 +54,7 @@ DETECT_SEEDS = (1, 2, 3, 4, 5)
 
 def ci_corners() -> list[pdk.Corner]:
     """Typical and the two extremes CI runs (the 81-point grid is for sign-off)."""
-    return [pdk.TYPICAL, pdk.SLOW_HOT, pdk.FAST_COLD]
+    return list(pdk.CI_CORNERS)
 
 
 _runners: dict = {}
@@ -534,6 +534,7 @@ def signoff(view: str = "schematic", corners=None, design: E.EnvDetDesign | None
     out = Path(out_dir or E.build_folder())
     layout = layout or {}
     extra = {"design": str(out / "design.json"), "runtime_s": round(time.perf_counter() - t0, 1),
+             "measurements": meas,
              "burst": [{k: val for k, val in r.items() if k not in ("t", "vd")} for r in res],
              "input_load": {"c_in_max_fF": max(z["c_in"] for z in zin) * 1e15,
                             "c_in_max_corner": max(zin, key=lambda z: z["c_in"])["corner"],
@@ -767,6 +768,9 @@ def report(design: E.EnvDetDesign | None = None, spec_path=E.SPEC_DEFAULT, build
                   f"shunt C {zl['c_in_typ_fF']:.2f} fF at typical, at most {zl['c_in_max_fF']:.2f} fF "
                   f"({zl['c_in_max_corner']}), budget {zl['limit_fF']:.1f} fF; parallel R at least "
                   f"{zl['r_in_min_kohm']:.2f} kohm."]
+    if recs:
+        from ..views.datasheet import ci_lines
+        L += [""] + ci_lines(recs)
     ex = recs.get("extracted", {})
     lay = ex.get("layout", {})
     if ex:
@@ -845,7 +849,6 @@ def report(design: E.EnvDetDesign | None = None, spec_path=E.SPEC_DEFAULT, build
     L += ["", "## Runtimes", "", f"- report runs (waveforms, noise study): {rt:.0f} s"]
     for view, rec in recs.items():
         L.append(f"- {view} sign-off (burst grid + MC): {rec.get('runtime_s', 0):.0f} s")
-    doc = Path(doc)
-    doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text("\n".join(L) + "\n")
-    return doc
+    from ..fileio import atomic_write_text
+
+    return atomic_write_text(Path(doc), "\n".join(L) + "\n")

@@ -242,7 +242,7 @@ def stability(results: list[CornerResult]) -> dict:
 # --------------------------------------------------------------------------- sign-off and report
 
 def ci_corners() -> list[pdk.Corner]:
-    return [pdk.TYPICAL, pdk.SLOW_HOT, pdk.FAST_COLD]
+    return list(pdk.CI_CORNERS)
 
 
 def signoff(view: str = "schematic", spec_path=None, corners=None, design_path=None, build_dir=None,
@@ -438,7 +438,7 @@ def cli_size(args) -> int:
         except (OSError, ValueError, KeyError, TypeError) as exc:
             raise ZestError(f"cannot read a start point from {args.start} ({exc})",
                             fix="give a knobs.json written by `zest-sizer size lna`") from None
-    budget = float(getattr(args, "budget", None) or 600.0)
+    budget = 600.0 if getattr(args, "budget", None) is None else float(args.budget)
     ann = load_parasitics(getattr(args, "parasitics", None))
     method = getattr(args, "method", None)
     if getattr(args, "closure", 0):
@@ -650,6 +650,9 @@ def render_report(design: L.LnaDesign, recs: dict[str, dict]) -> str:
                           f"LVS {'match' if rec['lvs'].get('match') else 'MISMATCH'}; area {rec.get('area_mm2')} mm2."]
         lines += ["", f"Plots: `build/lna/lna_gain_{view}.png`, `build/lna/lna_s11_{view}.png`, "
                       f"`build/lna/lna_nf_{view}.png`."]
+    if recs:
+        from ..views.datasheet import ci_lines
+        lines += [""] + ci_lines(recs)
     if len(recs) == 2:
         lines += ["", "## Schematic versus extracted", "", "| row | schematic worst | extracted worst | change |",
                   "|---|---|---|---|"]

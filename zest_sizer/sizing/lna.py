@@ -337,7 +337,15 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     def good_enough(m: dict) -> bool:
         return bool(m) and "error" not in m and all(m[k] >= TARGET_MARGIN[k] for k in m)
 
-    if method == "slp":
+    if budget_s <= 0:
+        # no search: the start point as it is (a warm start is then reproduced exactly, whatever the machine's
+        # speed), checked at every sizing corner like any search result
+        t_s = time.perf_counter()
+        best_x, n_eval, secs = asdict(k0), 1, 0.0
+        evaluate(best_x)
+        secs = time.perf_counter() - t_s
+        method = "no"
+    elif method == "slp":
         from .slp import maximin_slp
         ok = lambda m: None if "error" in m else m      # noqa: E731
         r = maximin_slp(lambda x: ok(evaluate_corners(x)), asdict(k0), _bounds(k0),
@@ -359,7 +367,7 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     design = L.build(best, i0)
     if "error" in m:
         raise ZestError(f"the best LNA point did not simulate: {m['error']}", where=spec.path)
-    note = (f"sized by zest-sizer in {time.perf_counter() - t0:.0f} s ({r.evaluations} ngspice evaluations at "
+    note = (f"sized by zest-sizer in {time.perf_counter() - t0:.0f} s ({n_eval} ngspice evaluations at "
             f"{len(SIZING_CORNERS)} sizing corners, {method} search); worst margins there: {_fmt(m)}")
     design = replace(design, note=note)
     log(f"lna size: {note}")
@@ -369,7 +377,8 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
         design.save(out / "design_rejected.json")
         if keep_failing:        # (the layout closure lays it out all the same, to learn its parasitics)
             return design
-        stop = (f"its time budget ({budget_s:.0f} s)" if secs >= budget_s else
+        stop = ("its start point (budget 0: no search)" if budget_s <= 0 else
+                f"its time budget ({budget_s:.0f} s)" if secs >= budget_s else
                 "a local optimum (no step of any variable improved it)")
         raise SizingNotFound(f"no sizing meeting every row was found within the budget: the {method} search stopped "
                              f"at {stop} after {n_eval} evaluations in {secs:.0f} s; its best point misses {k} by "

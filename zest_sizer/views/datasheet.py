@@ -101,6 +101,95 @@ def row_stats(rec: dict, row: dict) -> dict:
     return out
 
 
+CI_HEADING = "## At the CI corners"
+
+
+def ci_lines(recs: dict[str, dict]) -> list[str]:
+    """The figures CI measures again on every landing, per view (`recs`: view -> sign-off record): every row at
+    the CI corners, and the layout facts (area, DRC, LVS) of a view that has them.  The same lines go into the
+    datasheet and the block report; `ci_mismatches` reads them back against fresh measurements."""
+    from .. import pdk
+
+    names = [c.name for c in pdk.CI_CORNERS]
+    L = [f"{CI_HEADING} (measured again by `.ci/run` on every landing)", "",
+         "CI re-runs these benches on the same design and layout and fails when a figure below differs from what "
+         "it measures (to the 4 digits shown).", "",
+         "| view | row | unit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
+    for view, rec in recs.items():
+        for row in rec["rows"]:
+            vals = per_corner(rec, row)
+            L.append(f"| {view} | {row['id']} | {row['unit']} | " + " | ".join(fmt(vals.get(c)) for c in names) + " |")
+    lay = {v: r for v, r in recs.items() if r.get("area_mm2") is not None}
+    if lay:
+        L += ["", "| view | area (mm2) | DRC violations | LVS |", "|---|---|---|---|"]
+        for view, rec in lay.items():
+            drc, lvs = rec.get("drc") or {}, rec.get("lvs") or {}
+            L.append(f"| {view} | {fmt(rec['area_mm2'])} | {drc.get('violations')} | "
+                     f"{'match' if lvs.get('match') else 'MISMATCH'} |")
+    return L
+
+
+def _num(cell: str) -> float | None:
+    try:
+        return None if cell.strip() in ("n/a", "-", "") else float(cell.strip().strip("*"))
+    except ValueError:
+        return None
+
+
+def same_shown(cell: str, value: float | None) -> bool:
+    """`cell` (4 significant digits, as fmt writes) shows `value`: within half a unit of its last digit."""
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        return cell.strip() == "n/a"
+    got = _num(cell)
+    if got is None:
+        return False
+    digits = cell.strip().lower().split("e")[0].lstrip("+-")
+    decimals = len(digits.split(".")[1]) if "." in digits else 0
+    exp = int(cell.strip().lower().split("e")[1]) if "e" in cell.lower() else 0
+    return abs(got - value) <= 0.5 * 10.0 ** (exp - decimals) * 1.001 + 1e-15
+
+
+def ci_mismatches(md: str, fresh: dict[str, dict]) -> list[str]:
+    """The CI section of a committed datasheet or report (`md`) against fresh records (view -> record, as
+    checker.signoff_dict makes them, with per-corner 'measurements'): every figure CI measured must be shown,
+    equal to the digits shown; so must area, DRC count and LVS verdict.  Empty list = they agree."""
+    from .. import pdk
+
+    if CI_HEADING not in md:
+        return [f"no '{CI_HEADING}' section: regenerate the document"]
+    names = [c.name for c in pdk.CI_CORNERS]
+    tables = parse_tables(md[md.index(CI_HEADING):])
+    fig = next((t for t in tables if t and list(t[0])[:3] == ["view", "row", "unit"]), None)
+    if fig is None:
+        return ["the CI section has no figure table"]
+    shown = {(c["view"], c["row"]): c for c in fig}
+    bad = []
+    for view, rec in fresh.items():
+        for row in rec["rows"]:
+            cells = shown.get((view, row["id"]))
+            if cells is None:
+                bad.append(f"{view} {row['id']}: not in the document")
+                continue
+            vals = per_corner(rec, row)
+            for c in names:
+                if c in vals and not same_shown(cells.get(c, ""), vals[c]):
+                    bad.append(f"{view} {row['id']} at {c}: document {cells.get(c)}, measured {fmt(vals[c])}")
+        if rec.get("area_mm2") is not None:
+            lay = next((t for t in tables if t and "area (mm2)" in t[0] and "view" in t[0]), None)
+            cells = {c["view"]: c for c in lay or []}.get(view)
+            if cells is None:
+                bad.append(f"{view}: no layout facts in the document")
+                continue
+            drc, lvs = rec.get("drc") or {}, rec.get("lvs") or {}
+            if not same_shown(cells["area (mm2)"], rec["area_mm2"]):
+                bad.append(f"{view} area: document {cells['area (mm2)']} mm2, measured {fmt(rec['area_mm2'])}")
+            if cells["DRC violations"] != str(drc.get("violations")):
+                bad.append(f"{view} DRC: document {cells['DRC violations']}, measured {drc.get('violations')}")
+            if cells["LVS"] != ("match" if lvs.get("match") else "MISMATCH"):
+                bad.append(f"{view} LVS: document {cells['LVS']}, measured {'match' if lvs.get('match') else 'MISMATCH'}")
+    return bad
+
+
 def _git() -> str:
     try:
         sha = subprocess.run(["git", "rev-parse", "--short=10", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -168,6 +257,7 @@ def render(block: str, recs: dict[str, tuple[Path, dict]], images: dict[str, str
         bad = [v for v, (_, rec) in recs.items() if not rec.get("ok")]
         L += ["", f"**FAIL: the {' and '.join(bad)} view{'s' if len(bad) > 1 else ''} do{'' if len(bad) > 1 else 'es'} "
                   "not meet the specification at every corner; see the rows marked FAIL.**"]
+    L += [""] + ci_lines({v: rec for v, (_, rec) in recs.items()})
     L += ["", "## Pinout", "", "| # | pin | type | function |", "|---|---|---|---|"]
     for i, (pin, (kind, text)) in enumerate(PIN_TEXT.get(block, {}).items(), start=1):
         L.append(f"| {i} | {pin} | {kind} | {text} |")
