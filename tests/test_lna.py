@@ -215,6 +215,39 @@ def test_planted_fault_quarter_input_width_fails_gain_and_nf(design, spec):
 
 
 @pytest.mark.sim
+def test_rf1_half_case_fails_nf_not_s11(design, spec):
+    """Checker case c-lna-rf-half (issue 1's planted fault 'halve Rf, which must fail S11'): Rf1 at half its
+    resistance, through the spec check at the CI corners.  With this input stage the fault does NOT fail S11: the
+    input resistance (Rf1 + ro1) / (1 + gm1 ro1) cannot fall far below 1/gm1, which sits inside the S11 window,
+    so S11 gets better; the fault fails lna.nf instead (Rf1's own noise doubles), and LVS catches the halved
+    resistor in the layout (tests/test_lna_layout.py).  The README says so, with these figures."""
+    from conftest import case_dir
+
+    case = json.loads((case_dir("c-lna-rf-half") / "case.json").read_text())
+    assert "rf_scale=0.5" in case["input"] and "lna.s11" in case["check"]
+    half = {n: dev for n, _, _, dev in L.devices(design, {"rf_scale": 0.5})}["rf1p"]
+    assert half.r == pytest.approx(design.rf[0].r / 2, rel=0.01)
+    res = B.run(design, spec, B.ci_corners(), fault={"rf_scale": 0.5}, tag="_rf_half", lowgain=False)
+    rep = check(B.measurements(res), load_spec(L.default_spec_path()).rows_for("lna"),
+                corners=[c.name for c in B.ci_corners()])
+    print(rep.table())
+    assert not rep.ok and "lna.nf" in {r.id for r in rep.failed}, rep.table()
+    assert rep.result("lna.nf").worst > 7.0                               # 7.70 dB at ss_wcs_1.08V_+85C
+    assert rep.result("lna.s11").passed and rep.result("lna.s11").worst < -15.0, rep.table()   # -17.38 dB
+
+
+@pytest.mark.sim
+def test_planted_fault_rf1_doubled_fails_s11(design, spec):
+    """The S11 row's own planted fault: Rf1 at twice its resistance raises the input resistance out of the
+    window (S11 is sensitive to Rf1 in this direction)."""
+    res = B.run(design, spec, [pdk.TYPICAL, pdk.SLOW_HOT], fault={"rf_scale": 2.0}, tag="_rf_double",
+                lowgain=False)
+    rep = check(B.measurements(res), load_spec(L.default_spec_path()).rows_for("lna"),
+                corners=[pdk.TYPICAL.name, pdk.SLOW_HOT.name])
+    assert not rep.result("lna.s11").passed and rep.result("lna.s11").worst > -9.5, rep.table()
+
+
+@pytest.mark.sim
 def test_planted_fault_too_much_cross_coupling_fails_stability(design, spec):
     # cross-coupling far too strong (x50): the negative capacitance latches stage 3; the step does not settle
     unstable = L.build(replace(design.knobs, cx3=design.knobs.cx3 * 50), design.bias_i0)
