@@ -270,7 +270,9 @@ def test_extracted_view_at_ci_corners(reduced, runs, files, work):
 
     root = Path(__file__).resolve().parents[1]
     spec = L.LnaSpec.from_file()
-    res = B.run(B.Dut.extracted(reduced), spec, B.ci_corners(), tran=True, build_dir=work / "bench", tag="_gate")
+    # (no step transient: it is not a spec row, and on the extracted netlist it costs more than the other benches
+    # together; the 81-corner sign-off runs it)
+    res = B.run(B.Dut.extracted(reduced), spec, B.ci_corners(), build_dir=work / "bench", tag="_gate")
     drc, lvs = runs["drc_nominal"], runs["lvs_nominal"]
     layout = {"drc": {"violations": drc.violations, "deck": drc.deck}, "lvs": {"match": lvs.ok},
               "area_mm2": round(files["nominal"].area_mm2, 5)}
