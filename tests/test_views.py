@@ -343,16 +343,22 @@ def test_datasheet_check_catches_a_changed_number(records):
     assert any("lna.nf margin" in b for b in bad) and any(b.startswith("area") for b in bad)
 
 
-def test_datasheet_command_from_the_measured_records(tmp_path):
-    """`zest-sizer datasheet lna` from build/lna's records (when this machine has them)."""
-    from zest_sizer.paths import block_dir
-    bdir = block_dir("lna")
-    if not (bdir / "signoff_schematic.json").is_file():
-        pytest.skip("no LNA sign-off record in build/lna (run `zest-sizer signoff lna` first)")
-    md = D.write("lna", build_dir=bdir, out_dir=tmp_path)
-    recs = {v: r for v, (_, r) in D.load_records("lna", bdir).items()}
-    assert datasheet_mismatches(md.read_text(), recs) == []
-    assert (tmp_path / "lna" / "layout.png").is_file() or not (bdir / "lna.png").is_file()
+def test_datasheet_command_from_the_records(records, tmp_path, monkeypatch):
+    """`zest-sizer --build B datasheet lna` writes B/datasheet/lna.md from B/lna's sign-off records, every number
+    equal to the records (the committed datasheet is held against CI's own measurements by the CI gate)."""
+    import shutil
+    from zest_sizer.cli import main
+
+    build = tmp_path / "b"
+    for p in records.values():
+        (build / "lna").mkdir(parents=True, exist_ok=True)
+        shutil.copy(p, build / "lna" / p.name)
+    monkeypatch.setenv("ZEST_BUILD", str(build))          # main() sets it; restored after the test
+    assert main(["--build", str(build), "datasheet", "lna"]) == 0
+    md = (build / "datasheet" / "lna.md").read_text()
+    recs = {v: r for v, (_, r) in D.load_records("lna", build / "lna").items()}
+    assert datasheet_mismatches(md, recs) == []
+    assert D.ci_mismatches(md, {"extracted": recs["extracted"]}) == []
 
 
 # ----------------------------------------------------------------------------- envelope detector
@@ -411,3 +417,31 @@ def test_envdet_model_matches_the_burst_bench(tmp_path, envdet_design):
     va.write_text(M.render_va(bad))
     cb = M.compare(envdet_design, spec, compile_va(va), build_dir=tmp_path / "bad", transistor=c["transistor"])
     assert cb["vout_err_rel"] > VOUT_TOL and not envdet_check_ok(cb)
+
+
+# ----------------------------------------------------------------------------- the CI section of the documents
+
+def _ci_record(gain_tt=20.513, area=0.04645, lvs=True):
+    from zest_sizer.checker import check, signoff_dict
+
+    rows = load_spec(ROOT / "specs" / "uwb_rx.toml").rows_for("lna")
+    base = {"lna.gain": 22.0, "lna.ripple": 2.0, "lna.s11": -12.0, "lna.nf": 5.0, "lna.lowgain_drop": 15.0,
+            "lna.idd": 6.834e-3}
+    meas = {c.name: dict(base) for c in pdk.CI_CORNERS}
+    meas[pdk.TYPICAL.name]["lna.gain"] = gain_tt
+    return signoff_dict(check(meas, rows, corners=list(meas)), "lna", "extracted", 3, drc={"violations": 0},
+                        lvs={"match": lvs}, area_mm2=area, extra={"measurements": meas})
+
+
+def test_ci_section_reads_back_and_catches_a_changed_figure():
+    """The CI section a document carries is read back against fresh measurements: equal to the digits shown
+    passes; a figure, the area or the LVS verdict measured otherwise fails; no section at all fails."""
+    md = "\n".join(D.ci_lines({"extracted": _ci_record()}))
+    assert "| extracted | lna.gain | dB | 20.51 |" in md and "| extracted | lna.idd | mA | 6.834 |" in md
+    assert D.ci_mismatches(md, {"extracted": _ci_record()}) == []
+    assert D.ci_mismatches(md, {"extracted": _ci_record(gain_tt=20.5149)}) == []      # shown as 20.51
+    bad = D.ci_mismatches(md, {"extracted": _ci_record(gain_tt=20.52)})
+    assert bad == ["extracted lna.gain at tt_typ_1.20V_+27C: document 20.51, measured 20.52"]
+    assert any(b.startswith("extracted area") for b in D.ci_mismatches(md, {"extracted": _ci_record(area=0.05)}))
+    assert any(b.startswith("extracted LVS") for b in D.ci_mismatches(md, {"extracted": _ci_record(lvs=False)}))
+    assert D.ci_mismatches("# a datasheet without it", {"extracted": _ci_record()})[0].startswith("no '## At the CI")
