@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv tools gmid linkbudget spec review test test-fast bench clean envdet signoff-envdet signoff \
-        lna signoff-lna bench-lna views datasheet
+        lna signoff-lna signoff-frontend bench-lna views datasheet
 
 all: gmid linkbudget spec review
 
@@ -77,7 +77,11 @@ signoff-lna: lna
 bench-lna: gmid
 	$(PY) scripts/bench_lna.py --layout
 
-signoff: signoff-lna signoff-envdet
+# The front end (LNA + detector in one layout) of the two sized designs: full-deck DRC, LVS, KLayout-PEX, area
+signoff-frontend: lna envdet
+	$(ZS) signoff frontend --spec $(SPEC)
+
+signoff: signoff-lna signoff-envdet signoff-frontend
 
 # Hand-over views: xschem .sym/.sch (netlisted and held against the CDL), Verilog-A models fitted to the
 # transistor benches and checked; datasheets from the sign-off records (run `make signoff` first for fresh ones)

@@ -135,6 +135,28 @@ def test_netlists_are_kit_legal(design, tmp_path):
     assert "Ccinp INP gp cap_cmim" in c and "Ccinn INN gn cap_cmim" in c
 
 
+@pytest.fixture(scope="session")
+def ci_mc(design):
+    """The mismatch Monte Carlo at the CI corners (30 runs, fixed seed): {corner: static outputs}."""
+    from zest_sizer.benches import envdet as B
+
+    return B.mc_all(design, tag="_test")
+
+
+@pytest.mark.sim
+def test_schematic_view_gate(ci_burst, ci_mc):
+    """The CI gate on the schematic view: burst, current and MC offset at the CI corners held against the spec
+    table and the list of rows not yet met (none on this view); the committed datasheet and report show them."""
+    from conftest import gate
+    from zest_sizer.benches import envdet as B
+
+    meas = B.measurements(ci_burst)
+    for name, vals in ci_mc.items():
+        meas[name]["envdet.offset_sigma"] = float(np.std(vals, ddof=1))
+    gate("envdet", "schematic", meas, _rows(), docs=[ROOT / "docs" / "datasheet" / "envdet.md",
+                                                     ROOT / "docs" / "envdet.md"])
+
+
 @pytest.mark.sim
 def test_ci_burst_meets_rows(design, spec, ci_burst):
     from zest_sizer.benches import envdet as B
@@ -237,11 +259,11 @@ def test_mc_setup_on_two_identical_devices():
 
 
 @pytest.mark.sim
-def test_mc_offset_meets_row_and_repeats(design):
+def test_mc_offset_meets_row_and_repeats(design, ci_mc):
     from zest_sizer.benches import envdet as B
 
     limit = load_spec(ROOT / "specs" / "uwb_rx.toml").row("envdet.offset_sigma").limit
-    mc = B.mc_all(design, tag="_test")
+    mc = ci_mc
     assert set(mc) == {c.name for c in B.mc_corners()}
     for name, v in mc.items():
         assert len(v) == B.MC_RUNS
@@ -317,8 +339,8 @@ def _layout(design, out, **kw):
     from zest_sizer.layout import envdet as L
 
     faults = kw.pop("faults", None)
-    return L.signoff_layout(design, out, L.Faults(**faults) if faults else None, extract=False, png=False,
-                            log=lambda *a: None, **kw)
+    return L.signoff_layout(design, out, L.Faults(**faults) if faults else None, extract=kw.pop("extract", False),
+                            png=False, log=lambda *a: None, **kw)
 
 
 @pytest.fixture(scope="module")
@@ -329,7 +351,7 @@ def laid(design, work):
 
     from zest_sizer.blocks import envdet as E
 
-    jobs = {"clean": dict(lef=True),
+    jobs = {"clean": dict(lef=True, extract=True),       # (KLayout-PEX only where DRC and LVS pass)
             "open_tail": dict(faults={"open_tail": True}, drc=False, lef=False),
             "mis_size": dict(faults={"mis_size": E.FAULT_FACTOR}, drc=False, lef=False),
             "spacing": dict(faults={"spacing_cut": True}, lvs=False, lef=False)}
@@ -411,32 +433,25 @@ def test_fault_spacing_cut_caught_by_drc(laid):
 
 
 @pytest.mark.layout
+@pytest.mark.sim
 def test_extracted_view_meets_rows_at_ci_corners(laid, spec):
-    """The burst and current on the KLayout-PEX netlist at the CI corners.  KLayout-PEX of this block takes
-    about 4 min single-threaded, beyond the CI budget: the test uses the extraction `zest-sizer signoff envdet
-    --view extracted` (make signoff-envdet) made of this very GDS, and runs kpex itself only with ZEST_PEX=1."""
-    import os
-
+    """The CI gate on the extracted view: burst, current and mismatch MC on this very layout's KLayout-PEX netlist
+    at the CI corners, held against the spec table and the list of rows not yet met (specs/unmet.json, printed in
+    the CI log); the committed datasheet and report show these figures, the area and the DRC/LVS verdicts."""
+    from conftest import gate
     from zest_sizer.benches import envdet as B
-    from zest_sizer.blocks import envdet as E
-    from zest_sizer.layout import envdet as L
 
-    rec = E.build_folder() / "envdet_signoff_layout.json"
-    facts = json.loads(rec.read_text()) if rec.is_file() else {}
-    netlist = None
-    if (facts.get("pex", {}).get("ok") and Path(facts.get("gds", "")).is_file()
-            and L.layout_digest(facts["gds"]) == L.layout_digest(laid["clean"]["gds"])):
-        netlist = facts["pex"]["netlist"]
-    elif os.environ.get("ZEST_PEX") == "1":
-        from zest_sizer.signoff.pex import run_pex
-
-        out = Path(laid["clean"]["gds"]).parent
-        r = run_pex(laid["clean"]["gds"], E.PINS, "envdet", out, laid["clean"]["cdl"], out / "pex",
-                    substrate=False, reduce="ticer", reduce_tau="1p", blackbox=True)
-        assert r.ok, r.problems
-        netlist = r.netlist
-    if netlist is None:
-        pytest.skip("no extraction of this GDS: run `make signoff-envdet` (or set ZEST_PEX=1)")
-    res = B.burst(B.extracted_view(netlist), spec, B.ci_corners(), tag="_xtest")
-    rep = check(B.measurements(res), _rows("envdet.offset_sigma"), corners=[c.name for c in B.ci_corners()])
-    assert rep.ok, rep.table()
+    f = laid["clean"]
+    assert f["pex"]["ok"], f["pex"]["problems"]
+    xv = B.extracted_view(f["pex"]["netlist"])
+    res = B.burst(xv, spec, B.ci_corners(), tag="_xtest")
+    for r in res:
+        assert r["vin_pp_meas"] == pytest.approx(spec.vin_pp, rel=0.03)    # the spec's burst at the pins
+    meas = B.measurements(res)
+    for name, vals in B.mc_all(xv, tag="_xtest").items():
+        meas[name]["envdet.offset_sigma"] = float(np.std(vals, ddof=1))
+    layout = {"drc": {"violations": f["drc"]["violations"], "deck": f["drc"]["deck"]},
+              "lvs": {"match": f["lvs"]["match"], "fingers_match": f["lvs"]["fingers_match"]},
+              "area_mm2": f["area_mm2"]}
+    gate("envdet", "extracted", meas, _rows(), layout=layout,
+         docs=[ROOT / "docs" / "datasheet" / "envdet.md", ROOT / "docs" / "envdet.md"])

@@ -157,7 +157,7 @@ def test_search_that_ends_short_is_not_called_infeasible(tables, spec, monkeypat
     monkeypatch.setattr(B, "run", lambda dut, sp, corners, **kw: [
         B.CornerResult(c, dict(rows), {"peaking_db": -2.0, "peaking_lo_db": -2.0}) for c in corners])
     with pytest.raises(SizingNotFound) as exc:
-        S.size(spec, budget_s=0.0, out_dir=tmp_path, build_dir=tmp_path, log=lambda s: None)
+        S.size(spec, budget_s=1e-3, out_dir=tmp_path, build_dir=tmp_path, log=lambda s: None)
     msg = exc.value.message()
     assert not isinstance(exc.value, InfeasibleSpec)
     assert "was found within the budget" in msg and "its time budget (0 s)" in msg, msg

@@ -91,7 +91,7 @@ def _block_command(block: str, what: str):
     try:
         mod = importlib.import_module(f".benches.{block}", __package__)
     except ModuleNotFoundError:
-        raise ZestError(f"no benches for block '{block}'", fix="use one of: envdet, lna") from None
+        raise ZestError(f"no benches for block '{block}'", fix="use one of: envdet, lna, frontend") from None
     fn = getattr(mod, f"cli_{what}", None)
     if fn is None:
         raise ZestError(f"'{what}' is not available for block '{block}' yet", where=f"zest_sizer.benches.{block}")
@@ -196,7 +196,8 @@ def build_parser() -> argparse.ArgumentParser:
                        description="schematic: benches over the grid plus mismatch MC on the sized netlist. "
                                    "extracted: layout (klayout -zz), full-deck DRC, LVS with finger check, "
                                    "KLayout-PEX, LEF, then the same benches on the extracted netlist.")
-    p.add_argument("block", help="block to sign off (lna, envdet)")
+    p.add_argument("block", help="block to sign off (lna, envdet; frontend: the layout of the two together, its "
+                                 "DRC, LVS, extraction and area)")
     p.add_argument("--view", default="schematic", choices=("schematic", "extracted"))
     p.add_argument("--corners", default="all", choices=("all", "ci"),
                    help="all: the 81-point grid (default); ci: typical and the two extremes")

@@ -1,13 +1,40 @@
 """Layout of the envelope detector from SG13_dev PCells, with our own placement and routing.
 
-Floorplan (y up)::
+Floorplan: the signal-flow strip of slices (squarer, bias, gain stages, last stage) folded into three bands,
+so the detector is about as tall as the LNA and sits beside it in the front end (layout/frontend.py: frontend.area
+<= 0.15 mm2; as one strip it was 1052 x 71 um, and no cell holding it and the 199 x 233 um LNA came under
+0.21 mm2).  One band, in its own coordinates (y up)::
 
     VDD rail (Metal1) over an ntap strip, NWell under the PMOS units
-    top row:    PMOS units (mirrored: gates face down) | cmim units        -> Metal4 stubs down
-    channel:    one Metal3 track per net (left-edge packed), INP/INN at the left end, OUTP/OUTN at the right
-    bottom row: NMOS units, resistors, cmim units                           -> Metal2 stubs up
+    top row:    PMOS units (mirrored: gates face down) | cmim units | resistors from VDD  -> Metal4 stubs down
+    channel:    one Metal3 track per net (left-edge packed) between a VSS bus and a VDD bus (Metal3)
+    bottom row: NMOS units, resistors, cmim units                                           -> Metal2 stubs up
     VSS rail (Metal1) over a ptap strip
 
+The three bands, stacked (x from the left edge, where INP/INN enter)::
+
+    top band     flipped in y     stages k+1..n-1 and the last stage, left to right; OUTP/OUTN at the right end
+                 (VDD sides facing, 2 um apart)
+    middle band  mirrored in x    stages 1..k, right to left
+                 (one shared VSS rail)
+    bottom band  flipped in y     squarer (INP/INN at the left end) and bias, left to right
+
+* Crossings: a net used in two bands has a track in each, reaching a Metal4 column at the band ends: bottom to
+  middle at the right end (the first stage's gate nets a1p/a1n, vbn, vc1), bottom to top through the middle
+  band's right end (vbp, vc2, outermost columns), middle to top at the left end (a(k+1)p/n, vbn, vc1).  The
+  columns are 1.6 um apart, so the gate nets crossing there couple little to each other and to the bias.
+* Supplies: two TopMetal2 straps at the left end (VDD outermost, then VSS) run over all bands, with via stacks
+  (Metal3 to TopMetal2, arrays) down to every band's VDD and VSS bus; the VDD and VSS pins are on these straps
+  (the front end joins them to the LNA's).  Inside a band: wide VSS risers from the rail to the VSS bus per
+  slice, a Metal4 riser per VDD-rail group to the VDD bus, as before.
+* Stage slices: the pair flanked by its gate-bias resistors rb (mirrored) and the tail in the bottom row; the
+  loads rl and the next stage's coupling caps in the top row, aligned to the slice's right end, so the caps'
+  gate-side plates face the next slice's pair across a short track.  With rb in the bottom row (it was in the
+  top row, 123 um wide against 39 um below) a stage slice is 96 um wide.
+* What the fold costs (KLayout-PEX, CI corners, against the strip): the two gate-net pairs that cross between
+  bands (a1, a(k+1)) carry about 5 fF more each; the worst envelope went from 41.8 to 40.4 mV (ss, limit 20 mV),
+  the rise from 2.38 to 2.34 ns, idd from 1.077 to 1.087 mA.  The block went from 1052 x 71 um (0.074 mm2) to
+  316 x 190 um (0.060 mm2).
 * Every device is a kit PCell (nmos, pmos, rppd, cmim) wrapped in a small unit cell that adds the
   gate strap and contact, the drain strap (Metal2 across the drain columns), the source strap (Metal1 below
   the device) and, where a terminal is not a rail, a Metal2 riser.  Units expose pins as points.
@@ -221,16 +248,19 @@ class Faults:
     spacing_cut: bool = False        # a Metal1 pad 10 nm below the Metal1 spacing rule
 
 
-# Resistors that tie to VSS stay in the bottom row, drawn horizontally (low, next to the rail); every other
-# resistor sits in the top row with its sensitive end toward the channel.  MOS units in the bottom row are a
-# few um tall, so the stubs of the high-impedance nets (d1/d2, o*, a*) stay short.
+# Resistors that tie to VSS stay in the bottom row, drawn horizontally (low, next to the rail).  The stage gate-bias
+# resistors rb (a_k to vc1/vc2) sit in the bottom row too, next to the stage pair whose gates they bias: the bottom
+# row of a stage slice held only the pair and its tail (39 um against 123 um of caps and resistors on top), so the
+# slice is now as wide as its wider row (95 um).  Every other resistor sits in the top row with its sensitive end
+# toward the channel.  MOS units in the bottom row are a few um tall, so the stubs of the high-impedance nets
+# (d1/d2, o*, a*) stay short.
 BOTTOM_RES = ("rs", "rcs", "rrta")
 
 
-def _slices(d: E.EnvDetDesign) -> list[tuple[list, list]]:
+def _slices(d: E.EnvDetDesign) -> list[tuple]:
     """Signal-flow slices, left to right (squarer, bias, gain stages, last stage): (bottom row, top row) with
-    x-mirror flags.  Each slice holds what
-    its nets connect, so most tracks stay inside one slice (short wires on the high-impedance nodes)."""
+    x-mirror flags, and 'right' where the top row is aligned to the slice's right end.  Each slice holds what its
+    nets connect, so most tracks stay inside one slice (short wires on the high-impedance nodes)."""
     n = d.n_stages
     bias = ([("mba", 0), ("mbb", 0), ("msu1", 0), ("msu2", 0), ("rs", 0), ("mdq", 0), ("mdk", 0), ("rcs", 0),
              ("mrda", 0), ("rrta", 0), ("mncb", 0)],
@@ -246,13 +276,14 @@ def _slices(d: E.EnvDetDesign) -> list[tuple[list, list]]:
            [("cinp", 0), ("cinn", 0), ("rgp", 0), ("rgn", 1), ("mpl1", 0), ("mpl2", 1), ("rf1", 0), ("rf2", 1),
             ("cc1p", 0), ("cc1n", 0)]),
           bias]
+    # a stage slice: the pair flanked by its gate-bias resistors, then the tail, in the bottom row; its loads and
+    # the next stage's coupling caps in the top row, aligned to the slice's right end, so the caps' gate-side
+    # plates (a_k+1: high impedance) face the next slice's pair and resistors across a short track
     for i in range(1, n):
-        sl.append(([(f"ma{i}p", 0), (f"ma{i}n", 1), (f"mt{i}", 0)],
-                   [(f"rb{i}p", 0), (f"rb{i}n", 1), (f"rl{i}p", 0), (f"rl{i}n", 1),
-                    (f"cc{i + 1}p", 0), (f"cc{i + 1}n", 0)]))
-    sl.append(([(f"rl{n}p", 0), (f"rl{n}n", 1)],
-               [(f"rb{n}p", 0), (f"rb{n}n", 1), ("mbp", 0), ("mbn", 1), (f"mt{n}", 0), ("rop", 0), ("ron", 1),
-                ("cop", 0), ("con", 0)]))
+        sl.append(([(f"rb{i}p", 0), (f"ma{i}p", 0), (f"ma{i}n", 1), (f"rb{i}n", 1), (f"mt{i}", 0)],
+                   [(f"rl{i}p", 0), (f"rl{i}n", 1), (f"cc{i + 1}p", 0), (f"cc{i + 1}n", 0)], "right"))
+    sl.append(([(f"rb{n}p", 0), (f"rb{n}n", 1), (f"rl{n}p", 0), (f"rl{n}n", 1)],
+               [("mbp", 0), ("mbn", 1), (f"mt{n}", 0), ("rop", 0), ("ron", 1), ("cop", 0), ("con", 0)]))
     return sl
 
 
@@ -329,30 +360,60 @@ class LayoutInfo:
     n_tracks: int
     units: int
     pins: tuple = E.PINS
+    bands: tuple = ()            # per band (bottom to top): (slices, tracks)
 
 
-def build(d: E.EnvDetDesign, faults: Faults | None = None, name: str = CELL):
-    """Build the layout; returns (layout, top cell, LayoutInfo)."""
-    faults = faults or Faults()
+def _trans(mirror_x: bool, flip_y: bool, x: int, y: int):
+    """Unit placement: mirrored in x (about the unit's own axis) and/or flipped in y, then moved by (x, y)."""
     db = _db()
-    ly = cells.new_layout()
-    top = ly.create_cell(name)
-    units = make_units(ly, d, faults)
+    if mirror_x and flip_y:
+        return db.Trans(2, False, x, y)
+    if mirror_x:
+        return db.Trans(2, True, x, y)
+    if flip_y:
+        return db.Trans(0, True, x, y)
+    return db.Trans(0, False, x, y)
 
-    def trans_for(mirror_x: bool, flip_y: bool, x: int, y: int):
-        if mirror_x and flip_y:
-            return db.Trans(2, False, x, y)
-        if mirror_x:
-            return db.Trans(2, True, x, y)
-        if flip_y:
-            return db.Trans(0, True, x, y)
-        return db.Trans(0, False, x, y)
 
-    # ---- x placement by slices; bottom row aligned at y = 0, top row y decided after the channel
+@dataclass
+class _Rows:
+    """x placement of the slices of one band (band coordinates)."""
+
+    bottom: list        # (unit, Trans)
+    top: list           # (unit, mirror_x, flip_y, dx, bbox after the transformation, VDD group index or None)
+    guard: dict         # GUARD_L / GUARD_R -> x
+    groups: list        # [rail class, x0, x1, members] of the top row's VDD-rail groups
+    vss_risers: list    # x of the VSS risers (rail to bus), one per slice
+    x_end: int          # after the last slice (its 1.5 um gap included)
+
+
+def _place_x(units: dict, slices: list, x0: int) -> _Rows:
     bottom, topspec, guard, groups, vss_risers = [], [], {}, [], []
-    x = 0
-    for brow, trow in _slices(d):
-        xb = xt = x
+
+    def top_row(trow, xt: int, spec: list, grp: list) -> int:
+        cur = None                               # (rail class, x start) of the open VDD-rail group
+        for inst, mx in trow:
+            u = units[inst]
+            c = _rail_class(u)
+            if c != (cur[0] if cur else None):
+                if cur:
+                    grp.append([cur[0], cur[1], xt, []])
+                    xt += 2500                   # groups apart (and cmim clear of the NWell)
+                cur = (c, xt) if c else None
+                if c:
+                    xt += 3200                   # room for the group's VDD riser
+            flip = u.kind != "cap"
+            bb = u.cell.bbox().transformed(_trans(bool(mx), flip, 0, 0))
+            spec.append((u, bool(mx), flip, xt - bb.left, bb, len(grp) if cur else None))
+            xt += bb.width() + UNIT_GAP
+        if cur:
+            grp.append([cur[0], cur[1], xt, []])
+            xt += 1300
+        return xt
+
+    x = x0
+    for brow, trow, *align in slices:
+        xb = x
         vss_risers.append(xb + 1300)          # a wide riser from the VSS rail to the VSS bus per slice
         xb += 2800
         for inst, mx in brow:
@@ -362,45 +423,52 @@ def build(d: E.EnvDetDesign, faults: Faults | None = None, name: str = CELL):
                 continue
             u = units[inst]
             flip = u.kind == "cap"
-            bb = u.cell.bbox().transformed(trans_for(bool(mx), flip, 0, 0))
-            bottom.append((u, trans_for(bool(mx), flip, xb - bb.left, -bb.bottom)))
+            bb = u.cell.bbox().transformed(_trans(bool(mx), flip, 0, 0))
+            bottom.append((u, _trans(bool(mx), flip, xb - bb.left, -bb.bottom)))
             xb += bb.width() + UNIT_GAP
-        cur = None                               # (rail class, x start) of the open VDD-rail group
-        for inst, mx in trow:
-            u = units[inst]
-            c = _rail_class(u)
-            if c != (cur[0] if cur else None):
-                if cur:
-                    groups.append([cur[0], cur[1], xt, []])
-                    xt += 2500                   # groups apart (and cmim clear of the NWell)
-                cur = (c, xt) if c else None
-                if c:
-                    xt += 3200                   # room for the group's VDD riser
-            flip = u.kind != "cap"
-            bb = u.cell.bbox().transformed(trans_for(bool(mx), flip, 0, 0))
-            topspec.append((u, bool(mx), flip, xt - bb.left, bb, len(groups) if cur else None))
-            xt += bb.width() + UNIT_GAP
-        if cur:
-            groups.append([cur[0], cur[1], xt, []])
-            xt += 1300
+        xt = x
+        if align and align[0] == "right":        # the top row ends where the bottom row ends
+            xt += max(0, xb - top_row(trow, x, [], []))
+        xt = top_row(trow, xt, topspec, groups)
         x = max(xb, xt) + 1500
-    x_min, x_max = -4000, x + 1500
-    for u, t in bottom:
-        top.insert(db.CellInstArray(u.cell.cell_index(), t))
-    bottom_top = top.bbox().top
+    return _Rows(bottom, topspec, guard, groups, vss_risers, x)
+
+
+@dataclass
+class _Band:
+    cell: object
+    y_track: dict        # net -> y of its Metal3 track; 'VDD' / 'VSS': the buses (band coordinates)
+    n_tracks: int
+    rail: tuple          # (y0, y1) of the VSS rail
+
+
+def _band(ly, cell, units: dict, slices: list, x0: int, width: int, cross: dict, pins_lo=(), pins_hi=(),
+          end_risers=()) -> _Band:
+    """One band (the old single strip) in `cell`, band coordinates: x from 0 to `width`, the slices from x0,
+    the VSS rail at the bottom.  `cross`: net -> x of its crossing columns (the net's track reaches each of
+    them and ends in a Metal3-Metal4 via there, which the crossing to another band lands on); `pins_lo` /
+    `pins_hi`: block pins at the left / right end of their tracks; `end_risers`: extra VSS risers."""
+    db = _db()
+    rows = _place_x(units, slices, x0)
+    x_min, x_max = 0, width
+    if rows.x_end > x_max:
+        raise ValueError(f"band {cell.name}: slices end at {rows.x_end} nm, beyond the band width {width} nm")
+    for u, t in rows.bottom:
+        cell.insert(db.CellInstArray(u.cell.cell_index(), t))
+    bottom_top = cell.bbox().top
 
     pins: list = []            # (net, x, y, row, layer); top-row y filled in later
     rails_b: list = []
-    for u, t in bottom:
+    for u, t in rows.bottom:
         for p in u.pins:
             pt = t * db.Point(p.x, p.y)
             pins.append([p.net, pt.x, pt.y, "b", "Metal4" if u.cap_pins else "Metal2"])
-        for net, x0, x1, yr in u.rails:
-            a, b = t * db.Point(x0, yr), t * db.Point(x1, yr)
+        for net, x0_, x1_, yr in u.rails:
+            a, b = t * db.Point(x0_, yr), t * db.Point(x1_, yr)
             rails_b.append((net, min(a.x, b.x), max(a.x, b.x), a.y))
     top_pins = []
-    for u, mx, flip, dx, bb, gi in topspec:
-        t = trans_for(mx, flip, dx, 0)
+    for u, mx, flip, dx, bb, gi in rows.top:
+        t = _trans(mx, flip, dx, 0)
         for p in u.pins:
             top_pins.append((p.net, (t * db.Point(p.x, p.y)).x))
 
@@ -410,13 +478,16 @@ def build(d: E.EnvDetDesign, faults: Faults | None = None, name: str = CELL):
         spans.setdefault(net, []).append(px)
     for net, px in top_pins:
         spans.setdefault(net, []).append(px)
-    vss_risers.insert(0, x_min + 1500)
+    vss_risers = list(end_risers) + rows.vss_risers
+    groups = rows.groups
     vdd_risers = [g[1] + 1600 for g in groups]
     spans.pop("VDD", None)                    # VDD and VSS have wide buses (top and bottom of the channel)
     spans.pop("VSS", None)
-    for net in ("INP", "INN"):
+    for net, xs in cross.items():
+        spans.setdefault(net, []).extend(xs)
+    for net in pins_lo:
         spans.setdefault(net, []).append(x_min)
-    for net in ("OUTP", "OUTN"):
+    for net in pins_hi:
         spans.setdefault(net, []).append(x_max)
     order = sorted(spans, key=lambda n: min(spans[n]))
     tracks: list[int] = []
@@ -443,130 +514,240 @@ def build(d: E.EnvDetDesign, faults: Faults | None = None, name: str = CELL):
 
     # ---- top row, aligned at its bottom edge above the channel
     y_t0 = y_c1 + 1500
-    for u, mx, flip, dx, bb, gi in topspec:
-        t = trans_for(mx, flip, dx, y_t0 - bb.bottom)
-        top.insert(db.CellInstArray(u.cell.cell_index(), t))
+    for u, mx, flip, dx, bb, gi in rows.top:
+        t = _trans(mx, flip, dx, y_t0 - bb.bottom)
+        cell.insert(db.CellInstArray(u.cell.cell_index(), t))
         for p in u.pins:
             pt = t * db.Point(p.x, p.y)
             pins.append([p.net, pt.x, pt.y, "t", "Metal4" if u.cap_pins else "Metal2"])
-        for net, x0, x1, yr in u.rails:
-            a, b = t * db.Point(x0, yr), t * db.Point(x1, yr)
+        for net, x0_, x1_, yr in u.rails:
+            a, b = t * db.Point(x0_, yr), t * db.Point(x1_, yr)
             groups[gi][3].append((min(a.x, b.x), max(a.x, b.x), a.y, y_t0 + bb.height(), u.kind))
 
-    # ---- tracks, the VDD bus and block pins
-    route.hwire(top, "Metal3", x_min, x_max, y_bus, VDD_BUS)
-    route.hwire(top, "Metal3", x_min, x_max, y_vss_bus, VDD_BUS)
+    # ---- tracks, the buses, block pins and the crossing vias
+    route.hwire(cell, "Metal3", x_min, x_max, y_bus, VDD_BUS)
+    route.hwire(cell, "Metal3", x_min, x_max, y_vss_bus, VDD_BUS)
     for net, k in track_of.items():
         lo, hi = min(spans[net]) - 300, max(spans[net]) + 300
-        if net in ("INP", "INN"):
+        if net in pins_lo:
             lo = x_min
-        if net in ("OUTP", "OUTN"):
+        if net in pins_hi:
             hi = x_max
-        route.hwire(top, "Metal3", lo, hi, y_track[net], TRACK_W)
-    for net in ("INP", "INN"):
-        route.pin(top, "Metal3", route.box(x_min, y_track[net] - TRACK_W // 2, x_min + 600,
-                                           y_track[net] + TRACK_W // 2), net)
-    for net in ("OUTP", "OUTN"):
-        route.pin(top, "Metal3", route.box(x_max - 600, y_track[net] - TRACK_W // 2, x_max,
-                                           y_track[net] + TRACK_W // 2), net)
+        route.hwire(cell, "Metal3", lo, hi, y_track[net], TRACK_W)
+    for net in pins_lo:
+        route.pin(cell, "Metal3", route.box(x_min, y_track[net] - TRACK_W // 2, x_min + 600,
+                                            y_track[net] + TRACK_W // 2), net)
+    for net in pins_hi:
+        route.pin(cell, "Metal3", route.box(x_max - 600, y_track[net] - TRACK_W // 2, x_max,
+                                            y_track[net] + TRACK_W // 2), net)
+    for net, xs in cross.items():
+        for xc in xs:
+            _via(cell, xc, y_track[net], "Metal3", "Metal4")
+            _pad(cell, "Metal4", xc, y_track[net])
 
     # ---- stubs
     for net, px, py, row, layer in pins:
         yt = y_track[net]
         if row == "b":
             if layer == "Metal4":
-                _via(top, px, py, "Metal2", "Metal4")
-                _pad(top, "Metal3", px, py)
-            route.vwire(top, "Metal2", px, py - 100, yt + 100, STUB_W)
-            _via(top, px, yt, "Metal2", "Metal3")
+                _via(cell, px, py, "Metal2", "Metal4")
+                _pad(cell, "Metal3", px, py)
+            route.vwire(cell, "Metal2", px, py - 100, yt + 100, STUB_W)
+            _via(cell, px, yt, "Metal2", "Metal3")
         else:
             if layer == "Metal2":
-                _via(top, px, py, "Metal2", "Metal4")
-                _pad(top, "Metal2", px, py)
-                _pad(top, "Metal3", px, py)
-            route.vwire(top, "Metal4", px, yt - 100, py + 100, STUB_W)
-            _via(top, px, yt, "Metal3", "Metal4")
+                _via(cell, px, py, "Metal2", "Metal4")
+                _pad(cell, "Metal2", px, py)
+                _pad(cell, "Metal3", px, py)
+            route.vwire(cell, "Metal4", px, yt - 100, py + 100, STUB_W)
+            _via(cell, px, yt, "Metal3", "Metal4")
 
-    # ---- VSS rail (Metal1 + Metal2) over a ptap strip
+    # ---- VSS rail (Metal1) over a ptap strip
     y_vss1 = -600
     y_vss0 = y_vss1 - VSS_H
-    _tap_strip(top, x_min, y_vss1 - 1300, x_max, y_vss1 - 300)
+    _tap_strip(cell, x_min, y_vss1 - 1300, x_max, y_vss1 - 300)
     # the rail reaches 200 nm past the tap implant at both ends, so the cell box is a metal edge (Magic's
     # LEF box then equals KLayout's)
-    vss = route.rect(top, "Metal1", x_min - 200, y_vss0, x_max + 200, y_vss1)
-    route.pin(top, "Metal1", vss, "VSS")
-    for net, x0, x1, yr in rails_b:
-        route.rect(top, "Metal1", x0, y_vss1 - 100, x1, yr + 50)
+    route.rect(cell, "Metal1", x_min - 200, y_vss0, x_max + 200, y_vss1)
+    for net, x0_, x1_, yr in rails_b:
+        route.rect(cell, "Metal1", x0_, y_vss1 - 100, x1_, yr + 50)
     # wide VSS risers from the rail to the bus (via arrays: the output caps' and the vg filter's returns
     # must not share a resistive path with the bias)
     for xr in vss_risers:
-        route.via(top, xr, y_vss0 + VSS_H // 2, "Metal1", "Metal2", 3, 4)
-        route.vwire(top, "Metal2", xr, y_vss0 + VSS_H // 2 - 800, y_vss_bus + 800, RISER_W)
-        route.via(top, xr, y_vss_bus, "Metal2", "Metal3", 3, 4)
+        route.via(cell, xr, y_vss0 + VSS_H // 2, "Metal1", "Metal2", 3, 4)
+        route.vwire(cell, "Metal2", xr, y_vss0 + VSS_H // 2 - 800, y_vss_bus + 800, RISER_W)
+        route.via(cell, xr, y_vss_bus, "Metal2", "Metal3", 3, 4)
 
     # ---- VDD rail segment over each group (PMOS: NWell and an ntap strip under it), a riser to the bus
     for (cls, g0, g1, members), xr in zip(groups, vdd_risers):
         y_vdd0 = max(m[3] for m in members) + 600
         y_vdd1 = y_vdd0 + RAIL_H
-        rail = route.rect(top, "Metal1", g0, y_vdd0, g1, y_vdd1)
-        route.rect(top, "Metal2", g0, y_vdd0 + 300, g1, y_vdd1)
+        route.rect(cell, "Metal1", g0, y_vdd0, g1, y_vdd1)
+        route.rect(cell, "Metal2", g0, y_vdd0 + 300, g1, y_vdd1)
         xv = g0 + 400
         while xv < g1 - 400:
-            _via(top, xv, y_vdd1 - 450, "Metal1", "Metal2")
+            _via(cell, xv, y_vdd1 - 450, "Metal1", "Metal2")
             xv += 8000
         if cls == "pmos":
-            _tap_strip(top, g0, y_vdd0 + 300, g1, y_vdd0 + 1300, ntap=True)
-            route.rect(top, "NWell", g0 - 300, y_t0 - 600, g1 + 300, y_vdd1 + 400)
+            _tap_strip(cell, g0, y_vdd0 + 300, g1, y_vdd0 + 1300, ntap=True)
+            route.rect(cell, "NWell", g0 - 300, y_t0 - 600, g1 + 300, y_vdd1 + 400)
         # a wide riser with via arrays (a single cut is ~17 ohm in the extraction: tens of mV at 0.8 mA)
         yr = y_vdd0 + RAIL_H // 2 + 300
-        route.via(top, xr, yr, "Metal1", "Metal4", 3, 4)
-        route.vwire(top, "Metal4", xr, y_track["VDD"] - 800, yr + 800, RISER_W)
-        route.via(top, xr, y_track["VDD"], "Metal3", "Metal4", 3, 4)
-        for x0, x1, ym, _, kind in members:
-            route.rect(top, "Metal1", x0, ym - 50, x1, y_vdd0 + 100)
-        if g0 == groups[0][1]:
-            route.pin(top, "Metal1", rail, "VDD")
+        route.via(cell, xr, yr, "Metal1", "Metal4", 3, 4)
+        route.vwire(cell, "Metal4", xr, y_track["VDD"] - 800, yr + 800, RISER_W)
+        route.via(cell, xr, y_track["VDD"], "Metal3", "Metal4", 3, 4)
+        for x0_, x1_, ym, _, kind in members:
+            route.rect(cell, "Metal1", x0_, ym - 50, x1_, y_vdd0 + 100)
 
     # ---- guard ring around the squarer quad (ptap, tied to the VSS rail)
-    if "GUARD_L" in guard and "GUARD_R" in guard:
-        gx0 = guard["GUARD_L"] + 600
-        gx1 = guard["GUARD_R"] + 600
+    if "GUARD_L" in rows.guard and "GUARD_R" in rows.guard:
+        gx0 = rows.guard["GUARD_L"] + 600
+        gx1 = rows.guard["GUARD_R"] + 600
         gy1 = bottom_top + 700
-        _tap_vstrip(top, gx0, y_vss0 + 300, gx0 + 600, gy1 - 700, cont_from=y_vss1 + 200)
-        _tap_vstrip(top, gx1, y_vss0 + 300, gx1 + 600, gy1 - 700, cont_from=y_vss1 + 200)
-        _tap_strip(top, gx0, gy1 - 600, gx1 + 600, gy1)
-        route.rect(top, "Activ", gx0, gy1 - 800, gx0 + 600, gy1 - 500)
-        route.rect(top, "Activ", gx1, gy1 - 800, gx1 + 600, gy1 - 500)
-        route.rect(top, "Metal1", gx0 + 150, gy1 - 800, gx0 + 450, gy1 - 300)
-        route.rect(top, "Metal1", gx1 + 150, gy1 - 800, gx1 + 450, gy1 - 300)
+        _tap_vstrip(cell, gx0, y_vss0 + 300, gx0 + 600, gy1 - 700, cont_from=y_vss1 + 200)
+        _tap_vstrip(cell, gx1, y_vss0 + 300, gx1 + 600, gy1 - 700, cont_from=y_vss1 + 200)
+        _tap_strip(cell, gx0, gy1 - 600, gx1 + 600, gy1)
+        route.rect(cell, "Activ", gx0, gy1 - 800, gx0 + 600, gy1 - 500)
+        route.rect(cell, "Activ", gx1, gy1 - 800, gx1 + 600, gy1 - 500)
+        route.rect(cell, "Metal1", gx0 + 150, gy1 - 800, gx0 + 450, gy1 - 300)
+        route.rect(cell, "Metal1", gx1 + 150, gy1 - 800, gx1 + 450, gy1 - 300)
+    return _Band(cell, y_track, n_tracks, (y_vss0, y_vss1))
 
-    # ---- faults
+
+# Floorplan of the folded strip (global x, nm; the detector's left edge at 0, where the INP/INN pins are)
+STRAP_VDD = (500, 4500)      # TopMetal2 VDD strap over all bands (stacks to each band's VDD bus)
+STRAP_VSS = (6500, 10500)    # TopMetal2 VSS strap (stacks to each band's VSS bus, over a VSS riser)
+LEFT_END = 17000             # the first slice of the middle and top band starts here (global x)
+LEFT_B = 12500               # ... and of the bottom band (no crossing columns at its left end: short INP/INN tracks)
+COL_PITCH = 1600             # crossing columns (Metal4, 290 wide; 1.3 um apart: little coupling between them)
+BAND_GAP = 2000              # between the VDD sides of the middle and the top band
+STRAP_END = 2500             # the supply straps end this far beyond their outermost stacks
+
+
+def _bands(d: E.EnvDetDesign) -> list[list[int]]:
+    """Slice indices per band, bottom to top: the squarer and the bias slice, then the gain chain in two halves."""
+    chain = list(range(2, len(_slices(d))))
+    if len(chain) < 2:
+        raise ValueError(f"the folded floorplan needs at least two stage slices, the design has {len(chain)}")
+    k = (len(chain) + 1) // 2
+    return [[0, 1], chain[:k], chain[k:]]
+
+
+def _nets(units: dict, spec: list) -> set[str]:
+    out = set()
+    for brow, trow, *_ in spec:
+        for inst, _ in brow + trow:
+            if inst in units:
+                out |= {p.net for p in units[inst].pins}
+    return out - {"VDD", "VSS"}
+
+
+def _supply_stack(cell, x: int, y: int) -> None:
+    """Metal3 -> TopMetal2 via stack with arrays (3 x 3 Via3/Via4, 2 x 2 TopVia1), on a 3 um bus."""
+    db = _db()
+    vs = cells.pcell(cell.layout(), "via_stack", b_layer="Metal3", t_layer="TopMetal2", vn_columns=3, vn_rows=3,
+                     vt1_columns=2, vt1_rows=2, vt2_columns=1, vt2_rows=1)
+    cell.insert(db.CellInstArray(vs.cell_index(), db.Trans(int(x), int(y))))
+
+
+def build(d: E.EnvDetDesign, faults: Faults | None = None, name: str = CELL):
+    """Build the layout; returns (layout, top cell, LayoutInfo)."""
+    faults = faults or Faults()
+    db = _db()
+    ly = cells.new_layout()
+    top = ly.create_cell(name)
+    units = make_units(ly, d, faults)
+    sl = _slices(d)
+    specs = [[sl[i] for i in g] for g in _bands(d)]
+    nb, nm, nt = (_nets(units, s) for s in specs)
+    r1 = sorted(nb & nm)                 # bottom <-> middle band, at the right end
+    r2 = sorted((nb & nt) - nm)          # bottom <-> top band, at the right end (outer columns)
+    l1 = sorted(nm & nt)                 # middle <-> top band, at the left end
+    right_end = COL_PITCH * len(r1 + r2) + 1000
+    if LEFT_END - 1300 - COL_PITCH * (len(l1) - 1) - 145 < (STRAP_VSS[0] + STRAP_VSS[1]) // 2 + 1500:
+        raise ValueError(f"{len(l1)} crossing columns do not fit at the left end (clear of the VSS stacks)")
+    # widths: the bottom and top band run left to right from LEFT_END, the middle one right to left (built left
+    # to right from right_end, placed mirrored in x)
+    ends = [_place_x(units, specs[0], LEFT_B).x_end + right_end,
+            _place_x(units, specs[1], right_end).x_end + LEFT_END,
+            _place_x(units, specs[2], LEFT_END).x_end + right_end]
+    w = g5(max(ends))
+    xc_r = {n: w - right_end + 600 + COL_PITCH * i for i, n in enumerate(r1 + r2)}
+    xc_l = {n: LEFT_END - 1300 - COL_PITCH * i for i, n in enumerate(l1)}
+    x_riser = (STRAP_VSS[0] + STRAP_VSS[1]) // 2
+    cells_ = [ly.create_cell(f"{name}_band{k}") for k in range(3)]
+    cross_m: dict[str, list[int]] = {}
+    for n in r1:
+        cross_m.setdefault(n, []).append(w - xc_r[n])
+    for n in l1:
+        cross_m.setdefault(n, []).append(w - xc_l[n])
+    cross_t: dict[str, list[int]] = {n: [xc_r[n]] for n in r2}
+    for n in l1:
+        cross_t.setdefault(n, []).append(xc_l[n])
+    bands = [
+        _band(ly, cells_[0], units, specs[0], LEFT_B, w, {n: [xc_r[n]] for n in r1 + r2}, pins_lo=("INP", "INN"),
+              end_risers=[x_riser]),
+        _band(ly, cells_[1], units, specs[1], right_end, w, cross_m, end_risers=[w - x_riser]),
+        _band(ly, cells_[2], units, specs[2], LEFT_END, w, cross_t, pins_hi=("OUTP", "OUTN"), end_risers=[x_riser]),
+    ]
+    # ---- faults drawn inside a band (band coordinates)
     if faults.open_tail:
-        _cut_tail(top, ly, units, d)
+        holder = next(b for b in bands if any(i.cell.name == "u_mt1" for i in b.cell.each_inst()))
+        _cut_tail(holder.cell, ly, units, d)
     if faults.spacing_cut:
-        # a Metal1 pad 10 nm closer to the VSS rail than the Metal1 spacing rule allows
-        route.rect(top, "Metal1", x_min + 200, y_vss1 + M1_SPACE - 10, x_min + 900, y_vss1 + M1_SPACE + 600)
+        # a Metal1 pad 10 nm closer to the VSS rail than the Metal1 spacing rule allows (bottom band, left end)
+        y1 = bands[0].rail[1]
+        route.rect(cells_[0], "Metal1", 200, y1 + M1_SPACE - 10, 900, y1 + M1_SPACE + 600)
+
+    # ---- placement: the bottom band flipped onto the middle band's VSS rail (one shared rail), the middle band
+    # mirrored in x, the top band flipped above the middle band (VDD sides facing)
+    y0, y1 = bands[1].rail
+    tr = [db.Trans(0, True, 0, y0 + y1), db.Trans(2, True, w, 0), None]
+    top_m = cells_[1].bbox().transformed(tr[1]).top
+    tr[2] = db.Trans(0, True, 0, top_m + BAND_GAP + cells_[2].bbox().top)
+    for c, t in zip(cells_, tr):
+        top.insert(db.CellInstArray(c.cell_index(), t))
+
+    def gy(k: int, net: str) -> int:          # global y of band k's track (or bus) of `net`
+        return (tr[k] * db.Point(0, bands[k].y_track[net])).y
+
+    # ---- crossings between the bands (Metal4 columns at the band ends)
+    for nets, x_of, a, b in ((r1, xc_r, 0, 1), (r2, xc_r, 0, 2), (l1, xc_l, 1, 2)):
+        for n in nets:
+            ya, yb = gy(a, n), gy(b, n)
+            route.vwire(top, "Metal4", x_of[n], min(ya, yb) - 260, max(ya, yb) + 260, STUB_W)
+
+    # ---- supplies: TopMetal2 straps at the left end over all bands, stacked down to every band's buses
+    vdd_y = [gy(k, "VDD") for k in range(3)]
+    vss_y = [gy(k, "VSS") for k in range(3)]
+    for (s0, s1), ys, net in ((STRAP_VDD, vdd_y, "VDD"), (STRAP_VSS, vss_y, "VSS")):
+        xs = (s0 + s1) // 2
+        for y in ys:
+            _supply_stack(top, xs, y)
+        route.rect(top, "TopMetal2", s0, min(ys) - STRAP_END, s1, max(ys) + STRAP_END)
+        route.pin(top, "TopMetal2", route.box(s0, ys[0] - 2000, s1, ys[0] + 2000), net)
 
     ly.cleanup()
     top.flatten(-1, True)
     bb = top.dbbox()
-    info = LayoutInfo(name, bb.width(), bb.height(), bb.width() * bb.height() * 1e-6, n_tracks, len(units))
+    info = LayoutInfo(name, bb.width(), bb.height(), bb.width() * bb.height() * 1e-6, sum(b.n_tracks for b in bands),
+                      len(units), bands=tuple((tuple(g), b.n_tracks) for g, b in zip(_bands(d), bands)))
     return ly, top, info
 
 
-def _cut_tail(top, ly, units, d) -> None:
+def _cut_tail(cell, ly, units, d) -> None:
     """Open the first gain stage's tail: erase the Metal2 of its drain pin stub inside the unit area."""
     db = _db()
-    inst = next(i for i in top.each_inst() if i.cell.name == "u_mt1")
+    inst = next(i for i in cell.each_inst() if i.cell.name == "u_mt1")
     u = units["mt1"]
     pin = next(p for p in u.pins if p.net == "t1")
     pt = inst.trans * db.Point(pin.x, pin.y)
     # cut a 1 um gap in the Metal2 stub just above the drain strap
     cut = db.Box(pt.x - 400, pt.y + 300, pt.x + 400, pt.y + 1300)
     li = cells.layer(ly, "Metal2")
-    reg = db.Region(top.shapes(li)) - db.Region(cut)
-    top.shapes(li).clear()
-    top.shapes(li).insert(reg)
+    reg = db.Region(cell.shapes(li)) - db.Region(cut)
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(reg)
 
 
 # --------------------------------------------------------------------------- files
@@ -588,6 +769,7 @@ def write(d: E.EnvDetDesign, out_dir: Path | str | None = None, faults: Faults |
         cdl.write_text(cdl_for(d))
     facts = {"cell": name, "gds": str(gds), "cdl": str(cdl), "width_um": info.width_um, "height_um": info.height_um,
              "area_mm2": info.area_mm2, "tracks": info.n_tracks, "units": info.units,
+             "bands": [{"slices": list(sl), "tracks": nt} for sl, nt in info.bands],
              "faults": {k: v for k, v in (faults or Faults()).__dict__.items()}}
     (out / f"{name}_layout.json").write_text(json.dumps(facts, indent=2))
     return facts
@@ -707,7 +889,7 @@ def signoff_layout(d: E.EnvDetDesign | None = None, out_dir: Path | str | None =
     if png:
         from ..signoff.render import render_png
 
-        facts["png"] = str(render_png(gds, out / f"{name}.png", name, 2400, 640))
+        facts["png"] = str(render_png(gds, out / f"{name}.png", name, 1600, 1000))
     (out / f"{name}_signoff_layout.json").write_text(json.dumps(facts, indent=2, default=str))
     return facts
 

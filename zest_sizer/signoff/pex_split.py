@@ -111,10 +111,21 @@ def per_finger_cdl(cdl_text: str) -> str:
 
 def run_pex_split(gds: Path | str, pins: Sequence[str], cell: str, out_dir: Path | str,
                   schematic: Path | str | None = None, run_dir: Path | str | None = None, *,
-                  threads: int | None = None, timeout: float = 1800.0) -> PexResult:
-    """kpex --2.5D --mode R and --mode CC in parallel, merged into <out_dir>/<cell>_pex.spice."""
+                  threads: int | None = None, timeout: float = 1800.0, substrate: bool = True) -> PexResult:
+    """kpex --2.5D --mode R and --mode CC in parallel, merged into <out_dir>/<cell>_pex.spice.
+
+    With a `schematic`, each run names its nets through its own LVS; the two runs' layout names can differ (on
+    the front end 48 of 456 nets came out renamed between them), so the CC run's nodes are renamed to the R run's
+    through the two LVS cross-references before the merge, and afterwards every net must carry exactly the
+    capacitance the CC run extracted on it.  `substrate=False`: the layout ties the substrate to a pin net with
+    plain taps (no sub! port).  The netlist is written only when its checks pass (else <cell>_pex.rejected.spice
+    beside it, and the problems in the result)."""
     rd = fresh_run_dir(run_dir, cell, "pex")
     out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    netlist = out_dir / f"{cell}_pex.spice"
+    if netlist.exists():
+        netlist.unlink()            # never leave an older extraction beside a new run
     t0 = time.perf_counter()
     kpex_sch = None
     if schematic is not None:
@@ -123,33 +134,81 @@ def run_pex_split(gds: Path | str, pins: Sequence[str], cell: str, out_dir: Path
     half = max(1, (threads or 2) // 2)
     with ThreadPoolExecutor(2) as pool:
         fr = pool.submit(run_pex, gds, pins, cell, rd / "r_out", kpex_sch, rd / "r", threads=half,
-                         timeout=timeout, mode="R", blackbox=True)
+                         timeout=timeout, mode="R", blackbox=True, substrate=substrate)
         fc = pool.submit(run_pex, gds, pins, cell, rd / "cc_out", kpex_sch, rd / "cc", threads=half,
-                         timeout=timeout, mode="CC", blackbox=True)
+                         timeout=timeout, mode="CC", blackbox=True, substrate=substrate)
         r, c = fr.result(), fc.result()
-    text, n_res, n_cap, total = merge(r.netlist.read_text(), c.netlist.read_text(), cell)
+    cc_text = c.netlist.read_text()
+    if schematic is not None:
+        cc_text = in_names_of(cc_text, rd / "cc", rd / "r")
+    text, n_res, n_cap, total = merge(r.netlist.read_text(), cc_text, cell)
     form = "devices as kpex wrote them (no schematic: fingers not regrouped, ties at the default R)"
     if schematic is not None:
         text, stats = kit_device_form(text, drawn_devices(rd / "r"))
         form = (f"devices in the kit's form: {stats['mos_fingers_regrouped']} MOS finger lines as 1/ng of their "
                 f"drawn device, {stats['ties_sized']} ties sized from their drawn area and perimeter")
+    ports = f"block pins + substrate ({SUBSTRATE})" if substrate else "block pins (the substrate is a pin net)"
     text = (f"* {cell}: KLayout-PEX 2.5D, resistance (--mode R) and capacitance (--mode CC) runs merged by "
-            f"zest_sizer.signoff.pex_split (capacitances lumped at each net's main node); ports = block pins + "
-            f"substrate ({SUBSTRATE})\n* {form} (zest_sizer.signoff.kit_form)\n" + text)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    netlist = out_dir / f"{cell}_pex.spice"
-    tmp = netlist.with_suffix(".spice.tmp")
-    tmp.write_text(text)
-    tmp.replace(netlist)
+            f"zest_sizer.signoff.pex_split (capacitances lumped at each net's main node); ports = {ports}\n"
+            f"* {form} (zest_sizer.signoff.kit_form)\n" + text)
     devices = device_signatures(text, pins, cell)
     problems = list(r.problems)
     if schematic is not None:
         problems = compare_devices(devices, device_signatures(Path(schematic).read_text(errors="replace"), pins, cell))
+        # every capacitance on the net the CC run found it on (both by schematic name, through each run's LVS)
+        want, got = caps_by_net(c.netlist.read_text(), rd / "cc"), caps_by_net(text, rd / "r")
+        for net in sorted(set(want) | set(got)):
+            a, b = want.get(net, 0.0), got.get(net, 0.0)
+            if abs(a - b) > 1e-3 * max(abs(a), abs(b)) + 1e-19:
+                problems.append(f"capacitance of net {net}: {b * 1e15:.3f} fF merged, {a * 1e15:.3f} fF extracted")
     if not re.search(r"^\.SUBCKT", text, re.M):
         problems.append("merged netlist has no subckt")
-    want = list(pins) + [SUBSTRATE]
-    return PexResult(netlist, cell, want, devices, problems, rd, n_res, n_cap, total, time.perf_counter() - t0,
+    if problems:
+        (out_dir / f"{cell}_pex.rejected.spice").write_text(text)
+    else:
+        tmp = netlist.with_suffix(".spice.tmp")
+        tmp.write_text(text)
+        tmp.replace(netlist)
+    want_ports = list(pins) + ([SUBSTRATE] if substrate else [])
+    return PexResult(netlist, cell, want_ports, devices, problems, rd, n_res, n_cap, total, time.perf_counter() - t0,
                      r.netlist)
+
+
+def in_names_of(cc_text: str, cc_run: Path, r_run: Path) -> str:
+    """The CC run's capacitor lines with each node named as the R run names that net (through the schematic
+    names of each run's own LVS cross-reference; nets the LVS did not pair keep their names)."""
+    to_sch = layout_to_schematic_nets(cc_run)
+    from_sch = {sch: lay for lay, sch in layout_to_schematic_nets(r_run).items()}
+
+    def node(tok: str) -> str:
+        base, dot, rest = tok.partition(".")
+        new = from_sch.get(to_sch.get(base.replace("\\", ""), ""))
+        return tok if new is None else new.replace("$", "\\$") + dot + rest
+
+    out = []
+    for ln in cc_text.splitlines():
+        w = ln.split()
+        if len(w) >= 4 and w[0][:1] in "Cc":
+            ln = " ".join([w[0], node(w[1]), node(w[2])] + w[3:])
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def caps_by_net(text: str, run: Path) -> dict[str, float]:
+    """Total capacitance per schematic net (a coupling capacitance on both its nets) of a kpex netlist, named
+    through the LVS cross-reference of the run that wrote it."""
+    names = layout_to_schematic_nets(run)
+    tot: dict[str, float] = {}
+    for ln in spice_lines(text):
+        w = ln.split()
+        if w[0][:1] in "Cc" and len(w) >= 4:
+            a, b = (node_net(n, names) for n in w[1:3])
+            if a == b:
+                continue
+            v = spice_number(w[3])
+            tot[a] = tot.get(a, 0.0) + v
+            tot[b] = tot.get(b, 0.0) + v
+    return tot
 
 
 def layout_to_schematic_nets(run_dir: Path | str) -> dict[str, str]:
