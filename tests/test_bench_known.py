@@ -148,3 +148,19 @@ def test_detector_benches_give_the_known_answers(tmp_path):
     rows = [r for r in load_spec(ROOT / "specs" / "uwb_rx.toml").rows_for("envdet") if r.id != "envdet.offset_sigma"]
     rep = check(B.measurements(res), rows, corners=[c.name for c in B.ci_corners()])
     assert rep.ok, rep.table()
+
+
+def test_a_netlist_without_the_block_pins_is_refused():
+    """A netlist given by path must hold the block's subckt with the block's pins: the detector's netlist is not
+    an LNA (no GLO), and the LNA's is not a detector (a GLO port the bench has no node for)."""
+    from zest_sizer.benches import envdet as BE
+    from zest_sizer.benches import lna as B
+    from zest_sizer.errors import ZestError
+
+    case = case_dir("c-bench-known")
+    with pytest.raises(ZestError, match="missing GLO"):
+        B.Dut.from_netlist(case / "known_envdet.spice")
+    with pytest.raises(ZestError, match="no .subckt envdet"):
+        BE.extracted_view(case / "known_lna.spice")
+    with pytest.raises(ZestError, match="unknown ports GLO"):
+        BE.extracted_view(case / "known_lna.spice", cell="lna")

@@ -108,7 +108,7 @@ def extracted_view(netlist: Path | str | None = None, cell: str = "envdet", name
     `cell` with the block pins (name it, e.g. 'netlist' for a known-answer input of the benches).  Its ports are
     the block pins (the layout ties the substrate to VSS with plain taps); a netlist that also has a sub! port
     gets it tied to the bench's VSS."""
-    import re
+    from . import netlist_subckt
 
     p = Path(netlist) if netlist else E.build_folder() / "envdet_pex.spice"
     if not p.is_file():
@@ -116,21 +116,8 @@ def extracted_view(netlist: Path | str | None = None, cell: str = "envdet", name
 
         raise ZestError(f"no extracted netlist at {p}", fix="run `zest-sizer signoff envdet --view extracted` "
                         "(it builds the layout, checks it and extracts it)")
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", p.read_text(errors="replace"), re.I | re.M)
-    if m is None:
-        from ..errors import ZestError
-
-        raise ZestError(f"{p} has no subckt {cell}")
-    ports = m.group(1).split()
+    _, _, ports = netlist_subckt(p, "detector", E.PINS, cell)
     conn = {"INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn", "VDD": "vdd", "VSS": "vss", "SUB!": "vss"}
-    unknown = [q for q in ports if q.upper() not in conn]
-    missing = [q for q in E.PINS if q not in {x.upper() for x in ports}]
-    if unknown or missing:
-        from ..errors import ZestError
-
-        raise ZestError(f"subckt {cell} does not have the detector's pins: unknown ports {', '.join(unknown) or '-'}, "
-                        f"missing {', '.join(missing) or '-'}", where=str(p),
-                        fix=f"its ports must be {' '.join(E.PINS)} (plus sub! of an extraction)")
     return View(name, f".include {p.resolve()}", f"xdut {' '.join(conn[q.upper()] for q in ports)} {cell}")
 
 

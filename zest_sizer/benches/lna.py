@@ -84,22 +84,13 @@ class Dut:
     def from_netlist(cls, path, view: str = "netlist") -> "Dut":
         """Any netlist file whose first .subckt has the block pins (in any order) and optionally the substrate:
         an extraction, or a known-answer test input for the benches themselves."""
-        import re
+        from . import netlist_subckt
+
         path = Path(path)
         if not path.is_file():
             raise ZestError(f"no netlist at {path}", fix="give the path of a file holding the LNA's .subckt")
-        text = path.read_text()
-        m = re.search(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)$", text, re.I | re.M)
-        if not m:
-            raise ZestError(f"{path} holds no .subckt", fix="give a netlist with the LNA's .subckt")
-        ports = tuple(m.group(2).split())
-        unknown = [p for p in ports if p.upper() not in BENCH_NODE]
-        missing = [p for p in L.PINS if p not in {q.upper() for q in ports}]
-        if unknown or missing:
-            raise ZestError(f"subckt {m.group(1)} does not have the LNA's pins: unknown ports "
-                            f"{', '.join(unknown) or '-'}, missing {', '.join(missing) or '-'}", where=str(path),
-                            fix=f"its ports must be {' '.join(L.PINS)} (plus the substrate sub! of an extraction)")
-        return cls(text, m.group(1), ports, view)
+        text, name, ports = netlist_subckt(path, "LNA", L.PINS)
+        return cls(text, name, ports, view)
 
     def instance(self) -> str:
         return f"xdut {' '.join(BENCH_NODE[p.upper()] for p in self.ports)} {self.name}"

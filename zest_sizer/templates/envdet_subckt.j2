@@ -2,7 +2,8 @@
 * AC-coupled NMOS gain stages, a large-pair PMOS last stage, Rout/Cout
 * pins: INP INN OUTP OUTN VDD VSS; differential output, v(OUTP)-v(OUTN) rises with the envelope
 {% if cdl %}
-* LVS view: NMOS bulks and resistor substrate pins on sub! (tied to VSS by the ptap1 devices), PMOS bulks VDD
+* LVS view: NMOS bulks and resistor substrate pins on VSS, PMOS bulks on VDD (the layout ties them with plain
+* taps); tap devices (ptap1 VSS-sub!, ntap1) only where a layout draws its taps as devices (taps > 0)
 {% else %}
 * simulation view: needs the kit's MOS/RES corner libraries and cornerCAP.lib (cap_cmim) loaded by the bench
 {% endif %}
