@@ -54,9 +54,12 @@ bench: tools
 envdet: gmid
 	$(ZS) size envdet --spec $(SPEC)
 
+# (a sign-off whose view misses a row exits 1 after writing its record; the leading '-' lets the report, the
+# other blocks and the datasheets still be made from the records: they print every FAIL.  `make test` is the
+# gate, against specs/unmet.json.)
 signoff-envdet: envdet
-	$(ZS) signoff envdet --view schematic --spec $(SPEC)
-	$(ZS) signoff envdet --view extracted --spec $(SPEC)
+	-$(ZS) signoff envdet --view schematic --spec $(SPEC)
+	-$(ZS) signoff envdet --view extracted --spec $(SPEC)
 	$(ZS) report envdet --spec $(SPEC) --out docs/envdet.md
 
 # LNA: the committed sizing result (tests/cases/lna_default_knobs.json, the knobs `zest-sizer size lna` found)
@@ -70,8 +73,8 @@ lna: gmid
 	$(ZS) size lna --spec $(SPEC) --budget $(LNA_BUDGET) $(if $(LNA_START),--start $(LNA_START))
 
 signoff-lna: lna
-	$(ZS) signoff lna --view schematic --spec $(SPEC)
-	$(ZS) signoff lna --view extracted --attribute --spec $(SPEC)
+	-$(ZS) signoff lna --view schematic --spec $(SPEC)
+	-$(ZS) signoff lna --view extracted --attribute --spec $(SPEC)
 	$(ZS) report lna --spec $(SPEC) --out docs/lna.md
 
 bench-lna: gmid
@@ -79,7 +82,7 @@ bench-lna: gmid
 
 # The front end (LNA + detector in one layout) of the two sized designs: full-deck DRC, LVS, KLayout-PEX, area
 signoff-frontend: lna envdet
-	$(ZS) signoff frontend --spec $(SPEC)
+	-$(ZS) signoff frontend --spec $(SPEC)
 
 signoff: signoff-lna signoff-envdet signoff-frontend
 
