@@ -82,10 +82,20 @@ def tool_env() -> dict[str, str]:
     return env
 
 
+# ngspice 45 (built with OpenMP) evaluates devices on 2 threads per process unless told otherwise, whatever
+# OMP_NUM_THREADS says.  The runner already runs one ngspice per core; two threads each then oversubscribe the
+# cores and OpenMP's spin-waits eat the time: two burst transients side by side on 2 cores took 86 s against
+# 2.2 s with one thread each (same results, bit for bit).  Every run folder's .spiceinit therefore adds this.
+NGSPICE_THREADS_LINE = "set num_threads=1"
+
+
 def stage_run_dir(run_dir: Path) -> Path:
-    """Create a run folder with the kit's .spiceinit, so ngspice loads the OSDI models."""
+    """Create a run folder with the kit's .spiceinit (so ngspice loads the OSDI models), plus one device thread
+    per ngspice process (NGSPICE_THREADS_LINE)."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit_path(), run_dir / ".spiceinit")
+    text = spiceinit_path().read_text()
+    (run_dir / ".spiceinit").write_text(text.rstrip("\n") + "\n\n* zest-sizer: one device thread per ngspice process "
+                                        "(the runner runs one process per core)\n" + NGSPICE_THREADS_LINE + "\n")
     return run_dir
 
 
