@@ -285,7 +285,7 @@ def test_zero_budget_reproduces_the_committed_sizing(tables, spec, design, tmp_p
     strip = lambda x: {k: v for k, v in x.items() if k != "note"}       # noqa: E731
     saved = json.loads((tmp_path / "lna" / "design.json").read_text())
     assert strip(saved) == strip(json.loads((ROOT / "views" / "lna" / "design.json").read_text()))
-    assert "1 ngspice evaluations" in d.note and "no search" in d.note
+    assert d.note.startswith("the start point as given (budget 0: no search), checked by zest-sizer at the 8 ")
 
 
 def test_back_annotation_splits_wiring_and_plates():

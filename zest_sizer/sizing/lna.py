@@ -367,8 +367,12 @@ def size(spec: L.LnaSpec | None = None, *, budget_s: float = 600.0, start: L.Kno
     design = L.build(best, i0)
     if "error" in m:
         raise ZestError(f"the best LNA point did not simulate: {m['error']}", where=spec.path)
-    note = (f"sized by zest-sizer in {time.perf_counter() - t0:.0f} s ({n_eval} ngspice evaluations at "
-            f"{len(SIZING_CORNERS)} sizing corners, {method} search); worst margins there: {_fmt(m)}")
+    if budget_s <= 0:
+        note = (f"the start point as given (budget 0: no search), checked by zest-sizer at the {len(SIZING_CORNERS)} "
+                f"sizing corners; worst margins there: {_fmt(m)}")
+    else:
+        note = (f"sized by zest-sizer in {time.perf_counter() - t0:.0f} s ({n_eval} ngspice evaluations at "
+                f"{len(SIZING_CORNERS)} sizing corners, {method} search); worst margins there: {_fmt(m)}")
     design = replace(design, note=note)
     log(f"lna size: {note}")
     failing = {k: v for k, v in m.items() if v < 0}
