@@ -2,7 +2,7 @@
 
 Do not edit: regenerate with `zest-sizer signoff lna` / `zest-sizer report lna`.
 
-Design: `build/lna/design.json`. sized by zest-sizer in 628 s (43 ngspice evaluations at 8 sizing corners); worst margins there: gain=+2.02 idd=+0.02 lowgain_drop=+5.32 nf=+0.27 ripple=+0.42 s11=+1.11 peaking=+2.49
+Design: `build/lna/design.json` (the start point as given (budget 0: no search), checked by zest-sizer at the 8 sizing corners; worst margins there: gain=+2.02 idd=+0.02 lowgain_drop=+5.32 nf=+0.27 ripple=+0.42 s11=+1.11 peaking=+2.49).
 
 ## Topology
 
@@ -86,48 +86,72 @@ Plots: `build/lna/lna_gain_schematic.png`, `build/lna/lna_s11_schematic.png`, `b
 
 | row | brief | reviewed limit | paper | typical | worst | worst corner | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| lna.gain | >= 24 | >= 20 | 30 dB | 15.5 | 11.2 dB | ss_wcs_1.08V_+85C | -8.82 | FAIL |
-| lna.ripple | <= 3 | <= 3 | - | 6.09 | 7.38 dB | ff_wcs_1.08V_+85C | -4.38 | FAIL |
-| lna.s11 | <= -10 | <= -10 | -10 dB | -10.8 | -9.37 dB | ff_wcs_1.08V_+85C | -0.627 | FAIL |
-| lna.nf | <= 6 | <= 6 | 3.5 dB | 6.97 | 8.86 dB | ss_wcs_1.08V_+85C | -2.86 | FAIL |
-| lna.lowgain_drop | >= 12 | >= 12 | - | 10.1 | 9.42 dB | ss_bcs_1.08V_+85C | -2.58 | FAIL |
-| lna.idd | <= 9 | <= 9 | - | 6.67 | 8.55 mA | ss_bcs_1.32V_+85C | 0.45 | PASS |
+| lna.gain | >= 24 | >= 20 | 30 dB | 20.5 | 16 dB | ss_wcs_1.08V_+85C | -4.02 | FAIL |
+| lna.ripple | <= 3 | <= 3 | - | 4.55 | 5.98 dB | ff_wcs_1.08V_+85C | -2.98 | FAIL |
+| lna.s11 | <= -10 | <= -10 | -10 dB | -11.1 | -9.26 dB | ff_wcs_1.08V_+85C | -0.739 | FAIL |
+| lna.nf | <= 6 | <= 6 | 3.5 dB | 5.32 | 6.93 dB | ss_wcs_1.08V_+85C | -0.928 | FAIL |
+| lna.lowgain_drop | >= 12 | >= 12 | - | 15.4 | 14.3 dB | ss_bcs_1.08V_+85C | 2.26 | PASS |
+| lna.idd | <= 9 | <= 9 | - | 6.83 | 8.79 mA | ss_bcs_1.32V_+85C | 0.205 | PASS |
 
-Stability: gain peaking above the band <= -3.31 dB (limit 1 dB, both gain modes); step/kick ringing ratio <= 0.0012 (limit 0.02): PASS.
+Stability: gain peaking above the band <= -2.50 dB (limit 1 dB, both gain modes); step/kick ringing ratio <= 0.0012 (limit 0.02): PASS.
 
-Information corners (mos_fs / mos_sf, not signed off): gain >= 10.96 dB, NF <= 9.03 dB.
+Information corners (mos_fs / mos_sf, not signed off): gain >= 15.85 dB, NF <= 7.07 dB.
 
-Layout: DRC 0 violations (sg13g2 run_drc.py: main + maximal (extra) + antenna, no density); LVS match; area 0.05253 mm2.
+Layout: DRC 0 violations (sg13g2 run_drc.py: main + maximal (extra) + antenna, no density); LVS match; area 0.04645 mm2.
 
 Plots: `build/lna/lna_gain_extracted.png`, `build/lna/lna_s11_extracted.png`, `build/lna/lna_nf_extracted.png`.
+
+## At the CI corners (measured again by `.ci/run` on every landing)
+
+CI re-runs these benches on the same design and layout and fails when a figure below differs from what it measures (to the 4 digits shown).
+
+| view | row | unit | tt_typ_1.20V_+27C | ss_wcs_1.08V_+85C | ff_bcs_1.32V_-40C |
+|---|---|---|---|---|---|
+| schematic | lna.gain | dB | 26.47 | 22.94 | 28.86 |
+| schematic | lna.ripple | dB | 1.839 | 2.584 | 1.471 |
+| schematic | lna.s11 | dB | -13.23 | -11.34 | -14.5 |
+| schematic | lna.nf | dB | 4.457 | 5.717 | 3.344 |
+| schematic | lna.lowgain_drop | dB | 18.42 | 18.03 | 18.19 |
+| schematic | lna.idd | mA | 6.969 | 5.983 | 7.819 |
+| extracted | lna.gain | dB | 20.51 | 15.98 | 23.76 |
+| extracted | lna.ripple | dB | 4.549 | 5.841 | 3.557 |
+| extracted | lna.s11 | dB | -11.11 | -9.328 | -13.01 |
+| extracted | lna.nf | dB | 5.319 | 6.928 | 3.982 |
+| extracted | lna.lowgain_drop | dB | 15.41 | 14.53 | 15.51 |
+| extracted | lna.idd | mA | 6.834 | 5.879 | 7.646 |
+
+| view | area (mm2) | DRC violations | LVS |
+|---|---|---|---|
+| extracted | 0.04645 | 0 | match |
 
 ## Schematic versus extracted
 
 | row | schematic worst | extracted worst | change |
 |---|---|---|---|
-| lna.gain | 22 dB | 11.2 dB | -10.8 |
-| lna.ripple | 2.58 dB | 7.38 dB | +4.8 |
-| lna.s11 | -11.1 dB | -9.37 dB | +1.74 |
-| lna.nf | 5.73 dB | 8.86 dB | +3.14 |
-| lna.lowgain_drop | 17.2 dB | 9.42 dB | -7.76 |
-| lna.idd | 8.98 mA | 8.55 mA | -0.431 |
+| lna.gain | 22 dB | 16 dB | -6.04 |
+| lna.ripple | 2.58 dB | 5.98 dB | +3.39 |
+| lna.s11 | -11.1 dB | -9.26 dB | +1.85 |
+| lna.nf | 5.73 dB | 6.93 dB | +1.2 |
+| lna.lowgain_drop | 17.2 dB | 14.3 dB | -2.92 |
+| lna.idd | 8.98 mA | 8.79 mA | -0.186 |
 
 ## Where the extracted view loses (at tt_typ_1.20V_+27C; `zest-sizer signoff lna --view extracted --attribute`)
 
-Each net group's routing resistance shorted (R) or wiring capacitance removed (C), one group at a time; the figure is what the extracted netlist recovers (gain, low-gain drop: dB up; NF, S11: dB down). Full extracted netlist: gain 15.51 dB, NF 6.97 dB, S11 -10.85 dB, low-gain drop 10.13 dB.
+Each net group's routing resistance shorted (R) or wiring capacitance removed (C), one group at a time; the figure is what the extracted netlist recovers (gain, low-gain drop: dB up; NF, S11: dB down). Full extracted netlist: gain 20.51 dB, NF 5.32 dB, S11 -11.11 dB, low-gain drop 15.41 dB.
 
 | net group | gain R | gain C | NF R | NF C | S11 R | S11 C | drop R | drop C |
 |---|---|---|---|---|---|---|---|---|
-| input (INP/INN) | +0.62 | +0.04 | +0.32 | +0.05 | -0.00 | +0.38 | -0.00 | -0.00 |
-| stage-1 output o1 | +0.32 | +0.72 | +0.19 | +0.20 | +0.30 | +0.49 | +0.04 | -0.04 |
-| stage-2 output o2 | +0.24 | +0.99 | +0.05 | +0.20 | +0.04 | -0.07 | +0.13 | +0.41 |
-| output OUT | +0.15 | +0.67 | +0.01 | +0.01 | -0.00 | +0.00 | +0.29 | +0.25 |
-| stage-1 PMOS gate | +0.49 | +0.07 | +0.32 | +0.06 | -0.60 | +0.36 | -0.01 | -0.00 |
-| stage-2 gates | +0.26 | +0.58 | +0.19 | +0.15 | -0.02 | +0.39 | +0.07 | -0.01 |
-| stage-3 gates | +0.19 | +0.61 | +0.05 | +0.10 | +0.01 | -0.05 | -0.01 | +0.14 |
-| low-gain switch network | +0.06 | +2.28 | +0.00 | +0.23 | +0.00 | -0.12 | +5.06 | +1.50 |
-| VDD | +0.32 | +0.60 | +0.08 | +0.11 | +0.07 | +0.28 | -0.03 | +0.21 |
-| VSS | +0.31 | +0.65 | +0.10 | +0.12 | +0.03 | +0.33 | -0.03 | +0.12 |
+| input (INP/INN) | +0.16 | +0.05 | +0.11 | +0.06 | -0.11 | +0.60 | -0.01 | -0.00 |
+| stage-1 output o1 | +0.04 | +0.84 | -0.00 | +0.15 | +0.28 | +0.48 | +0.01 | -0.05 |
+| stage-2 output o2 | +0.06 | +1.12 | +0.01 | +0.14 | +0.01 | -0.09 | +0.21 | +0.62 |
+| output OUT | +0.03 | +0.63 | -0.00 | +0.00 | +0.00 | +0.02 | +0.26 | +0.17 |
+| stage-1 PMOS gate | +0.04 | +0.09 | +0.03 | +0.07 | -0.04 | +0.48 | -0.00 | -0.00 |
+| stage-2 gates | +0.07 | +0.73 | +0.05 | +0.12 | +0.01 | +0.44 | +0.03 | -0.00 |
+| stage-3 gates | +0.02 | +0.67 | +0.01 | +0.07 | +0.00 | -0.06 | -0.03 | +0.15 |
+| low-gain switch network | +0.01 | +1.70 | +0.00 | +0.11 | -0.00 | -0.07 | +1.01 | +1.01 |
+| VDD | +0.20 | +0.54 | +0.04 | +0.08 | +0.04 | +0.41 | -0.03 | +0.13 |
+| VSS | +0.23 | +0.85 | +0.06 | +0.10 | +0.04 | +0.42 | -0.04 | +0.17 |
+| bias and other nets | +0.06 | +0.29 | +0.01 | +0.04 | +0.02 | +0.15 | -0.01 | +0.12 |
 
 ## Conventions
 
