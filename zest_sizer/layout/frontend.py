@@ -358,15 +358,10 @@ def write(lna_design, env_design, out_dir: Path | str, faults: Faults | None = N
 
 def gds_area_mm2(gds: Path | str, cell: str = CELL) -> tuple[tuple, float]:
     """(bbox in um, area in mm2) of `cell`, read back from the GDS file."""
-    import klayout.db as kdb
+    from ..signoff.lef import gds_facts
 
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise ValueError(f"{gds} has no cell {cell}")
-    b = c.dbbox()
-    return (b.left, b.bottom, b.right, b.top), b.width() * b.height() * 1e-6
+    (x0, y0, x1, y1), _ = gds_facts(gds, cell)
+    return (x0, y0, x1, y1), (x1 - x0) * (y1 - y0) * 1e-6
 
 
 def signoff_frontend(lna_design, env_design, out_dir: Path | str, *, extract: bool = True, faults: Faults | None = None,
