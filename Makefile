@@ -65,10 +65,10 @@ signoff-envdet: envdet
 # LNA: the committed sizing result (tests/cases/lna_default_knobs.json, the knobs `zest-sizer size lna` found)
 # checked at the sizing corners and written as it is (budget 0: no search, so the design - and every figure
 # measured on it - is the same on any machine); `make lna LNA_START=` sizes from the gm/ID hand start instead
-# (a search of hours: see the README).  Then the 81-point grid on the schematic, layout, full-deck DRC, LVS,
+# (an hour's search on 2 cores: see the README).  Then the 81-point grid on the schematic, layout, full-deck DRC, LVS,
 # KLayout-PEX, LEF and the same benches on the extracted netlist; docs/lna.md.
 LNA_START  ?= tests/cases/lna_default_knobs.json
-LNA_BUDGET ?= $(if $(LNA_START),0,10800)
+LNA_BUDGET ?= $(if $(LNA_START),0,3600)
 lna: gmid
 	$(ZS) size lna --spec $(SPEC) --budget $(LNA_BUDGET) $(if $(LNA_START),--start $(LNA_START))
 

@@ -1,96 +1,216 @@
 # zest-sizer
 
-Type a specification, get sized analog blocks on IHP SG13G2, proven by ngspice over corners.
-The proving ground is the non-coherent 3-5 GHz IR-UWB receiver of Ha, Park and Eo (0.18 um, 1.8 V),
-ported to 1.2 V (`../shared/references/`).
+Type a specification, get sized analog blocks on IHP SG13G2, proven by ngspice over corners, laid out from the
+kit's SG13_dev PCells and signed off with the kit's DRC/LVS and KLayout-PEX. The proving ground is the
+non-coherent 3-5 GHz IR-UWB receiver of Ha, Park and Eo (0.18 um, 1.8 V), ported to 1.2 V
+(`../shared/references/`): an inductorless LNA and an envelope detector, laid out together as the front end.
+
+**Not everything is met.** The extracted LNA misses four rows at the CI corners (gain, ripple, S11, NF; see
+[What is not met](#what-is-not-met)). Every other row of the brief is met on the schematic and extracted views of
+both blocks at the CI corners, and the front end meets its area.
 
 ## Two commands on a fresh machine
 
 ```sh
 make          # main job on specs/uwb_rx.toml: gm/ID tables, link budget, reviewed spec table, spec review
-make test     # every test: unit tests plus the ngspice-marked ones (this is what .ci/run calls)
+make test     # every test: unit tests plus the ngspice-, layout- and sign-off-marked ones (what .ci/run calls)
 ```
 
-Each creates `.venv` (Python >= 3.12; pyenv's 3.12.1 is preferred, KLayout-PEX needs it later) and
-installs the package with `pip install -e .[dev]`, then checks ngspice, KLayout and the kit
-(`scripts/ensure_tools.sh`, which installs Debian packages where it can). `PDK_ROOT` defaults to
-`/opt/pdk`; `PDK=ihp-sg13g2` is set for every tool call.
+Each creates `.venv` (Python >= 3.12; pyenv's 3.12.1 is preferred, KLayout-PEX needs it) and installs the package
+with `pip install -e .[dev]`, then checks ngspice, KLayout and the kit (`scripts/ensure_tools.sh`, which installs
+Debian packages where it can). `PDK_ROOT` defaults to `/opt/pdk`; `PDK=ihp-sg13g2` is set for every tool call.
+The tests read the independent checks' cases from `../shared/cases/` (CI fails if that folder is missing; on a
+machine without it they use the copies in `tests/fixtures/`).
 
-Other targets: `make bench` (timing of the gm/ID sweep and of an 81-corner grid), `make test-fast`
+Other targets: `make signoff` (each block over the 81-point grid on the schematic and the extracted view, and
+the front end; hours), `make views`, `make datasheet` (runs both first), `make bench`, `make test-fast`
 (unit tests only), `make clean`.
 
-## What `make` does today
+## Where a run writes
 
-| step | command | output |
+Every command writes under one build folder: `zest-sizer --build DIR ...` (default: `$ZEST_BUILD`, else
+`<checkout>/build`), carried to the tool processes it starts. Sizing, sign-off, layout, extraction, run
+folders, reports (`<build>/BLOCK/BLOCK.md`), views (`<build>/views/BLOCK/`) and datasheets
+(`<build>/datasheet/`) all go there. The checkout is written only where a command is given `--out`: that is how
+the Makefile regenerates the committed `docs/` and `views/`. CI runs a sign-off, report and datasheet with
+`--build` elsewhere and fails if anything in the checkout is created or touched
+(`tests/test_cli.py::test_block_commands_write_only_under_build`).
+
+## The blocks
+
+| block | sized by | schematic view | layout | extracted view |
+|---|---|---|---|---|
+| LNA (`blocks/lna.py`) | `zest-sizer size lna` | every row met at all 81 corners | 199.32 x 233.06 um, DRC 0, LVS match | **misses gain, ripple, S11, NF** at the CI corners |
+| envelope detector (`blocks/envdet.py`) | `zest-sizer size envdet` | every row met | 316.45 x 189.79 um, DRC 0, LVS match | every row met at the CI corners |
+| front end (`layout/frontend.py`) | the two above | - | 518.77 x 234.10 um = **0.1214 mm2** (limit 0.15), DRC 0, LVS match | extracted whole (device check) |
+
+* `zest-sizer signoff lna|envdet --view schematic|extracted [--corners all|ci]` proves a block over the 81-point
+  grid (or the CI corners). The extracted view first lays the block out (SG13_dev PCells, our routing), runs the
+  kit's full DRC deck (main + maximal + antenna; density only on a finished tile), LVS in deep mode with our
+  finger check, KLayout-PEX and a Magic LEF, then the same benches on the extracted netlist.
+  `zest-sizer signoff frontend` lays the two sized blocks out together (LNA outputs to detector inputs on short
+  mirrored Metal4 links, shared supplies), runs DRC, LVS and KLayout-PEX of the whole, and holds its GDS
+  bounding box against `frontend.area`.
+* `zest-sizer report lna|envdet [--out F]`, `zest-sizer views lna|envdet [--out DIR]` (xschem symbol and
+  schematic, a Verilog-A model compiled by OpenVAF and held against the transistor benches),
+  `zest-sizer datasheet lna|envdet [--out DIR]` (every number from the sign-off records). The committed copies
+  are `docs/lna.md`, `docs/envdet.md`, `docs/datasheet/` and `views/`; each carries a section *At the CI
+  corners* that CI measures again on every landing (see below).
+* The detector's strip is folded into three bands so that it sits beside the LNA: as one 1052 x 71 um strip no
+  cell holding both blocks could be under 0.21 mm2. The fold cost 1.4 mV of its worst extracted envelope
+  (41.8 -> 40.4 mV at the slow-hot corner, limit 20 mV).
+
+### Sizing: what `make lna` does, and what the sizer can do from scratch
+
+`make lna` takes the committed sizing result (`tests/cases/lna_default_knobs.json`, the knobs an earlier
+`zest-sizer size lna` found), checks it at the 8 sizing corners and writes it as it is (`--budget 0`: no search).
+So the design, and every figure measured on it, is the same on every machine; a time-budgeted search would end
+on a different point on a faster or slower machine. `make lna LNA_START=` sizes from the gm/ID hand start
+instead (`LNA_BUDGET`, default 3600 s).
+
+From the hand start the search takes an hour, which does not fit CI. On 2 cores (`taskset -c 0,1`, the CI
+machine's size; 2026-12-17, at commit 204bdb2) `zest-sizer size lna --budget 3600` with no `--start` found a
+design that meets every row at the 8 sizing corners: 304 ngspice evaluations, 3645 s in all, worst margins there
+gain +1.88 dB, ripple +0.37 dB, S11 +0.90 dB, NF +0.18 dB, low-gain drop +1.97 dB, idd +0.25 mA, peaking
++2.35 dB. It used its whole budget because NF stayed short of the search's 0.5 dB target margin; a shorter
+budget was not measured, and one that ends before every row is met says so (below). (Before ngspice was held to one thread per
+process, the same search took 11000 s for 204 evaluations.) An hour on top of CI's own 28-41 minutes does not
+fit its 60, which is why `make lna` and CI take the committed warm start; CI still runs the sizer for real on a
+second spec from that warm start scaled to its current (`tests/test_lna.py`, 180 s budget) and checks that an
+infeasible spec is refused on the hand bounds.
+
+The sizer calls a spec infeasible (`InfeasibleSpec`, exit 2) only on a bound that proves it: the hand bounds
+from the gm/ID tables (best-case NF floor, gain-bandwidth ceiling at the band edge, the current after the
+bias). A search that ends short says so (`SizingNotFound`): where it stopped (its time budget, or a local
+optimum), after how many evaluations, and every margin of its best point, e.g. *"no sizing meeting every row
+was found within the budget: the pattern search stopped at its time budget (600 s) after 5 evaluations in
+800 s; its best point misses lna.nf by 0.365 dB at the sizing corners (all margins: ...); this is where the
+search ended, not a bound on the spec"*. The detector's sizer does the same at the end of its range.
+
+## What is not met
+
+`specs/unmet.json` lists every row that misses its limit at a CI corner on some view, with the figure CI
+measures today and why; CI prints the list in its log and fails on any miss it does not name, on a listed
+figure that moved, and on a listed row that is met again (`zest_sizer/unmet.py`). Today it holds the
+**extracted LNA**:
+
+| row | limit | typical | ss_wcs_1.08V_+85C | ff_bcs_1.32V_-40C |
+|---|---|---|---|---|
+| lna.gain | >= 20 dB | 20.51 | **15.98** | 23.76 |
+| lna.ripple | <= 3 dB | **4.549** | **5.841** | **3.557** |
+| lna.s11 | <= -10 dB | -11.11 | **-9.328** | -13.01 |
+| lna.nf | <= 6 dB | 5.319 | **6.928** | 3.982 |
+| lna.lowgain_drop | >= 12 dB | 15.41 | 14.53 | 15.51 |
+| lna.idd | <= 9 mA | 6.834 | 5.879 | 7.646 |
+
+Over the 81-point grid (`docs/lna.md`, `docs/datasheet/lna.md`) the extracted view's worst figures are gain
+16.0 dB and NF 6.93 dB at ss_wcs_1.08V_+85C, ripple 5.98 dB and S11 -9.26 dB at ff_wcs_1.08V_+85C; the
+low-gain drop (>= 14.3 dB) and the current (<= 8.79 mA) pass. The schematic of the same design meets every row
+at all 81 corners (at the three CI corners: gain 26.47 / 22.94 / 28.86 dB, ripple 1.84 / 2.58 / 1.47 dB, S11
+-13.23 / -11.34 / -14.50 dB, NF 4.46 / 5.72 / 3.34 dB).
+
+Why: the layout adds poles inside the band. At the slow-hot corner the extracted gain is 21.83 dB at 3.1 GHz
+but 15.98 dB at 5.0 GHz, where the schematic has 25.53 and 22.94 dB; the loss at the band edge (7.0 dB) is twice
+the loss at its low end (3.7 dB). The loss attribution (`zest-sizer signoff lna --view extracted --attribute`,
+typical corner; table in `docs/lna.md`) puts it on wiring capacitance, not routing resistance (shorting one net group's routing at a
+time recovers 0.92 dB in all): the low-gain switch network 1.70 dB (the plates of its 1 pF caps hang on the stage-2 and
+output nodes through 99 ohm), the stage-2 output 1.12 dB, VSS 0.85, the stage-1 output 0.84, the
+stage-2 gates 0.73, the stage-3 gates 0.67, the output 0.63 dB. Three inductorless stages at 1.2 V are already
+fT-limited at 5 GHz at mos_ss/85 C (the spec review's reason for revising lna.gain to 20 dB), so there is no
+bandwidth left to spend on that capacitance. S11 and NF follow: the input resistance is Rf1 over stage 1's loop
+gain, which the extra capacitance lowers at 5 GHz; and with stages 1-2 losing gain the later stages' noise is no
+longer suppressed.
+
+What was tried (recorded):
+* Layout: the earlier layout iterations (via arrays and wide links on the RF, gate and supply paths, the
+  low-gain caps moved to their switches, a narrower VSS bus, a Metal3 output bar; see `git log`) took the routing
+  resistance's share of the loss from 3.1 dB to about 1 dB; what is left is capacitance.
+* Peaking: the cross-coupled caps cx2/cx3 are no lever on the extracted view. Scaling them on the extracted
+  netlist (x0.25 to x3) moved the slow-hot gain between 16.24 and 14.83 dB and the typical ripple between
+  4.35 and 5.66 dB: their own plate capacitance cancels what their negative capacitance buys.
+* Sizing against the layout (`zest-sizer size lna --closure 2 --parasitics <this layout's parasitics.json>`,
+  maximin SLP, 137 evaluations in 3085 s on 2 cores): on the sizing model carrying this layout's extracted net
+  capacitances, its best point still missed gain by 2.79 dB, ripple by 1.27, S11 by 1.16, NF by 0.52 and the
+  low-gain drop by 1.68 dB at the sizing corners, and it already drew 1.67 mA more than the 9 mA row allows
+  (bandwidth bought with current); its layout then did not fit the generator's floorplan (`rsw2 does not fit
+  between csw2 and the o2 bar`), so the loop stopped there.
+
+So within 9 mA this topology and floorplan do not reach the extracted rows at the slow-hot corner; a layout with
+much less capacitance on the stage outputs (a smaller low-gain network, stage outputs without cap plates) or a
+peaking element the layout does not load is the next step, and it is not taken here.
+
+Two requirements of the detector that are not spec rows are not met either (`docs/envdet.md`): **detection of
+the 10 mVpp burst against its own noise** at a 6-sigma threshold (envelope / output noise rms 0.063 at typical,
+0.050 at the weakest corner: the square-law front end passes the noise at its gates linearly and the envelope
+only as the input's square; it needs RF gain ahead of the squarer), and its **load on the LNA**: 41.8 fF per
+input pin at typical on the extracted view, against the 35.7 fF the LNA's benches assume (36 fF).
+
+### The planted fault "halve Rf, which must fail S11"
+
+It does not fail S11 with this input stage, and cannot: stage 1's input resistance is
+(Rf1 + ro1) / (1 + gm1 ro1), which cannot fall far below 1/gm1, and 1/gm1 sits inside the S11 window. With Rf1
+at half (the checker case `c-lna-rf-half`, run by CI) S11 gets better: -20.30 / -17.38 / -17.94 dB at the CI
+corners (typical / slow-hot / fast-cold; nominal -13.23 / -11.34 / -14.50); even at a quarter it is
+-16.15 / -22.07 / -12.74 dB. What the fault fails is **NF**: 6.20 / 7.70 / 4.84 dB against the 6 dB row (Rf1's
+own noise doubles), which CI asserts (`tests/test_lna.py::test_rf1_half_case_fails_nf_not_s11`); in the
+layout LVS catches the halved resistor (`l` 1.58 against 3.435 um). S11 is sensitive to Rf1 the other way: Rf1
+doubled fails S11 (-9.88 dB typical, -8.83 dB slow-hot), and that is the S11 row's planted fault in CI.
+
+## What CI checks (`.ci/run` = `make test`)
+
+* **The sign-off gate** (`tests/conftest.py::gate`): at the CI corners (typical, ss_wcs_1.08V_+85C,
+  ff_bcs_1.32V_-40C) every row of every view - LNA schematic, LNA extracted (from this very layout's KLayout-PEX
+  netlist), detector schematic, detector extracted (burst, current and 30-run MC on its extraction), front-end
+  area - is held against the spec table and `specs/unmet.json`; the list is printed at the end of the log. A full
+  CI run that judged fewer views fails.
+* **Committed numbers equal measured numbers:** the CI-corner figures, areas and DRC/LVS verdicts in
+  `docs/datasheet/*.md`, `docs/lna.md` and `docs/envdet.md` are read back against what CI measured (to the 4
+  digits shown); a stale document fails CI.
+* **Known answers for the benches** (`tests/test_bench_known.py`, checker case `c-bench-known` plus our own
+  loaded-output case): the LNA and detector benches on small netlists of ideal elements whose figures are
+  worked out by hand, at the three CI corners (0.05 dB, 3 %). The band maximum taken for the minimum, a factor 2
+  in noise, load, amplitude or current, a swapped edge or sense each fail.
+* **The spec table against the brief's own table** (checker case `c-spec-brief`): every row, its brief figure
+  and sense, its limit (the brief's, but for the first milestone's one dated revision of lna.gain), the
+  conditions and the corner set. Relaxing a limit together with its `brief` fails.
+* **Layout sign-off and planted faults**, each from the same generator with one knob:
+
+| block | fault | caught by |
 |---|---|---|
-| gm/ID tables | `zest-sizer gmid` | `build/gmid/*.npz`, `build/gmid/*.png` |
-| link budget | `zest-sizer linkbudget` | table on stdout, `build/linkbudget.md` |
-| reviewed spec | `zest-sizer spec` | the spec table with brief, reviewed and paper figures |
-| spec review | `zest-sizer review` | `docs/spec-review.md`, numbers from the gm/ID tables |
-
-`zest-sizer check --block B --measurements M.json` holds measured figures against the spec table,
-prints worst value, corner and margin per row, writes `build/B/signoff.json` and exits non-zero on any
-FAIL. Every subcommand has `--help`.
-
-Also built and tested: the generic layout and sign-off steps (`zest_sizer/layout/`, `zest_sizer/signoff/`):
-SG13_dev PCell instances, routing helpers, the kit's full-deck DRC (main + extra rules + antenna, density off
-at block level) counted from the lyrdb, the kit's LVS in deep mode parsed from the lvsdb plus our own finger
-check, KLayout-PEX 2.5D RC extraction, Magic LEF with a checker, and a PNG; `tests/test_layout_signoff.py`
-proves each on a small test cell and catches each planted fault (spacing cut, open, short, quarter width,
-finger count).
-
-Envelope detector (issue 5, open): `zest-sizer size envdet` sizes it from the spec (gm/ID start, ngspice
-refinement); `zest-sizer signoff envdet --view schematic|extracted` proves it over the 81-point grid and writes
-`build/envdet/signoff.json` (the extracted view first lays it out under `klayout -zz`, runs the full DRC deck,
-LVS with the finger check, KLayout-PEX and a Magic LEF); `zest-sizer report envdet` writes `docs/envdet.md`
-with the measured figures. `make signoff-envdet` runs all of it (60-90 min on 8 cores). Every resistor is a kit
-rppd, every capacitor a cmim. Not met: detection of the 10 mVpp burst against the detector's own noise (see
-`docs/envdet.md`, Noise), and the extracted input load exceeds the 35.7 fF per side the LNA was sized for.
-
-LNA (issues 3 and 4): `zest-sizer size lna [--spec F] [--start KNOBS] [--parasitics none|budget|JSON]`
-sizes it (gm/ID hand start and bounds, then a pattern search with ngspice at 8 sizing corners; an infeasible
-spec is refused naming its binding row); `zest-sizer signoff lna --view schematic` proves it over the
-81-point grid; `--view extracted` lays it out (SG13_dev PCells under `klayout -zz`, our routing), runs the
-full DRC deck, LVS with the finger check, KLayout-PEX (R and C runs merged, `zest_sizer/signoff/pex_split.py`),
-the Magic LEF, writes `build/lna/parasitics.json` (extracted capacitance per net, for
-`size --parasitics`) and runs the same benches on the extracted netlist. `zest-sizer report lna` writes
-`docs/lna.md`. `make signoff-lna` runs it all. The schematic passes every row at all 81 corners; the
-**extracted view does not** (issue 4 stays open): see `docs/lna.md` for the schematic-versus-extracted
-table and the loss breakdown by net.
-
-Hand-over views (issue 7, in progress): `zest-sizer views lna|envdet` generates the xschem symbol and
-schematic under `views/<block>/` from the design (kit sg13g2_pr symbols; netlisted headless and compared with
-our CDL device by device), fits a Verilog-A model to the transistor benches (LNA: rational gain fit in both gain
-modes, input R||C from S11, input-referred noise, supply current; detector: square law, poles fitted to the
-burst, offset, current), compiles it with OpenVAF and holds it against the transistor benches. `zest-sizer
-datasheet lna|envdet` writes `docs/datasheet/<block>.md` from the sign-off records; a FAIL row is printed as
-such. `make views`, `make datasheet` (the latter runs `make signoff` first: hours).
-
-Extraction for simulation: the kpex netlist (about 18k resistors on the LNA) is reduced before the benches
-(`zest_sizer/signoff/reduce.py`: resistors below 0.1 ohm shorted, series/parallel merged exactly; on the LNA
-it moved gain by 0.03 dB and NF by 0.01 dB at typical and halved the ngspice time). `zest-sizer signoff lna
---view extracted --attribute` also attributes the post-layout losses to net groups (routing R and wiring C,
-one group at a time) in `docs/lna.md`.
+| LNA | Metal3 spacing cut | DRC (M3.b = 1) |
+| LNA | stage-1 NMOS at a quarter width | LVS (W), and the spec check (gain, NF) with the schematic matched |
+| LNA | Rf1 halved | LVS (l); the spec check on NF (not S11, see above) |
+| LNA | Rf1 doubled | the spec check on S11 |
+| LNA | o2p opened / o2p-o2n shorted | LVS |
+| LNA | cx3 x50 | the stability bench |
+| detector | first tail opened | LVS |
+| detector | squarers at 10x L | LVS, then the spec check with the schematic matched |
+| detector | Metal1 spacing cut | DRC (M1.b) |
+| detector | last-stage pair at 1/16 area | the MC offset row |
+| front end | LNA-to-detector link opened | LVS (LNA_OUTP) |
+| front end | Metal4 spacing cut | DRC (M4.b = 1) |
+| test cell | spacing, open, short, quarter width, finger count | DRC, LVS, our finger check |
 
 ## The reviewed specification
 
-`specs/uwb_rx.toml` holds every row of the brief with the brief's limit, the reviewed limit, the paper's
-figure and an exact measurement definition. The first milestone's review (`docs/spec-review.md`, generated)
-confirmed every limit but one: **lna.gain was revised from >= 24 dB to >= 20 dB**, because three
-inductorless stages at 1.2 V are fT-limited at 5 GHz over the slow-hot corner within 9 mA (the reason is in
-the row). The table is now frozen: `tests/test_spec_guard.py` fails on any later change to a limit that does
-not carry a second, dated reason (`specs/uwb_rx.reviewed.json` is the frozen baseline).
+`specs/uwb_rx.toml` holds every row of the brief with the brief's limit, the reviewed limit, the paper's figure
+and an exact measurement definition. The first milestone's review (`docs/spec-review.md`, generated) confirmed
+every limit but one: **lna.gain was revised from >= 24 dB to >= 20 dB**, because three inductorless stages at
+1.2 V are fT-limited at 5 GHz over the slow-hot corner within 9 mA (the reason is in the row). No other revision
+is allowed: `tests/test_spec_guard.py` holds the table against the brief's own figures (above) and against the
+frozen review baseline (`specs/uwb_rx.reviewed.json`).
 
 ## Measured here
 
-On this machine (8 cores), from a clean clone: `make` took 148 s (most of it the review's design-space
-search, cached afterwards under `build/review/`). CI as it runs (`CI=true taskset -c 0,1 bash .ci/run` on a
-fresh clone, venv and pip install included), 2026-12-16: **48 min 39 s on 2 cores**, 296 tests passed, 2 skipped
-(the detector's extracted-view test needs an extraction of the same GDS in `build/`; the LNA datasheet test
-needs an LNA sign-off record). The slowest: the two second-spec sizings (envdet 557 s, LNA 446 s), the LNA
-layout DRC/LVS fixture (192 s) and its extraction (163 s).
-`scripts/bench_lna.py` (spec to a sized design verified at 81 corners, `taskset -c 2-7`, 6 cores): sizing
-657 s, 81 corners x 5 benches 871 s, total 1529 s; 95 % of the CPU time is inside ngspice.
+`.ci/run` on a clean clone with `../shared` beside it, `CI=true`, on 2 cores (`taskset -c 6,7`; 2026-12-17,
+commit 204bdb2, with a 2-core sizing run beside it on the same machine): venv, pip and tool checks included,
+41 min 35 s wall; pytest 350 passed in 2444 s. The slowest steps: the detector's extracted view at the CI
+corners (burst, current, 30-run MC) 477 s, the front end's layout, DRC, LVS and PEX 344 s, the committed spec
+review recomputed 281 s, the second LNA spec sized 247 s, the LNA's layout sign-off 200 s. The grading machine's
+CI run of the previous landing took 1668 s.
+
+`scripts/bench_lna.py` (spec to a sized design verified at 81 corners, 2026-12-16, `taskset -c 2-7`, 6 cores):
+sizing 657 s, 81 corners x 5 benches 871 s, total 1529 s; 95 % of the CPU time is inside ngspice.
 `make bench` on an idle machine printed: gm/ID sweep 2.35 s through the tool against 2.24 s for bare
 `ngspice -b` (ratio 1.05, goal <= 1.3); an 81-corner `.op + .ac` grid of a small amplifier 10.1 s serial,
 1.4 s on 8 workers (7.3x).
@@ -99,19 +219,26 @@ layout DRC/LVS fixture (192 s) and its extraction (163 s).
 
 ```
 zest_sizer/
-  pdk.py          IHP SG13G2: paths, corners, supplies, devices, run-folder staging
-  errors.py       errors that say what, where and what to do
+  paths.py        the build folder of a run (--build / ZEST_BUILD)
+  pdk.py          IHP SG13G2: paths, corners (81-point grid, CI corners), supplies, devices, run folders
+  errors.py       errors that say what, where and what to do (InfeasibleSpec vs SizingNotFound)
   units.py        SI floats inside, engineering notation at the edges
-  spec.py         the spec file: typed rows, validation, the reviewed table
+  spec.py         the spec file: typed rows, validation, the reviewed table, held against the brief
   checker.py      generic spec checker and signoff.json
+  unmet.py        the list of rows not yet met, and the CI ratchet on it
   spice/runner.py ngspice 45 runner (spicelib): one folder per run, corners in parallel
   gmid.py         gm/ID sweep, tables and interpolating lookup
   linkbudget.py   link budget from first principles
-  review.py       hand analysis behind the reviewed limits
-  templates/      jinja2 ngspice decks
+  review/         hand analysis behind the reviewed limits
+  sizing/         LNA sizing: hand start and bounds, pattern search, maximin SLP, layout closure
+  blocks/         LNA and detector: typed design data, netlists (jinja2 templates in templates/)
+  benches/        LNA, detector and front-end benches, sign-off and reports
+  layout/         PCell-based layout generators (LNA, detector, front end) and routing
+  signoff/        DRC, LVS (+ finger check), KLayout-PEX (split R/CC runs), netlist reduction, LEF, pictures
+  views/          xschem views, Verilog-A models, datasheets (with their CI section)
 ```
 
 ## Package notes
 
 All packages named in the developers' guide are served by PyPI here (numpy, scipy, spicelib, jinja2,
-klayout, pytest, matplotlib); none needed replacing.
+klayout, pytest, matplotlib, plus klayout-pex); none needed replacing.
