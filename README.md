@@ -74,7 +74,7 @@ design that meets every row at the 8 sizing corners: 304 ngspice evaluations, 36
 gain +1.88 dB, ripple +0.37 dB, S11 +0.90 dB, NF +0.18 dB, low-gain drop +1.97 dB, idd +0.25 mA, peaking
 +2.35 dB. It used its whole budget because NF stayed short of the search's 0.5 dB target margin; a shorter
 budget was not measured, and one that ends before every row is met says so (below). (Before ngspice was held to one thread per
-process, the same search took 11000 s for 204 evaluations.) An hour on top of CI's own 28-41 minutes does not
+process, the same search took 11000 s for 204 evaluations.) An hour on top of CI's own 28-38 minutes does not
 fit its 60, which is why `make lna` and CI take the committed warm start; CI still runs the sizer for real on a
 second spec from that warm start scaled to its current (`tests/test_lna.py`, 180 s budget) and checks that an
 infeasible spec is refused on the hand bounds.
@@ -203,11 +203,11 @@ frozen review baseline (`specs/uwb_rx.reviewed.json`).
 ## Measured here
 
 `.ci/run` on a clean clone with `../shared` beside it, `CI=true`, on 2 cores (`taskset -c 6,7`; 2026-12-17,
-commit 204bdb2, with a 2-core sizing run beside it on the same machine): venv, pip and tool checks included,
-41 min 35 s wall; pytest 350 passed in 2444 s. The slowest steps: the detector's extracted view at the CI
-corners (burst, current, 30-run MC) 477 s, the front end's layout, DRC, LVS and PEX 344 s, the committed spec
-review recomputed 281 s, the second LNA spec sized 247 s, the LNA's layout sign-off 200 s. The grading machine's
-CI run of the previous landing took 1668 s.
+commit 436a710): venv, pip and tool checks included, 37 min 48 s wall; pytest 350 passed in 2215 s. The slowest
+steps: the detector's extracted view at the CI corners (burst, current, 30-run MC) 492 s, the front end's
+layout, DRC, LVS and PEX 298 s, the second LNA spec sized 253 s, the detector's layout sign-off 203 s, the
+committed spec review recomputed 181 s, the LNA's layout sign-off 162 s. The grading machine's CI run of the
+previous landing took 1668 s.
 
 `scripts/bench_lna.py` (spec to a sized design verified at 81 corners, 2026-12-16, `taskset -c 2-7`, 6 cores):
 sizing 657 s, 81 corners x 5 benches 871 s, total 1529 s; 95 % of the CPU time is inside ngspice.
