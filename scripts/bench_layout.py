@@ -38,7 +38,7 @@ def main() -> int:
     t_all = time.perf_counter()
     f = timed("layout (PCells + routing + GDS)", rows, testcell.write, base / "clean", p)
     d = timed("DRC full deck (main+maximal+antenna)", rows, drc.run_drc, f.gds, f.cell, base / "clean" / "drc")
-    v = timed("LVS deep + finger check", rows, lvs.run_lvs, f.gds, f.cdl, f.cell, base / "clean" / "lvs")
+    v = timed("LVS deep + finger check", rows, lvs.run_lvs, f.gds, f.cdl, f.cell, base / "clean" / "lvs", pins=f.pins)
     x = timed("kpex 2.5D RC", rows, pex.run_pex, f.gds, f.pins, f.cell, base / "clean", f.cdl,
               base / "clean" / "pex")
     lf = timed("LEF (Magic) + check", rows, lef.write_lef, f.gds, f.cell, base / "clean" / f"{f.cell}.lef",
@@ -68,7 +68,7 @@ def main() -> int:
             r = drc.run_drc(g.gds, g.cell, base / tag / "drc")
             caught, what = not r.clean, r.summary()
         else:
-            r = lvs.run_lvs(g.gds, g.cdl, g.cell, base / tag / "lvs")
+            r = lvs.run_lvs(g.gds, g.cdl, g.cell, base / tag / "lvs", pins=g.pins)
             caught = not r.ok
             who = "kit LVS" if not r.match else ("our finger check (kit LVS matched)" if not r.ng_match else "-")
             what = f"{who}: {r.problems[-1] if r.problems else r.summary()}"

@@ -38,26 +38,42 @@ _GATE_LINES: list[str] = []
 _GATE_JUDGED: set[str] = set()
 
 
-def gate(block: str, view: str, measurements: dict, rows, *, docs=(), layout: dict | None = None, extra=None):
+def gate_corners(view: str) -> list[str]:
+    """The corners a view is judged at: the CI corners for a simulated view, the drawn layout for 'layout'."""
+    from zest_sizer import pdk
+
+    return ["layout"] if view == "layout" else [c.name for c in pdk.CI_CORNERS]
+
+
+def gate(block: str, view: str, measurements: dict, rows, *, docs=(), layout: dict | None = None, extra=None,
+         not_measured: dict | None = None, record: bool = True):
     """Hold one view's CI measurements ({corner: {row id: SI}}) against the spec rows and the list of rows not
     yet met (specs/unmet.json), print that list in the CI log, and compare the figures with the committed
     documents `docs` (paths of datasheets or reports holding the CI section).  `layout`: drc / lvs / area_mm2
-    of the view's layout.  Fails on any problem; returns the record built from the measurements."""
+    of the view's layout.  Every row of the block in the spec table (and of `rows`) must have a finite figure at
+    every corner of gate_corners(view), unless `not_measured` names it with the reason.  Fails on any problem;
+    returns the record built from the measurements.  `record=False`: judge only (a test of the gate itself),
+    without counting the view as judged or printing its list."""
     from zest_sizer import unmet
     from zest_sizer.checker import check, signoff_dict
+    from zest_sizer.spec import load_spec
     from zest_sizer.views.datasheet import ci_mismatches
 
     rows = list(rows)
     key = f"{block}/{view}"
+    table_ids = [r.id for r in load_spec(REPO / "specs" / "uwb_rx.toml", check_kit=False).rows_for(block)]
+    problems = unmet.coverage(key, measurements, [*table_ids, *(r.id for r in rows)], gate_corners(view),
+                              not_measured)
     rec = signoff_dict(check(measurements, rows, corners=list(measurements)), block,
                        view if view in ("schematic", "extracted") else "extracted", len(measurements),
                        drc=(layout or {}).get("drc"), lvs=(layout or {}).get("lvs"),
                        area_mm2=(layout or {}).get("area_mm2"), extra={"measurements": measurements, **(extra or {})})
     rec_view = {key: measurements}
     r = unmet.reconcile([e for e in unmet.load() if e.view == key], rec_view, rows)
-    _GATE_LINES.extend([f"### {key}", *r.lines, ""])
-    _GATE_JUDGED.add(key)
-    problems = list(r.problems)
+    if record:
+        _GATE_LINES.extend([f"### {key}", *r.lines, *(f"FAIL: {p}" for p in problems), ""])
+        _GATE_JUDGED.add(key)
+    problems += list(r.problems)
     for doc in docs:
         text = Path(doc).read_text() if Path(doc).is_file() else ""
         problems += [f"{Path(doc).relative_to(REPO)}: {m}" for m in ci_mismatches(text, {view: rec})]

@@ -127,6 +127,51 @@ def test_cdl_fingers_and_numbers():
     assert spice_number("1e-06") == pytest.approx(1e-6)
 
 
+def _swap_ports(cdl: str, cell: str, a: str, b: str) -> str:
+    """`cdl` with ports a and b exchanged in the .SUBCKT line of `cell` only (element lines unchanged)."""
+    out = []
+    for ln in cdl.splitlines(keepends=True):
+        w = ln.split()
+        if len(w) > 2 and w[0].upper() == ".SUBCKT" and w[1].upper() == cell.upper():
+            ln = " ".join(b if x == a else a if x == b else x for x in w) + "\n"
+        out.append(ln)
+    return "".join(out)
+
+
+@pytest.mark.parametrize("cell", ["lna", "envdet", "frontend"])
+def test_port_check_holds_each_block_to_its_pin_order(cell):
+    """The LVS netlist each block's sign-off writes lists the block's pins (symbol, model) in order; every
+    exchange of two ports in its subcircuit line, a dropped port and an extra one are each named."""
+    from itertools import combinations
+
+    from zest_sizer.blocks import envdet as E, lna as L
+    from zest_sizer.layout import envdet as EL, frontend as F, lna as LL
+    from zest_sizer.signoff.lvs import block_pins, port_order_problems
+
+    root = Path(__file__).resolve().parents[1]
+    lna = L.LnaDesign.load(root / "views" / "lna" / "design.json")
+    det = E.EnvDetDesign.load(root / "views" / "envdet" / "design.json")
+    cdl = {"lna": lambda: LL.lvs_cdl(lna), "envdet": lambda: EL.cdl_for(det),
+           "frontend": lambda: F.frontend_cdl(lna, det)}[cell]()
+    pins = block_pins(cell)
+    assert pins == {"lna": L.PINS, "envdet": E.PINS, "frontend": F.PINS}[cell]
+    assert port_order_problems(cdl, cell, pins) == []
+    for a, b in combinations(pins, 2):
+        bad = port_order_problems(_swap_ports(cdl, cell, a, b), cell, pins)
+        assert len(bad) == 1 and f"is {a} (block: {b})" in bad[0] and f"is {b} (block: {a})" in bad[0], bad
+    head = next(ln for ln in cdl.splitlines() if ln.upper().startswith(".SUBCKT " + cell.upper() + " "))
+    assert "missing: GLO" in port_order_problems(cdl.replace(head, head.replace(" GLO", "")), cell, L.PINS)[0]
+    assert "not block pins: EXTRA" in port_order_problems(cdl.replace(head, head + " EXTRA"), cell, pins)[0]
+    assert "has no .SUBCKT" in port_order_problems(cdl, "other", pins)[0]
+
+
+def test_port_check_needs_a_pin_order():
+    from zest_sizer.signoff.lvs import block_pins
+
+    with pytest.raises(SignoffError, match="no pin order known for cell mystery"):
+        block_pins("mystery")
+
+
 def test_device_signatures_fold_fingers():
     sch = (".SUBCKT c A VSS\nM1 OUT A VSS sub! sg13_lv_nmos w=2u l=0.13u ng=2 m=1\n"
            "R1 OUT VSS sub! rppd w=0.5u l=4u m=1\n.ENDS\n")
@@ -242,7 +287,7 @@ def test_fault_spacing_cut_caught_by_drc(drc_runs):
 @pytest.fixture(scope="module")
 def lvs_clean(clean, work):
     from zest_sizer.signoff.lvs import run_lvs
-    return run_lvs(clean.gds, clean.cdl, clean.cell, work / "clean" / "lvs")
+    return run_lvs(clean.gds, clean.cdl, clean.cell, work / "clean" / "lvs", pins=clean.pins)
 
 
 @pytest.mark.layout
@@ -261,7 +306,7 @@ def test_fault_open_and_short_caught_by_lvs(work, tag, knobs, net):
     from zest_sizer.signoff.lvs import run_lvs
 
     f = _variant(work, tag, **knobs)
-    r = run_lvs(f.gds, f.cdl, f.cell, work / tag / "lvs")
+    r = run_lvs(f.gds, f.cdl, f.cell, work / tag / "lvs", pins=f.pins)
     assert not r.match, r.summary()
     assert any(p.startswith("net") and net in p for p in r.problems), r.problems
 
@@ -272,15 +317,29 @@ def test_fault_width_quarter_caught_by_lvs(work):
     from zest_sizer.signoff.lvs import run_lvs
 
     f = _variant(work, "width_quarter", width_scale=0.25)
-    r = run_lvs(f.gds, f.cdl, f.cell, work / "width_quarter" / "lvs")
+    r = run_lvs(f.gds, f.cdl, f.cell, work / "width_quarter" / "lvs", pins=f.pins)
     assert not r.match, r.summary()
     assert any("device size A" in p and "W layout 0.5" in p for p in r.problems), r.problems
     # the same layout against a schematic with the quarter width matches: the size was the fault
     cdl2 = f.cdl.with_name("quarter.cdl")
     cdl2.write_text(testcell.schematic_cdl(testcell.TestCellParams()).replace(
         "MA OUTA A VSS sub! sg13_lv_nmos w=2u", "MA OUTA A VSS sub! sg13_lv_nmos w=0.5u"))
-    r2 = run_lvs(f.gds, cdl2, f.cell, work / "width_quarter" / "lvs_quarter")
+    r2 = run_lvs(f.gds, cdl2, f.cell, work / "width_quarter" / "lvs_quarter", pins=f.pins)
     assert r2.match, r2.summary()
+
+
+@pytest.mark.layout
+def test_fault_port_swap_caught_by_the_port_check(clean, work):
+    """Two ports exchanged in the schematic's subcircuit line only: the kit pairs pins by name and matches; our
+    port check fails it and names both ports."""
+    from zest_sizer.signoff.lvs import run_lvs
+
+    cdl = work / "port_swap" / f"{clean.cell}.cdl"
+    cdl.parent.mkdir(parents=True, exist_ok=True)
+    cdl.write_text(_swap_ports(clean.cdl.read_text(), clean.cell, "A", "OUTA"))
+    r = run_lvs(clean.gds, cdl, clean.cell, work / "port_swap" / "lvs", pins=clean.pins)
+    assert r.kit_match and not r.ports_match and not r.match and not r.ok, r.summary()
+    assert "port 1 is OUTA (block: A)" in r.problems[0] and "port 3 is A (block: OUTA)" in r.problems[0], r.problems
 
 
 @pytest.mark.layout
@@ -288,7 +347,7 @@ def test_fault_finger_count_caught_by_ng_check_only(work):
     from zest_sizer.signoff.lvs import run_lvs
 
     f = _variant(work, "fingers", layout_ng=4)
-    r = run_lvs(f.gds, f.cdl, f.cell, work / "fingers" / "lvs")
+    r = run_lvs(f.gds, f.cdl, f.cell, work / "fingers" / "lvs", pins=f.pins)
     assert r.match, "the kit LVS alone should accept a finger change at equal total W: " + r.summary()
     assert not r.ng_match and not r.ok
     assert r.fingers["A"] == (2, 4) and r.fingers["B"] == (2, 2)

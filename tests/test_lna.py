@@ -296,8 +296,8 @@ def test_back_annotation_splits_wiring_and_plates():
     assert set(plate) >= {"gp1p", "gn2p", "gp2p", "gn3p", "gp3p", "swc2", "swd3"}
     extracted = {"o1p": 40e-15, "gp2p": plate["gp2p"] + 5e-15, "gn3p": 1e-15}
     ann = B.BackAnnotation.from_extraction(extracted, d, source="test")
-    assert ann.plates and ann.caps["o1p"] == pytest.approx(40e-15)
-    assert ann.caps["gp2p"] == pytest.approx(5e-15) and ann.caps["gn3p"] == 0.0   # never negative
+    assert ann.plates and ann.caps["o1p"] == pytest.approx(40e-15 - plate.get("o1p", 0.0), rel=1e-9, abs=0)
+    assert ann.caps["gp2p"] == pytest.approx(5e-15, rel=1e-9, abs=0) and ann.caps["gn3p"] == 0.0   # never negative
     text = ann.dut(d).text
     def c_on(net, prefix):
         return sum(float(ln.split()[3].rstrip("f")) * 1e-15 for ln in text.splitlines()

@@ -70,9 +70,57 @@ def runs(design, files, work):
     }
     for tag in ("nominal", "width_quarter", "rf_half", "open", "short"):
         jobs[f"lvs_{tag}"] = (lambda f, t: lambda: run_lvs(f.gds, f.cdl, "lna", work / t / "lvs"))(files[tag], tag)
+    # the nominal layout against each damaged LVS netlist of the checker case c-lvs-damage
+    nominal_cdl = files["nominal"].cdl.read_text()
+    for c in _lvs_damage_case()["cases"]:
+        cdl = work / "lvs_damage" / c["id"] / "lna.cdl"
+        cdl.parent.mkdir(parents=True, exist_ok=True)
+        cdl.write_text(damaged_cdl(nominal_cdl, c["edit"]))
+        jobs[f"lvs_damage_{c['id']}"] = (lambda g, t: lambda: run_lvs(files["nominal"].gds, g, "lna",
+                                                                      work / "lvs_damage" / t / "lvs"))(cdl, c["id"])
     with ThreadPoolExecutor(2) as pool:
         futs = {k: pool.submit(job) for k, job in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
+
+
+SWAP_EDIT = re.compile(r"exchange (?:the port names )?(\w+) and (\w+)")   # the case's port-exchange edit
+
+
+def _lvs_damage_case() -> dict:
+    import json
+
+    from conftest import case_dir
+
+    return json.loads((case_dir("c-lvs-damage") / "case.json").read_text())
+
+
+def damaged_cdl(text: str, edit: str) -> str:
+    """The LVS netlist `text` after one text edit as the case words it: 'exchange A and B' (the port names in
+    the .SUBCKT line only), '(Mdev): w=X -> w=Y' (one parameter of one element line), or 'none'.  An edit that
+    finds nothing to change is an error, never a silent nominal run."""
+    if edit.strip() == "none":
+        return text
+    lines = text.splitlines(keepends=True)
+    swap = SWAP_EDIT.search(edit)
+    size = re.search(r"\((\w+)\): (\w+)=(\S+) -> \2=(\S+)", edit)
+    if swap:
+        a, b = swap.groups()
+        i = next(i for i, ln in enumerate(lines) if ln.upper().startswith(".SUBCKT LNA "))
+        words = lines[i].split()
+        assert a in words and b in words, (a, b, lines[i])
+        words = [b if w == a else a if w == b else w for w in words]
+        lines[i] = " ".join(words) + "\n"
+    elif size:
+        dev, key, old, new = size.groups()
+        hit = [i for i, ln in enumerate(lines) if ln.split()[:1] == [dev]]
+        assert len(hit) == 1, (dev, hit)
+        assert lines[hit[0]].count(f" {key}={old}") == 1, (edit, lines[hit[0]])
+        lines[hit[0]] = lines[hit[0]].replace(f" {key}={old}", f" {key}={new}")
+    else:
+        raise AssertionError(f"edit not understood: {edit}")
+    out = "".join(lines)
+    assert out != text, edit
+    return out
 
 
 # ------------------------------------------------------------------ the nominal layout
@@ -191,6 +239,26 @@ def test_fault_short_caught_by_lvs(runs):
     r = runs["lvs_short"]
     assert not r.match, r.summary()
     assert any(p.startswith("net") and ("O2N" in p or "O2P" in p) for p in r.problems), r.problems
+
+
+def test_lvs_fails_on_each_damaged_netlist(runs):
+    """c-lvs-damage: the nominal layout against its LVS netlist damaged by one edit - two ports exchanged in the
+    subcircuit line only (the kit pairs pins by name, our port check holds the order), one W or L just past
+    the setup's tolerance - fails LVS each time and names what differs; undamaged, it matches."""
+    for c in _lvs_damage_case()["cases"]:
+        r = runs[f"lvs_damage_{c['id']}"]
+        assert c["expected"] in ("LVS fails", "LVS match"), c["expected"]
+        if c["expected"] == "LVS match":
+            assert r.ok and r.problems == [], (c["id"], r.summary())
+            continue
+        assert not r.match and not r.ok, (c["id"], r.summary())
+        swap = SWAP_EDIT.search(c["edit"])
+        if swap:
+            assert not r.ports_match and r.kit_match, (c["id"], r.summary())     # the kit alone lets it pass
+            assert all(p in r.problems[0] for p in swap.groups()), (c["id"], r.problems[0])
+        else:
+            dev = re.search(r"\((\w)(\w+)\)", c["edit"]).group(2).upper()
+            assert not r.kit_match and any(dev in p for p in r.problems), (c["id"], r.problems)
 
 
 # ------------------------------------------------------------------ extraction

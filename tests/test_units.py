@@ -28,7 +28,7 @@ from zest_sizer.units import UnitError, format_eng, from_unit, parse_quantity, p
 def test_parse_examples(text, value, base):
     q = parse_quantity(text)
     assert q.base == base
-    assert q.value == pytest.approx(value, rel=1e-12)
+    assert q.value == pytest.approx(value, rel=1e-12, abs=0)
 
 
 def test_decimal_prefixes_are_exact():

@@ -1,11 +1,12 @@
 """The list of rows not yet met (zest_sizer.unmet): a ratchet that fails on a new miss, a moved figure and a row
 that is met again, on synthetic measurements; and the committed list is well formed."""
 
+import re
 from pathlib import Path
 
 import pytest
 
-from zest_sizer import unmet
+from zest_sizer import pdk, unmet
 from zest_sizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,3 +72,84 @@ def test_bad_list_is_refused(tmp_path):
                  '"unit": "dB", "why": ""}]}')
     with pytest.raises(Exception, match="no reason given"):
         unmet.load(p)
+
+
+# ------------------------------------------------------------------ the CI gate on garbled inputs
+
+def _gate_case():
+    import json
+    import re
+
+    from conftest import case_dir
+
+    case = json.loads((case_dir("c-gate-input") / "case.json").read_text())
+    m = re.search(r"gate\('(\w+)', '(\w+)'", case["input"])
+    assert m, case["input"]
+    return case, m.group(1), m.group(2)
+
+
+def _gate_verdict(block, view, measurements, docs=()):
+    from conftest import gate
+
+    rows = load_spec(ROOT / "specs" / "uwb_rx.toml", check_kit=False).rows_for(block)
+    try:
+        gate(block, view, measurements, rows, docs=docs, record=False)
+    except AssertionError as exc:
+        return "fails", str(exc)
+    return "passes", ""
+
+
+def test_gate_verdicts_on_the_checker_case():
+    """c-gate-input: the gate on the LNA schematic view's CI figures, whole, with a row or a corner removed, and
+    with one figure just past its limit.  A row or corner not measured fails and is named in the message."""
+    case, block, view = _gate_case()
+    corners = {c.name for c in pdk.CI_CORNERS}
+    row_ids = {r.id for r in ROWS}
+    assert len(case["cases"]) >= 2
+    for c in case["cases"]:
+        docs = [ROOT / "docs" / "datasheet" / f"{block}.md", ROOT / "docs" / f"{block}.md"] \
+            if c["id"] == "complete" else ()
+        verdict, msg = _gate_verdict(block, view, c["measurements"], docs)
+        want = c["expected"].split()[0]
+        assert want in ("passes", "fails"), c["expected"]
+        assert verdict == want, (c["id"], c["expected"], msg)
+        # what the expected verdict names (a row, a corner) the gate's message names too
+        for token in re.findall(r"[\w.+-]+", c["expected"]):
+            if token in row_ids or token in corners:
+                assert token in msg, (c["id"], token, msg)
+
+
+@pytest.mark.parametrize("damage", ["row", "corner", "nan", "extra_row_only"])
+def test_gate_fails_on_a_view_that_lacks_a_figure(damage):
+    """Our own garbling of a complete view: each removal fails, naming the row and the corner."""
+    case, block, view = _gate_case()
+    full = next(c for c in case["cases"] if c["id"] == "complete")["measurements"]
+    meas = {k: dict(v) for k, v in full.items()}
+    assert _gate_verdict(block, view, meas)[0] == "passes"
+    if damage == "row":
+        del meas[SS]["lna.idd"]
+        named = ("lna.idd", SS)
+    elif damage == "corner":
+        del meas["ff_bcs_1.32V_-40C"]
+        named = ("ff_bcs_1.32V_-40C",)
+    elif damage == "nan":
+        meas[TT]["lna.s11"] = float("nan")
+        named = ("lna.s11", TT)
+    else:   # the block's rows all gone, something else measured in their place
+        meas = {k: {"lna.other": 1.0} for k in meas}
+        named = ("lna.gain", "lna.nf")
+    verdict, msg = _gate_verdict(block, view, meas)
+    assert verdict == "fails"
+    for token in named:
+        assert token in msg, (damage, token, msg)
+
+
+def test_gate_excuses_a_row_only_with_a_reason():
+    from conftest import gate
+
+    case, block, view = _gate_case()
+    full = next(c for c in case["cases"] if c["id"] == "complete")["measurements"]
+    meas = {k: {r: v for r, v in vals.items() if r != "lna.nf"} for k, vals in full.items()}
+    gate(block, view, meas, ROWS, not_measured={"lna.nf": "a test of the excuse"}, record=False)
+    with pytest.raises(AssertionError, match="lna.nf is excused from lna/schematic without a reason"):
+        gate(block, view, meas, ROWS, not_measured={"lna.nf": " "}, record=False)

@@ -87,6 +87,29 @@ def misses(view: str, measurements: Mapping[str, Mapping[str, float]], rows: Ite
     return out
 
 
+def coverage(view: str, measurements: Mapping[str, Mapping[str, float]], row_ids: Iterable[str],
+             corners: Iterable[str], not_measured: Mapping[str, str] | None = None) -> list[str]:
+    """What a view's measurements lack: every row in `row_ids` must have a finite figure at every corner in
+    `corners`.  A row left out on purpose is named in `not_measured` ({row id: why}); it needs a reason.  A row
+    or corner that is missing is a failure (a bench that stopped producing a figure must not read as a pass)."""
+    not_measured = dict(not_measured or {})
+    problems = [f"{rid} is excused from {view} without a reason" for rid, why in not_measured.items()
+                if not str(why).strip()]
+    wanted = [r for r in dict.fromkeys(row_ids) if r not in not_measured]
+    for corner in dict.fromkeys(corners):
+        vals = measurements.get(corner)
+        if vals is None:
+            problems.append(f"{view}: the corner {corner} was not measured (rows {', '.join(wanted)})")
+            continue
+        absent = [r for r in wanted if r not in vals]
+        if absent:
+            problems.append(f"{view} at {corner}: {', '.join(absent)} not measured")
+        bad = [r for r in wanted if r in vals and not math.isfinite(float(vals[r]))]
+        if bad:
+            problems.append(f"{view} at {corner}: {', '.join(bad)} not a finite figure")
+    return problems
+
+
 def _close(a: float, b: float, unit: str) -> bool:
     if unit.startswith("dB"):
         return abs(a - b) <= DB_TOL

@@ -860,7 +860,7 @@ def signoff_layout(d: E.EnvDetDesign | None = None, out_dir: Path | str | None =
                         "decks_run": list(dr.decks_run), "lyrdb": str(dr.lyrdb), "elapsed_s": round(dr.elapsed, 1)}
         clean = clean and dr.clean
     if lvs:
-        lv = run_lvs(gds, cdl, name, out / "lvs")
+        lv = run_lvs(gds, cdl, name, out / "lvs", pins=E.PINS)
         log(lv.summary())
         facts["lvs"] = {"match": lv.match, "fingers_match": lv.ng_match, "problems": lv.problems[:40],
                         "fingers": {k: list(v) for k, v in lv.fingers.items()}, "lvsdb": str(lv.lvsdb),

@@ -389,7 +389,7 @@ def signoff_frontend(lna_design, env_design, out_dir: Path | str, *, extract: bo
         f"{area:.4f} mm2 in {times['layout']:.1f} s")
     with ThreadPoolExecutor(2) as pool:
         jd = pool.submit(run_drc, gds, name, out / "drc", threads=1) if drc else None
-        jl = pool.submit(run_lvs, gds, cdl, name, out / "lvs") if lvs else None
+        jl = pool.submit(run_lvs, gds, cdl, name, out / "lvs", pins=PINS) if lvs else None
         rd = jd.result() if jd else None
         rl = jl.result() if jl else None
     ok = True

@@ -58,13 +58,13 @@ def layout_extract(design: L.LnaDesign, out_dir=None, *, fault=None, extract: bo
     times["drc"] = time.perf_counter() - t
     log(f"lna DRC: {drc.summary()} in {times['drc']:.0f} s")
     t = time.perf_counter()
-    lvs = run_lvs(gds, cdl, cell, out / "lvs_run")
+    lvs = run_lvs(gds, cdl, cell, out / "lvs_run", pins=L.PINS)
     times["lvs"] = time.perf_counter() - t
     log(f"lna LVS: {lvs.summary()} in {times['lvs']:.0f} s")
     res = {"gds": str(gds), "area_mm2": round(area, 5), "times": times, "netlist": None,
            "drc": {"violations": drc.violations, "deck": drc.deck, "by_rule": drc.by_rule},
-           "lvs": {"match": lvs.ok, "kit_verdict": lvs.match, "fingers_match": lvs.ng_match,
-                   "problems": lvs.problems[:20]}}
+           "lvs": {"match": lvs.ok, "kit_verdict": lvs.kit_match, "ports_match": lvs.ports_match,
+                   "fingers_match": lvs.ng_match, "problems": lvs.problems[:20]}}
     ok = drc.clean and lvs.ok
     for stale in (out / "lna_pex.spice", out / "lna_pex_reduced.spice"):
         if stale.exists():

@@ -8,6 +8,9 @@
   netlist simplifier folds parallel fingers into one device, keeping the folded ones as
   "combined abstracts"; fingers = 1 + number of combined abstracts.  That count must equal
   ng*m of the schematic device it was paired with.
+* The kit pairs pins by their net names, so the order of the schematic's subcircuit line is never compared;
+  yet whoever instantiates the delivered netlist connects its ports by position.  Our port check holds the
+  schematic's ``.SUBCKT <cell>`` line to the block's own pin order (the one its symbol and model carry).
 * Always a fresh run folder: run_lvs.py appends to an existing log.
 """
 
@@ -17,6 +20,7 @@ import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Sequence
 
 from .. import pdk
 from . import SignoffError, check_gds, spice_number, env, fresh_run_dir, kit_klayout_tech, python_for_kit_scripts, tail
@@ -27,7 +31,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 @dataclass
 class LvsResult:
-    match: bool                 # the kit's verdict (from the lvsdb cross-reference)
+    match: bool                 # the kit's verdict (lvsdb cross-reference) and the schematic's port order
     ng_match: bool              # our finger-count check
     problems: list[str]
     run_dir: Path
@@ -35,14 +39,70 @@ class LvsResult:
     extracted: Path | None = None
     elapsed: float = 0.0
     fingers: dict[str, tuple[int, int]] = field(default_factory=dict)  # device -> (schematic, layout)
+    kit_match: bool = True      # the kit's verdict alone
+    ports_match: bool = True    # the schematic's .SUBCKT line in the block's pin order
 
     @property
     def ok(self) -> bool:
         return self.match and self.ng_match
 
     def summary(self) -> str:
-        head = f"LVS {'match' if self.match else 'MISMATCH'}, fingers {'match' if self.ng_match else 'DIFFER'}"
+        head = (f"LVS {'match' if self.match else 'MISMATCH'}" + ("" if self.ports_match else " (port order)")
+                + f", fingers {'match' if self.ng_match else 'DIFFER'}")
         return head + ("" if not self.problems else ": " + "; ".join(self.problems[:8]))
+
+
+def logical_lines(cdl_text: str) -> list[str]:
+    """The lines of a SPICE/CDL netlist with '+' continuation lines joined to the line they continue."""
+    lines: list[str] = []
+    for raw in cdl_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def block_pins(cell: str) -> tuple[str, ...]:
+    """The pin order of a block's symbol and model, by cell name: the order its subcircuit line must have."""
+    from ..blocks import envdet as E, lna as L
+    from ..layout import frontend as F
+
+    known = {"lna": L.PINS, "envdet": E.PINS, F.CELL: F.PINS}
+    if cell.lower() not in known:
+        raise SignoffError(f"no pin order known for cell {cell}: the port check needs the block's pin order",
+                           where=cell, fix=f"pass pins=(...) to run_lvs, or use a block cell ({', '.join(known)})")
+    return tuple(known[cell.lower()])
+
+
+def subckt_ports(cdl_text: str, cell: str) -> list[str] | None:
+    """Ports of `.SUBCKT <cell>` in a CDL/SPICE netlist, in their order ('+' continuations joined; PARAM= words
+    and a '/' separator left out), or None when the netlist has no such subcircuit."""
+    for line in logical_lines(cdl_text):
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1].upper() == cell.upper():
+            return [w for w in words[2:] if "=" not in w and w != "/"]
+    return None
+
+
+def port_order_problems(cdl_text: str, cell: str, pins: Sequence[str]) -> list[str]:
+    """What differs between the schematic's subcircuit line for `cell` and the block's pin order `pins`
+    (names compared without case, as SPICE does); [] when they agree."""
+    ports = subckt_ports(cdl_text, cell)
+    want = [p.upper() for p in pins]
+    if ports is None:
+        return [f"port order: the schematic has no .SUBCKT {cell}"]
+    got = [p.upper() for p in ports]
+    if got == want:
+        return []
+    head = (f"port order: schematic .SUBCKT {cell} {' '.join(ports)}; the block's pins (symbol, model) are "
+            f"{' '.join(pins)}")
+    if sorted(got) != sorted(want):
+        extra, missing = sorted(set(got) - set(want)), sorted(set(want) - set(got))
+        return [head + (f"; not block pins: {' '.join(extra)}" if extra else "")
+                + (f"; missing: {' '.join(missing)}" if missing else "")]
+    moved = [f"port {i + 1} is {g} (block: {w})" for i, (g, w) in enumerate(zip(got, want)) if g != w]
+    return [head + "; " + ", ".join(moved)]
 
 
 def _params(tokens: list[str]) -> dict[str, str]:
@@ -65,13 +125,7 @@ def cdl_fingers(cdl_text: str) -> dict[str, dict[str, int]]:
     upper case ('MA' -> 'A')."""
     out: dict[str, dict[str, int]] = {}
     current = ""
-    lines: list[str] = []
-    for raw in cdl_text.splitlines():  # join '+' continuation lines
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in logical_lines(cdl_text):
         s = line.strip()
         if not s or s.startswith("*"):
             continue
@@ -112,8 +166,18 @@ def _dev_desc(dev) -> str:
 _SIZE_PARAMS = ("w", "l")
 
 
-def _size_diff(ld, sd, rel: float = 1e-3) -> str:
-    """'W layout 0.5 / schematic 2' for paired devices whose W or L differ, else ''."""
+def _distinct(a: float, b: float) -> tuple[str, str]:
+    """a and b printed with the fewest digits (4 at least) that tell them apart."""
+    for digits in range(4, 13):
+        sa, sb = f"{a:.{digits}g}", f"{b:.{digits}g}"
+        if sa != sb:
+            break
+    return sa, sb
+
+
+def _size_diff(ld, sd, rel: float = 1e-9) -> str:
+    """'W layout 0.5 / schematic 2' for paired devices whose W or L differ (beyond float noise), else ''.  The
+    kit's deck compares sizes exactly: a W off by 10 nm in 121.52 um is a NoMatch, and named here."""
     if ld is None or sd is None:
         return ""
     lnames = {pd.name.lower(): pd.name for pd in ld.device_class().parameter_definitions()}
@@ -123,7 +187,8 @@ def _size_diff(ld, sd, rel: float = 1e-3) -> str:
         if k in lnames and k in snames:
             a, b = ld.parameter(lnames[k]), sd.parameter(snames[k])
             if abs(a - b) > rel * max(abs(a), abs(b), 1e-12):
-                out.append(f"{lnames[k]} layout {a:.4g} / schematic {b:.4g} um")
+                sa, sb = _distinct(a, b)
+                out.append(f"{lnames[k]} layout {sa} / schematic {sb} um")
     return ", ".join(out)
 
 
@@ -209,13 +274,16 @@ def parse_lvsdb(lvsdb: Path | str, cdl_text: str | None = None) -> tuple[bool, b
 
 
 def run_lvs(gds: Path | str, cdl: Path | str, cell: str | None = None, run_dir: Path | str | None = None, *,
-            timeout: float = 1800.0) -> LvsResult:
-    """Run the kit's LVS (deep mode) of `gds`/`cell` against `cdl` in a fresh run folder."""
+            pins: Sequence[str] | None = None, timeout: float = 1800.0) -> LvsResult:
+    """Run the kit's LVS (deep mode) of `gds`/`cell` against `cdl` in a fresh run folder, with the finger check
+    and the port check: the schematic's subcircuit line must list `pins` in order (default: the block's pin
+    order for a block cell, block_pins(cell))."""
     gds = check_gds(gds)
     cdl = Path(cdl).resolve()
     if not cdl.is_file():
         raise SignoffError(f"schematic netlist not found: {cdl}")
     cell = cell or gds.stem
+    pins = tuple(pins) if pins is not None else block_pins(cell)
     pdk.require_tool("klayout")  # run_lvs.py starts `klayout -b`
     script = kit_klayout_tech() / "lvs" / "run_lvs.py"
     if not script.is_file():
@@ -235,7 +303,9 @@ def run_lvs(gds: Path | str, cdl: Path | str, cell: str | None = None, run_dir: 
     if not lvsdb.is_file():
         raise SignoffError(f"run_lvs.py produced no lvsdb (exit {proc.returncode}): "
                            + tail(rd / "run_lvs.stdout"), where=cell, fix=f"inspect {rd}")
-    match, ng_match, problems, fingers = parse_lvsdb(lvsdb, cdl.read_text(errors="replace"))
+    cdl_text = cdl.read_text(errors="replace")
+    kit_match, ng_match, problems, fingers = parse_lvsdb(lvsdb, cdl_text)
+    port_problems = port_order_problems(cdl_text, cell, pins)
     extracted = rd / f"{gds.stem}_extracted.cir"
-    return LvsResult(match, ng_match, problems, rd, lvsdb, extracted if extracted.is_file() else None,
-                     elapsed, fingers)
+    return LvsResult(kit_match and not port_problems, ng_match, port_problems + problems, rd, lvsdb,
+                     extracted if extracted.is_file() else None, elapsed, fingers, kit_match, not port_problems)

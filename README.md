@@ -47,7 +47,11 @@ the Makefile regenerates the committed `docs/` and `views/`. CI runs a sign-off,
 * `zest-sizer signoff lna|envdet --view schematic|extracted [--corners all|ci]` proves a block over the 81-point
   grid (or the CI corners). The extracted view first lays the block out (SG13_dev PCells, our routing), runs the
   kit's full DRC deck (main + maximal + antenna; density only on a finished tile), LVS in deep mode with our
-  finger check, KLayout-PEX and a Magic LEF, then the same benches on the extracted netlist.
+  finger check and port check, KLayout-PEX and a Magic LEF, then the same benches on the extracted netlist.
+  The kit's LVS pairs pins by name and never compares the order of the schematic's subcircuit line; a netlist
+  is instantiated by position, so our port check (`signoff/lvs.py::port_order_problems`) fails LVS unless that
+  line lists the block's pins in the order its symbol and model carry (LNA and front end
+  `INP INN OUTP OUTN VDD VSS GLO`, detector `INP INN OUTP OUTN VDD VSS`), and names the ports that moved.
   `zest-sizer signoff frontend` lays the two sized blocks out together (LNA outputs to detector inputs on short
   mirrored Metal4 links, shared supplies), runs DRC, LVS and KLayout-PEX of the whole, and holds its GDS
   bounding box against `frontend.area`.
@@ -162,14 +166,24 @@ doubled fails S11 (-9.88 dB typical, -8.83 dB slow-hot), and that is the S11 row
   ff_bcs_1.32V_-40C) every row of every view - LNA schematic, LNA extracted (from this very layout's KLayout-PEX
   netlist), detector schematic, detector extracted (burst, current and 30-run MC on its extraction), front-end
   area - is held against the spec table and `specs/unmet.json`; the list is printed at the end of the log. A full
-  CI run that judged fewer views fails.
+  CI run that judged fewer views fails. The gate also fails unless every row of the block's spec table has a
+  finite figure at every CI corner of the view (the front end: its area from the drawn layout): a bench that
+  stops producing a row, or a corner that was not run, fails and is named; a row may be left out of a view only
+  by naming it with a reason (none is). CI runs the gate on the checker case `c-gate-input` (a row or a corner
+  removed, a figure just past its limit) and on our own garblings (`tests/test_unmet.py`).
 * **Committed numbers equal measured numbers:** the CI-corner figures, areas and DRC/LVS verdicts in
   `docs/datasheet/*.md`, `docs/lna.md` and `docs/envdet.md` are read back against what CI measured (to the 4
   digits shown); a stale document fails CI.
-* **Known answers for the benches** (`tests/test_bench_known.py`, checker case `c-bench-known` plus our own
-  loaded-output case): the LNA and detector benches on small netlists of ideal elements whose figures are
-  worked out by hand, at the three CI corners (0.05 dB, 3 %). The band maximum taken for the minimum, a factor 2
-  in noise, load, amplitude or current, a swapped edge or sense each fail.
+* **Known answers for the benches** (`tests/test_bench_known.py`, checker cases `c-bench-known` and
+  `c-bench-known2` plus our own loaded-output case): the LNA benches, the detector's burst, input-load and
+  mismatch Monte Carlo benches on small netlists of ideal elements (two kit NMOS for the Monte Carlo) whose
+  figures are worked out by hand, at the three CI corners: 0.05 dB; 3 % for mV, ns and mA; 1 % for the
+  detector's load (50.0 fF, 5.0 kohm per side); the expected file's +-25 % for the 30-run offset sigma (the
+  known pair's 80 mV; our bench gives 86.1 / 85.3 / 87.0 mV). `c-bench-known2`'s LNA has an S11 that changes
+  across the band (-14.84 dB at 3.1 GHz, -11.57 dB at 5.0 GHz), so S11 taken at the band's best point fails; so
+  do the band maximum taken for the minimum gain, a factor 2 in noise, load, amplitude, current or offset, and
+  a swapped edge or sense. (Tolerances are given as `abs=0`: `pytest.approx` would otherwise accept any two
+  capacitances within 1 pF of each other.)
 * **The spec table against the brief's own table** (checker case `c-spec-brief`): every row, its brief figure
   and sense, its limit (the brief's, but for the first milestone's one dated revision of lna.gain), the
   conditions and the corner set. Relaxing a limit together with its `brief` fails.
@@ -189,7 +203,10 @@ doubled fails S11 (-9.88 dB typical, -8.83 dB slow-hot), and that is the S11 row
 | detector | last-stage pair at 1/16 area | the MC offset row |
 | front end | LNA-to-detector link opened | LVS (LNA_OUTP) |
 | front end | Metal4 spacing cut | DRC (M4.b = 1) |
-| test cell | spacing, open, short, quarter width, finger count | DRC, LVS, our finger check |
+| LNA | its LVS netlist damaged (checker case `c-lvs-damage`): INP/OUTP, INP/INN or VDD/GLO exchanged in the subcircuit line only | our port check (the kit's LVS matches) |
+| LNA | its LVS netlist damaged: Mmn1p w 121.52 -> 121.53 um, Rrf1p l 3.435 -> 3.44 um | LVS (W, l) |
+| LNA, detector, front end | every exchange of two ports in the subcircuit line, a dropped or an extra port | our port check |
+| test cell | spacing, open, short, quarter width, finger count, A/OUTA exchanged in the subcircuit line | DRC, LVS, our finger check, our port check |
 
 ## The reviewed specification
 
