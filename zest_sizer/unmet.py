@@ -147,6 +147,8 @@ def reconcile(entries: list[Entry], measured: Mapping[str, Mapping[str, Mapping[
         if m is not None:
             shown = to_unit(m.value, row.unit) if math.isfinite(m.value) else math.nan
             reached = row.fmt(m.value) if math.isfinite(m.value) else "not a number"
+            if reached == row.fmt(row.limit):      # a miss by less than the digits shown: show more
+                reached = f"{shown:.6g} {row.unit}"
         else:
             reached = "met" if view in measured else "not measured"
         if e is None:
