@@ -61,6 +61,7 @@ def gate(block: str, view: str, measurements: dict, rows, *, docs=(), layout: di
 
     rows = list(rows)
     key = f"{block}/{view}"
+    measurements = {c: {r: unmet.as_float(v) for r, v in vals.items()} for c, vals in measurements.items()}
     table_ids = [r.id for r in load_spec(REPO / "specs" / "uwb_rx.toml", check_kit=False).rows_for(block)]
     problems = unmet.coverage(key, measurements, [*table_ids, *(r.id for r in rows)], gate_corners(view),
                               not_measured)

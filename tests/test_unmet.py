@@ -119,7 +119,7 @@ def test_gate_verdicts_on_the_checker_case():
                 assert token in msg, (c["id"], token, msg)
 
 
-@pytest.mark.parametrize("damage", ["row", "corner", "nan", "extra_row_only"])
+@pytest.mark.parametrize("damage", ["row", "corner", "nan", "none", "extra_row_only"])
 def test_gate_fails_on_a_view_that_lacks_a_figure(damage):
     """Our own garbling of a complete view: each removal fails, naming the row and the corner."""
     case, block, view = _gate_case()
@@ -135,6 +135,9 @@ def test_gate_fails_on_a_view_that_lacks_a_figure(damage):
     elif damage == "nan":
         meas[TT]["lna.s11"] = float("nan")
         named = ("lna.s11", TT)
+    elif damage == "none":          # a bench that wrote no figure
+        meas[SS]["lna.nf"] = None
+        named = ("lna.nf", SS)
     else:   # the block's rows all gone, something else measured in their place
         meas = {k: {"lna.other": 1.0} for k in meas}
         named = ("lna.gain", "lna.nf")

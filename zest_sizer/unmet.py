@@ -80,11 +80,19 @@ def misses(view: str, measurements: Mapping[str, Mapping[str, float]], rows: Ite
         for corner, vals in measurements.items():
             if row.id not in vals:
                 continue
-            v = float(vals[row.id])
+            v = as_float(vals[row.id])
             ok = math.isfinite(v) and (v >= row.limit if row.sense == ">=" else v <= row.limit)
             if not ok:
                 out.append(Miss(row, view, corner, v))
     return out
+
+
+def as_float(value) -> float:
+    """A measured figure as a float; NaN for anything that is not a number (None, text)."""
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return math.nan
 
 
 def coverage(view: str, measurements: Mapping[str, Mapping[str, float]], row_ids: Iterable[str],
@@ -104,7 +112,7 @@ def coverage(view: str, measurements: Mapping[str, Mapping[str, float]], row_ids
         absent = [r for r in wanted if r not in vals]
         if absent:
             problems.append(f"{view} at {corner}: {', '.join(absent)} not measured")
-        bad = [r for r in wanted if r in vals and not math.isfinite(float(vals[r]))]
+        bad = [r for r in wanted if r in vals and not math.isfinite(as_float(vals[r]))]
         if bad:
             problems.append(f"{view} at {corner}: {', '.join(bad)} not a finite figure")
     return problems
