@@ -215,7 +215,9 @@ def test_fault_width_quarter_caught_by_lvs(runs, design):
     assert not r.match and not r.ok, r.summary()
     from zest_sizer.blocks import lna as L
     quarter = L.Mos.make("nmos", design.mn[0].w * 0.25)
-    assert any(p.startswith(f"device size MN1P: W layout {quarter.w * 1e6:.4g}") for p in r.problems), r.problems
+    sizes = [re.match(r"device size MN1P: W layout ([\d.]+) / schematic ([\d.]+) um", p) for p in r.problems]
+    got = [(float(m.group(1)), float(m.group(2))) for m in sizes if m]
+    assert got == [pytest.approx((quarter.w * 1e6, design.mn[0].w * 1e6), abs=1e-6)], r.problems
     assert not r.ng_match and r.fingers["MN1P"] == (design.mn[0].ng, quarter.ng)
     # the same layout against a schematic with the quarter width matches: the width was the fault
     q = runs["lvs_quarter_vs_quarter"]

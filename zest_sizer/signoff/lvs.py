@@ -167,10 +167,13 @@ _SIZE_PARAMS = ("w", "l")
 
 
 def _distinct(a: float, b: float) -> tuple[str, str]:
-    """a and b printed with the fewest digits (4 at least) that tell them apart."""
+    """a and b printed with the fewest digits (4 at least) that tell them apart and show each one as it is."""
+    def exact(text: str, x: float) -> bool:
+        return abs(float(text) - x) <= 1e-9 * max(abs(x), 1e-30)
+
     for digits in range(4, 13):
         sa, sb = f"{a:.{digits}g}", f"{b:.{digits}g}"
-        if sa != sb:
+        if sa != sb and exact(sa, a) and exact(sb, b):
             break
     return sa, sb
 
