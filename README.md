@@ -220,11 +220,12 @@ frozen review baseline (`specs/uwb_rx.reviewed.json`).
 ## Measured here
 
 `.ci/run` on a clean clone with `../shared` beside it, `CI=true`, on 2 cores (`taskset -c 6,7`; 2026-12-17,
-commit 436a710): venv, pip and tool checks included, 37 min 48 s wall; pytest 350 passed in 2215 s. The slowest
-steps: the detector's extracted view at the CI corners (burst, current, 30-run MC) 492 s, the front end's
-layout, DRC, LVS and PEX 298 s, the second LNA spec sized 253 s, the detector's layout sign-off 203 s, the
-committed spec review recomputed 181 s, the LNA's layout sign-off 162 s. The grading machine's CI run of the
-previous landing took 1668 s.
+commit a562ab2): venv, pip and tool checks included, 46 min 51 s wall; pytest 369 passed in 2752 s. The slowest
+steps: the detector's extracted view at the CI corners (burst, current, 30-run MC) 537 s, the committed spec
+review recomputed 405 s (one Python thread; 181 s in the run before, at 436a710: this step varies most between
+runs), the front end's layout, DRC, LVS and PEX 297 s, the detector's layout sign-off 282 s, the second LNA spec
+sized 261 s, the LNA's layout sign-off with the damaged-netlist LVS runs 197 s. The grading machine's CI runs of
+the last two landings took 1668 s and 2159 s.
 
 `scripts/bench_lna.py` (spec to a sized design verified at 81 corners, 2026-12-16, `taskset -c 2-7`, 6 cores):
 sizing 657 s, 81 corners x 5 benches 871 s, total 1529 s; 95 % of the CPU time is inside ngspice.
