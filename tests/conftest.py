@@ -29,6 +29,18 @@ def case_dir(name: str) -> Path:
     return local
 
 
+def swap_subckt_ports(cdl: str, cell: str, a: str, b: str) -> str:
+    """`cdl` with ports a and b exchanged in the .SUBCKT line of `cell` only (element lines unchanged): the
+    damage the LVS port check must catch."""
+    out = []
+    for ln in cdl.splitlines(keepends=True):
+        w = ln.split()
+        if len(w) > 2 and w[0].upper() == ".SUBCKT" and w[1].upper() == cell.upper():
+            ln = " ".join(b if x == a else a if x == b else x for x in w) + "\n"
+        out.append(ln)
+    return "".join(out)
+
+
 # ------------------------------------------------------------------ the CI sign-off gate
 
 # Every view CI must judge on a full run (`make test`): each block's schematic and extracted views at the CI

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import swap_subckt_ports
 from zest_sizer.signoff import SignoffError, fresh_run_dir, spice_number
 from zest_sizer.signoff.drc import parse_lyrdb
 from zest_sizer.signoff.lef import parse_lef
@@ -127,17 +128,6 @@ def test_cdl_fingers_and_numbers():
     assert spice_number("1e-06") == pytest.approx(1e-6)
 
 
-def _swap_ports(cdl: str, cell: str, a: str, b: str) -> str:
-    """`cdl` with ports a and b exchanged in the .SUBCKT line of `cell` only (element lines unchanged)."""
-    out = []
-    for ln in cdl.splitlines(keepends=True):
-        w = ln.split()
-        if len(w) > 2 and w[0].upper() == ".SUBCKT" and w[1].upper() == cell.upper():
-            ln = " ".join(b if x == a else a if x == b else x for x in w) + "\n"
-        out.append(ln)
-    return "".join(out)
-
-
 @pytest.mark.parametrize("cell", ["lna", "envdet", "frontend"])
 def test_port_check_holds_each_block_to_its_pin_order(cell):
     """The LVS netlist each block's sign-off writes lists the block's pins (symbol, model) in order; every
@@ -157,7 +147,7 @@ def test_port_check_holds_each_block_to_its_pin_order(cell):
     assert pins == {"lna": L.PINS, "envdet": E.PINS, "frontend": F.PINS}[cell]
     assert port_order_problems(cdl, cell, pins) == []
     for a, b in combinations(pins, 2):
-        bad = port_order_problems(_swap_ports(cdl, cell, a, b), cell, pins)
+        bad = port_order_problems(swap_subckt_ports(cdl, cell, a, b), cell, pins)
         assert len(bad) == 1 and f"is {a} (block: {b})" in bad[0] and f"is {b} (block: {a})" in bad[0], bad
     head = next(ln for ln in cdl.splitlines() if ln.upper().startswith(".SUBCKT " + cell.upper() + " "))
     assert "missing: GLO" in port_order_problems(cdl.replace(head, head.replace(" GLO", "")), cell, L.PINS)[0]
@@ -336,7 +326,7 @@ def test_fault_port_swap_caught_by_the_port_check(clean, work):
 
     cdl = work / "port_swap" / f"{clean.cell}.cdl"
     cdl.parent.mkdir(parents=True, exist_ok=True)
-    cdl.write_text(_swap_ports(clean.cdl.read_text(), clean.cell, "A", "OUTA"))
+    cdl.write_text(swap_subckt_ports(clean.cdl.read_text(), clean.cell, "A", "OUTA"))
     r = run_lvs(clean.gds, cdl, clean.cell, work / "port_swap" / "lvs", pins=clean.pins)
     assert r.kit_match and not r.ports_match and not r.match and not r.ok, r.summary()
     assert "port 1 is OUTA (block: A)" in r.problems[0] and "port 3 is A (block: OUTA)" in r.problems[0], r.problems

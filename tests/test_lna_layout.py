@@ -104,21 +104,20 @@ def damaged_cdl(text: str, edit: str) -> str:
     swap = SWAP_EDIT.search(edit)
     size = re.search(r"\((\w+)\): (\w+)=(\S+) -> \2=(\S+)", edit)
     if swap:
-        a, b = swap.groups()
-        i = next(i for i, ln in enumerate(lines) if ln.upper().startswith(".SUBCKT LNA "))
-        words = lines[i].split()
-        assert a in words and b in words, (a, b, lines[i])
-        words = [b if w == a else a if w == b else w for w in words]
-        lines[i] = " ".join(words) + "\n"
+        from conftest import swap_subckt_ports
+        from zest_sizer.signoff.lvs import subckt_ports
+
+        assert set(swap.groups()) <= set(subckt_ports(text, "lna") or ()), (swap.groups(), edit)
+        out = swap_subckt_ports(text, "lna", *swap.groups())
     elif size:
         dev, key, old, new = size.groups()
         hit = [i for i, ln in enumerate(lines) if ln.split()[:1] == [dev]]
         assert len(hit) == 1, (dev, hit)
         assert lines[hit[0]].count(f" {key}={old}") == 1, (edit, lines[hit[0]])
         lines[hit[0]] = lines[hit[0]].replace(f" {key}={old}", f" {key}={new}")
+        out = "".join(lines)
     else:
         raise AssertionError(f"edit not understood: {edit}")
-    out = "".join(lines)
     assert out != text, edit
     return out
 
